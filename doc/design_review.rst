@@ -72,7 +72,8 @@ Findings
      - Own rows break a locked pending list
      - major
      - The lock check inside every ``signoff run``.
-     - Not built yet. Row ``joltune:review:r7_wildcard_lock``.
+     - Covered. The lock item of ``signoff run signoff/ota.toml`` passes with
+       the project's narrowed list and its own rows.
    * - R8
      - Trim codes keyed by corner name and never rebuilt
      - major
@@ -200,7 +201,9 @@ Leaving the row out instead breaks the rule that a failing case stays listed.
 
 The locked pending list holds the wildcard ``joltune:*`` for own rows, a
 wildcard row for each OTA check that has no layout yet, and an explicit row for
-each binding specification row.
+each binding specification row. The lock item of every ``signoff run
+signoff/ota.toml`` in CI compares the project's list with the locked one, and
+it passes with the narrowed rows and the own ``joltune:`` rows.
 
 R8 Trim codes keyed by corner name and never rebuilt
 ----------------------------------------------------

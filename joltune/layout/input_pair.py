@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
-from .primitives import (BUS, STRIP, TIE, VIA, Box, Canvas, LayoutError, guard_ring, mos_row,
-                         strip_down, tie_strip, via1, via1_row)
+from .primitives import (BUS, STRIP, TIE, Box, Canvas, LayoutError, guard_ring, isolated_wells,
+                         mos_row, strip_down, tie_strip, via1, via1_row, via_stack)
 from .tech import RULES, snap, snap_up
 
 # well order along the row; each device is split in two halves about the centre
@@ -62,11 +62,12 @@ def draw_input_pair(name, size, n_type):
         rows.append((role, row))
         taps.append((role, tap))
         x = row.activ.x1 + gap
-    span = Box(rows[0][1].activ.x0, 0.0, rows[-1][1].activ.x1, tap_y + TIE)
 
     # wells
     if n_type:
-        top_extent = _isolated_wells(canvas, rows, span, tap_y)
+        wells = [Box(row.activ.x0, 0.0, row.activ.x1, tap_y + TIE) for _, row in rows]
+        tie_y = snap_up(tap_y + TIE + RULES["nmosi.c"] + RULES["NW.e"] + 0.06)
+        top_extent = isolated_wells(canvas, wells, tie_y)
     else:
         top_extent = _n_wells(canvas, rows, tap_y)
 
@@ -85,14 +86,15 @@ def draw_input_pair(name, size, n_type):
         for column in row.drains:
             strip_down(canvas, column, levels[DRAIN[role]])
 
-    # bodies: the inner halves join on metal1, the outer halves on metal2
+    # bodies: the inner halves join on metal2, the outer halves on metal3 over them
     inner = [tap for role, tap in taps if role == "b"]
     outer = [tap for role, tap in taps if role == "a"]
-    canvas.rect("metal1", inner[0].x0, inner[0].y0, inner[-1].x1, inner[-1].y1)
-    for tap in outer:
+    for tap in inner:
         via1_row(canvas, tap.x0 + 0.1, tap.x1 - 0.1, tap.cy)
-    m2_half = (TIE + 0) / 2
-    canvas.rect("metal2", outer[0].x0, outer[0].cy - m2_half, outer[-1].x1, outer[-1].cy + m2_half)
+    canvas.rect("metal2", inner[0].x0, inner[0].y0, inner[-1].x1, inner[-1].y1)
+    stacks = [via_stack(canvas, tap.cx, tap.cy, "metal1", "metal3") for tap in outer]
+    line = stacks[0]["metal3"]
+    canvas.rect("metal3", line.x0, line.y0, stacks[-1]["metal3"].x1, line.y1)
 
     # guard ring around everything, tied to vss
     lowest = levels["d3"] - BUS / 2
@@ -114,35 +116,13 @@ def draw_input_pair(name, size, n_type):
     canvas.label("metal2", "d1", cx, levels["d1"])
     canvas.label("metal2", "d3", cx, levels["d3"])
     canvas.label("metal2", rail, cx, levels["rail"])
-    canvas.label("metal2", "inp", (outer[0].x0 + outer[0].x1) / 2, outer[0].cy)
-    canvas.label("metal1", "inn", (inner[0].x1 + inner[-1].x0) / 2, inner[0].cy)
+    canvas.label("metal3", "inp", outer[0].cx, outer[0].cy)
+    canvas.label("metal2", "inn", (inner[0].x1 + inner[-1].x0) / 2, inner[0].cy)
     if n_type:
         canvas.label("metal1", "vdd", top_extent.cx, top_extent.cy)
     else:
         canvas.label("metal1", "vss", ring.cx, ring.y1 - TIE / 2)
     return canvas, rows
-
-
-def _isolated_wells(canvas, rows, span, tap_y):
-    """One nBuLay under all wells, an NWell frame with a hole per well, tied to vdd on top."""
-    grow = RULES["nmosi.b"]
-    hole = RULES["nmosi.c"]
-    well_top = tap_y + TIE
-    tie_y = snap_up(well_top + hole + RULES["NW.e"] + 0.06)
-    frame_top = snap_up(max(tie_y + TIE + RULES["NW.e"] + 0.06, well_top + grow))
-    outer = Box(span.x0 - grow, -grow, span.x1 + grow, frame_top)
-    canvas.box("nbulay", outer)
-
-    holes = [Box(row.activ.x0 - hole, -hole, row.activ.x1 + hole, well_top + hole) for _, row in rows]
-    canvas.rect("nwell", outer.x0, outer.y0, outer.x1, holes[0].y0)
-    canvas.rect("nwell", outer.x0, holes[0].y1, outer.x1, outer.y1)
-    canvas.rect("nwell", outer.x0, holes[0].y0, holes[0].x0, holes[0].y1)
-    for left, right in zip(holes, holes[1:]):
-        canvas.rect("nwell", left.x1, left.y0, right.x0, left.y1)
-    canvas.rect("nwell", holes[-1].x1, holes[0].y0, outer.x1, holes[0].y1)
-
-    inset = RULES["NW.e"] + 0.06
-    return tie_strip(canvas, outer.x0 + inset, outer.x1 - inset, tie_y, p_type=False)
 
 
 def _n_wells(canvas, rows, tap_y):

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from .tech import RULES, read_layer_map, snap
+from .tech import RULES, read_layer_map, snap, snap_up
 
 CONT = RULES["Cnt.a"]
 CONT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
@@ -241,3 +241,58 @@ def strip_down(canvas, column, bottom):
     low = bottom - VIA / 2 - RULES["V1.c1"]
     canvas.rect("metal1", column.cx - half, low, column.cx + half, top)
     via1(canvas, column.cx, bottom)
+
+
+STACK = ("metal1", "via1", "metal2", "via2", "metal3")
+
+
+def via_stack(canvas, x, y, bottom="metal1", top="metal3"):
+    """A square stack of vias from one metal to another, each metal padded to its least area."""
+    low, high = STACK.index(bottom), STACK.index(top)
+    if low >= high or bottom.startswith("via") or top.startswith("via"):
+        raise LayoutError(f"no via stack from {bottom} to {top}")
+    cut = {"via1": RULES["V1.a"], "via2": RULES["Vn.a"]}
+    cap = {"metal1": RULES["V1.c1"], "metal2": RULES["M2.c1"], "metal3": RULES["Mn.c1"]}
+    area = {"metal1": RULES["M1.d"], "metal2": RULES["Mn.d"], "metal3": RULES["Mn.d"]}
+    pads = {}
+    for layer in STACK[low:high + 1]:
+        if layer.startswith("via"):
+            half = cut[layer] / 2
+            canvas.rect(layer, x - half, y - half, x + half, y + half)
+        else:
+            side = max(RULES["V1.a"] + 2 * cap[layer], math.sqrt(area[layer]))
+            half = snap_up(side / 2)
+            pads[layer] = canvas.rect(layer, x - half, y - half, x + half, y + half)
+    return pads
+
+
+def isolated_wells(canvas, activ_boxes, tie_y):
+    """Isolated p-wells: one nBuLay under all, an NWell frame with a hole around each Activ box.
+
+    The frame is tied to vdd by an N+ strip along its top at tie_y; returns that strip's metal.
+    """
+    grow = RULES["nmosi.b"]
+    hole = RULES["nmosi.c"]
+    bottom = min(b.y0 for b in activ_boxes)
+    top = max(b.y1 for b in activ_boxes)
+    left = min(b.x0 for b in activ_boxes)
+    right = max(b.x1 for b in activ_boxes)
+    frame_top = snap_up(max(tie_y + TIE + RULES["NW.e"], top + grow))
+    if tie_y < top + hole + RULES["NW.e"] - 1e-9:
+        raise LayoutError("the well tie sits inside the isolated well")
+    outer = Box(left - grow, bottom - grow, right + grow, frame_top)
+    canvas.box("nbulay", outer)
+
+    holes = sorted((b.grown(hole) for b in activ_boxes), key=lambda b: b.x0)
+    for a, b in zip(holes, holes[1:]):
+        if b.x0 - a.x1 < max(RULES["NW.a"], RULES["nmosi.d"]) - 1e-9:
+            raise LayoutError("the NWell wall between two isolated wells is too thin")
+    low, high = min(h.y0 for h in holes), max(h.y1 for h in holes)
+    canvas.rect("nwell", outer.x0, outer.y0, outer.x1, low)
+    canvas.rect("nwell", outer.x0, high, outer.x1, outer.y1)
+    edges = [outer.x0] + [v for h in holes for v in (h.x0, h.x1)] + [outer.x1]
+    for x0, x1 in zip(edges[0::2], edges[1::2]):
+        canvas.rect("nwell", x0, low, x1, high)
+
+    inset = RULES["NW.e"] + 0.06
+    return tie_strip(canvas, outer.x0 + inset, outer.x1 - inset, tie_y, p_type=False)

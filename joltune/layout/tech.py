@@ -31,6 +31,11 @@ RULES = {
     "M2.a": 0.20,      # Metal2 width
     "M2.b": 0.21,      # Metal2 space
     "M2.c1": 0.05,     # Metal2 end cap over Via1
+    "Vn.a": 0.19,      # Via2 size
+    "Vn.b": 0.22,      # Via2 space
+    "Mn.a": 0.20,      # Metal3 width
+    "Mn.c1": 0.05,     # Metal end cap over Via2
+    "Mn.d": 0.144,     # Metal2 and Metal3 area, um2
     "pSD.a": 0.31,     # pSD width
     "pSD.c": 0.18,     # pSD enclosure of P+ Activ in NWell
     "pSD.c1": 0.03,    # pSD enclosure of P+ Activ in PWell
@@ -65,6 +70,10 @@ LAYER_NAMES = {
     "metal2": "Metal2.drawing",
     "metal2_pin": "Metal2.pin",
     "metal2_text": "Metal2.text",
+    "via2": "Via2.drawing",
+    "metal3": "Metal3.drawing",
+    "metal3_pin": "Metal3.pin",
+    "metal3_text": "Metal3.text",
     "boundary": "prBoundary.drawing",
 }
 
