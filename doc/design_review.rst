@@ -61,7 +61,10 @@ Findings
        a build
      - major
      - The ``[[fault]]`` entries of every sign-off run.
-     - Not built yet. Row ``joltune:review:r5_fault_build``.
+     - Partly built. The two structure-check faults redraw the cells with
+       ``make -B gds`` and are caught in ``signoff run signoff/ota.toml``. The
+       bias mirror and OTA layout faults are not built yet. Row
+       ``joltune:review:r5_fault_build``.
    * - R6
      - The timer stops at ff, 80 C
      - major

@@ -1,0 +1,211 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from .tech import GRID, KitError, read_layer_map
+
+PORTS = ("inp", "inn")
+REGIONS = ("activ", "poly", "nwell", "nbulay", "psd", "cont")
+STACK = ("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5")
+
+
+class Sheet:
+    """Merged layers of one cell, in database units."""
+
+    def __init__(self, layout, cell, layers):
+        self.name = cell.name
+        self.dbu = layout.dbu
+        self.bbox = cell.bbox()
+
+        def read(key, kind):
+            index = layout.find_layer(*layers[key]) if key in layers else None
+            return kind(cell.begin_shapes_rec(index)) if index is not None else kind()
+
+        for key in REGIONS:
+            setattr(self, key, read(key, db.Region).merged())
+        self.stack = [read(key, db.Region).merged() for key in STACK if key in layers]
+        self.labels = [read(f"{key}_text", db.Texts) for key in STACK[::2] if key in layers]
+        self.gates = (self.poly & self.activ).merged()
+        self.rows = self.activ.interacting(self.gates)
+        taps = self.activ.not_interacting(self.gates).interacting(self.cont)
+        self.p_taps = taps.inside(self.psd)
+        self.n_taps = taps.outside(self.psd)
+
+    def at(self, box):
+        centre = box.center()
+        return f"({centre.x * self.dbu:.3f}, {centre.y * self.dbu:.3f})"
+
+
+def guard_ring(sheet):
+    ring = (sheet.activ & sheet.psd) - sheet.nwell
+    for polygon in ring.each():
+        for index in range(polygon.holes()):
+            hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+            if sheet.gates.not_inside(hole).is_empty():
+                return []
+    if ring.is_empty() or not sheet.gates.bbox().inside(ring.bbox()):
+        return [f"guard ring missing around the gates at {sheet.at(sheet.gates.bbox())}"]
+
+    # the gates' side of the ring reaches the edge of its box through each gap
+    box = db.Region(ring.bbox())
+    gaps = (box - ring).interacting(sheet.gates).edges() & box.edges()
+    if gaps.is_empty():
+        return [f"guard ring open at {sheet.at(ring.bbox())}"]
+    return [f"guard ring open at {sheet.at(gap.bbox())}" for gap in gaps.merged().each()]
+
+
+def dummies(sheet):
+    """Findings, and the gates that serve as dummies."""
+    findings, found = [], db.Region()
+    for row in sheet.rows.each():
+        gates = sorted(sheet.gates.interacting(db.Region(row)).each(), key=lambda gate: gate.bbox().left)
+        box = row.bbox()
+        for side, gate, x in (("left", gates[0], box.left), ("right", gates[-1], box.right)):
+            poly = sheet.poly.interacting(db.Region(gate))
+            if sheet.gates.interacting(poly).count() == 1:
+                found.insert(gate)
+            else:
+                end = db.Box(x, box.bottom, x, box.top)
+                findings.append(f"dummy missing at {side} end of row at {sheet.at(end)}")
+    return findings, found
+
+
+def wells(sheet):
+    """Findings, and each well holding gates with its gates and body taps."""
+    findings, found = [], []
+    nmos = sheet.gates.not_inside(sheet.psd)
+    pmos = sheet.gates.inside(sheet.psd)
+    grow = int(round(1.0 / sheet.dbu))
+    substrate = db.Region(sheet.bbox.enlarged(grow, grow)) - sheet.nwell
+
+    isolated = sheet.nbulay - sheet.nwell
+    for gate in nmos.not_inside(isolated).each():
+        findings.append(f"nmos gate outside an isolated well at {sheet.at(gate.bbox())}")
+    for polygon in isolated.each():
+        well = db.Region(polygon)
+        gates = nmos.inside(well)
+        if gates.is_empty():
+            continue
+        taps = sheet.p_taps.inside(well)
+        if not (substrate.interacting(gates) - sheet.nbulay).is_empty():
+            leak = well.edges() & sheet.nbulay.edges()
+            findings.append(f"isolated well open at {sheet.at((leak if not leak.is_empty() else well).bbox())}")
+        if sheet.rows.interacting(gates).count() > 1 or taps.count() > 1:
+            findings.append(f"isolated well shared at {sheet.at(polygon.bbox())}")
+        found.append((polygon, gates, taps))
+
+    for gate in pmos.not_inside(sheet.nwell).each():
+        findings.append(f"pmos gate outside an n-well at {sheet.at(gate.bbox())}")
+    for polygon in sheet.nwell.each():
+        well = db.Region(polygon)
+        gates = pmos.inside(well)
+        if gates.is_empty():
+            continue
+        if sheet.rows.interacting(gates).count() > 1:
+            findings.append(f"n-well shared at {sheet.at(polygon.bbox())}")
+        found.append((polygon, gates, sheet.n_taps.inside(well)))
+    return findings, found
+
+
+def ports(sheet, taps):
+    """Port names reached from body taps through Cont and the metal and via stack."""
+    metals, vias = sheet.stack[0::2], sheet.stack[1::2]
+    reached = [metals[0].interacting(sheet.cont.interacting(taps))] + [db.Region() for _ in metals[1:]]
+    count = None
+    while count != sum(region.count() for region in reached):
+        count = sum(region.count() for region in reached)
+        for level, via in enumerate(vias):
+            upper = reached[level + 1] + via.interacting(reached[level])
+            reached[level + 1] = metals[level + 1].interacting(upper)
+            lower = reached[level] + via.interacting(reached[level + 1])
+            reached[level] = metals[level].interacting(lower)
+    names = set()
+    for texts, metal in zip(sheet.labels, reached):
+        names.update(text.string for text in texts.interacting(metal).each())
+    return sorted(names & set(PORTS))
+
+
+def centroid(region):
+    twice_area = x = y = 0.0
+    for polygon in region.each():
+        points = list(polygon.each_point_hull())
+        for p, q in zip(points, points[1:] + points[:1]):
+            cross = p.x * q.y - q.x * p.y
+            twice_area += cross
+            x += (p.x + q.x) * cross
+            y += (p.y + q.y) * cross
+    return x / (3 * twice_area), y / (3 * twice_area)
+
+
+def centroids(sheet, found, dummy_gates):
+    findings = []
+    devices = {port: db.Region() for port in PORTS}
+    for polygon, gates, taps in found:
+        where = sheet.at(polygon.bbox())
+        reached = ports(sheet, taps) if not taps.is_empty() else None
+        if reached is None:
+            findings.append(f"no body tap in the well at {where}")
+        elif not reached:
+            findings.append(f"body tap not connected to a port in the well at {where}")
+        elif len(reached) > 1:
+            findings.append(f"body reaches both {' and '.join(reached)} in the well at {where}")
+        else:
+            devices[reached[0]] += gates - dummy_gates
+    for port, gates in devices.items():
+        if gates.is_empty():
+            findings.append(f"no device gates on body {port}")
+    if findings:
+        return findings
+
+    (px, py), (nx, ny) = (centroid(devices[port]) for port in PORTS)
+    dx, dy = (px - nx) * sheet.dbu, (py - ny) * sheet.dbu
+    if abs(dx) > GRID + 1e-9 or abs(dy) > GRID + 1e-9:
+        d = sheet.dbu
+        return [f"centroids differ by {dx:.3f}, {dy:.3f} um "
+                f"(inp at ({px * d:.3f}, {py * d:.3f}), inn at ({nx * d:.3f}, {ny * d:.3f}))"]
+    return []
+
+
+def check_layout(layout, layers=None):
+    """The cell name and the findings for the one top cell of a layout."""
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        return None, ["holds no cell" if not tops else f"holds {len(tops)} top cells, not one"]
+    sheet = Sheet(layout, tops[0], layers or read_layer_map())
+    if sheet.gates.is_empty():
+        return sheet.name, ["has no gates"]
+
+    findings = guard_ring(sheet)
+    dummy_findings, dummy_gates = dummies(sheet)
+    well_findings, found = wells(sheet)
+    findings += dummy_findings + well_findings
+    return sheet.name, findings + centroids(sheet, found, dummy_gates)
+
+
+def check_file(path, layers=None):
+    path = Path(path)
+    if not path.is_file():
+        return path.stem, [f"no such file {path}"]
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        return path.stem, [f"cannot read {path}: {error}"]
+    try:
+        name, findings = check_layout(layout, layers)
+    except KitError as error:
+        return path.stem, [f"cannot map layers: {error}"]
+    return name or path.stem, findings
+
+
+def main(paths):
+    failed = False
+    for path in paths:
+        name, findings = check_file(path)
+        for finding in findings:
+            print(f"{name}: {finding}")
+        count = len(findings)
+        verdict = f"fail ({count} finding{'s' if count > 1 else ''})" if count else "pass"
+        print(f"structure {name}: {verdict}")
+        failed = failed or bool(findings)
+    return 1 if failed else 0

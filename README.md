@@ -35,3 +35,5 @@ The generators are `joltune/layout/input_pair.py` and the primitives in `joltune
 ## Structure check
 
 `python3 -m joltune structure FILE.gds ...` fails when a guard ring is missing or open, a dummy is missing, an isolated well is shared or open, or the centroids of the two devices of the pair differ by more than one grid step. It stands in where the extraction cannot see a fault (see `signoff/pending`).
+
+Two faults are planted in it by `signoff run signoff/ota.toml`: `tests/faults/guard_ring_deleted.patch` leaves out one side of the guard ring, and `tests/faults/dummy_deleted.patch` leaves out the gate of the left dummy of every row. Each patch is applied to a copy of the project, the cells are drawn again with `make -B gds`, and `make structure` must fail there with the finding that names the fault.
