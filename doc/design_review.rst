@@ -174,7 +174,8 @@ least twice the row at the worst corner and in every mismatch sample, and the
 booster poles at least 4 times GBW. This brings the total current near 20 nA.
 The patch multiplies W of every output leg of the ``iref`` mirror in the sizing.
 Every layout or sizing fault has ``build = "make ota"`` with the committed trim
-codes, and the structure-check faults use ``command`` and ``says``. The current
+codes, and the structure-check faults use ``command`` and ``says``. Until
+``make ota`` exists, those two redraw the input cells with ``make -B gds``. The current
 is never raised to catch the fault. If a later sizing falls below the mark
 (4 times the mirrored current plus ``iref`` above 60 nA at some corner), the
 fault stays on the pending list.
