@@ -333,3 +333,144 @@ that a slow supply ramp would show.
 A 100 ms ramp is run beside the 10 us ramp, and the ``iref`` sink rises only
 once VDD can support it. The buffer output must settle in both runs at every
 corner.
+
+Review of the input-pair placement
+==================================
+
+One well per device cannot give a common centroid in a single row, so each
+input device is split into two halves, and each half has a well of its own.
+The wells are placed in the order A B B A, where A is Mn1 or Mp1 (body on
+``inp``) and B is Mn3 or Mp3 (body on ``inn``). In ``ota_input_n`` the four
+isolated p-wells (10.60 by 1.74 um each) share one nBuLay region of 158 um2,
+and NWell walls of 0.62 um and an NWell frame tied to ``vdd`` close them. Each
+well holds two fingers of W = 0.3 um and L = 2 um with a dummy at each end,
+whose gate, source and drain are on the rail. The A bodies are joined on
+Metal3 and the B bodies on Metal2. ``ota_input_p`` has four n-wells of 10.44 by
+1.51 um in the same order. The well sizes were measured on the GDS from
+``make``.
+
+This change to the plan was reviewed against the plan and the specification
+alone. The review found that the centroids of A and B coincide and that a
+linear gradient cancels, and that the junction leakage of the wells is far
+below the 60 nA supply row. It found the cases below. The figures of C1 and C3
+are estimates and short ngspice runs made for the review, which are not kept in
+the project. The two isolbox figures of C2 were run again at tt, 27 C with the
+kit's isolbox model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 55
+
+   * - ID
+     - Case
+     - Severity
+     - Status
+   * - C1
+     - The first size is too small for the offset row
+     - major
+     - Not built yet. Row ``joltune:review:c1_input_size_offset``.
+   * - C2
+     - The isolbox model fails or miscounts at the drawn well size
+     - major
+     - Not built yet. Row ``joltune:review:c2_well_junction_model``.
+   * - C3
+     - Dummies on the rail load the inputs
+     - minor
+     - Still open. Row ``joltune:review:c3_dummy_input_load``.
+   * - C4
+     - The A wells sit at the edges of the nBuLay, the B wells in its middle
+     - minor
+     - Still open. Row ``joltune:review:c4_well_edge_symmetry``.
+   * - C5
+     - The two body routes differ
+     - minor
+     - Still open. Row ``joltune:review:c5_body_route_symmetry``.
+   * - C6
+     - Supply noise reaches the inputs through the nBuLay
+     - minor
+     - Not built yet. Row ``joltune:review:c6_nbulay_supply_coupling``.
+   * - C7
+     - Each device spans two wells, which the plan did not foresee
+     - minor
+     - Handled. This section records the change, and the structure-check
+       tests remove the A-B wall, the B-B wall and a frame side in turn.
+
+C1 The first size is too small for the offset row
+-------------------------------------------------
+
+Each input device has 2.4 um2 of gate area. With the mismatch coefficients of
+the kit this gives a threshold mismatch of about 3.6 mV for the nmos pair and
+2.0 mV for the pmos pair. Seen from the body, with gmb/gm near 0.3, that is
+about 12 and 7 mV, and the two pairs together give a 3-sigma offset near
+21 mV against the 10 mV stretch row. The layout checks its size only against
+its own generated schematic, so a size that the sizer changes would not be
+noticed.
+
+The sizer must give each input device about 10 um2 or more (for example four
+fingers of W = 1 um and L = 5 um), and the layout generator must take its sizes
+from the sizer, with a test that the two agree. The offset bench then runs 40
+and 500 samples.
+
+C2 The isolbox model fails or miscounts at the drawn well size
+--------------------------------------------------------------
+
+The kit's isolbox model takes the size of the NWell ring, not of the p-well.
+Given the drawn p-well of 10.5 by 1.75 um, its inner area is negative and
+ngspice cannot find the operating point. Given 2.1 um more in each direction,
+one well loads its input by 24.6 fF at tt, 27 C, so the two wells of each
+input add about 49 fF. Four isolbox instances would also count the
+nBuLay-to-substrate diode four times, while only one region exists, and
+nothing models the n-well junctions of ``ota_input_p``. With these, each
+input carries about 80 fF.
+
+The benches place one isolbox per well with w and l of the p-well plus 2.1 um,
+one diode for the shared nBuLay, and one n-well diode per pmos well. A test
+compares the well capacitance of the bench with a hand calculation from area
+and perimeter. This extends P2.
+
+C3 Dummies on the rail load the inputs
+--------------------------------------
+
+A dummy has its gate, source and drain on the rail and its body on the input.
+It adds about 1.4 fF (nmos) or 1.8 fF (pmos) to the input, and about 13 fF per
+input over both cells, as much as the active fingers. Its junctions are forward
+biased by about 0.25 V, like those of the active devices, which roughly doubles
+the emitter area of the vertical bipolar devices under each well. The kit's
+diode models have no bipolar action, so no bench can show this current.
+
+Tying the dummy's gate to the body net is not enough, because its inner
+diffusion is the source of the active finger. With the gate at the input and
+the source on the rail, the dummy would conduct. A dummy with a diffusion of
+its own, wholly on the body net, or a poly dummy over field, would remove the
+load. It is not drawn yet.
+
+C4 The A wells sit at the edges of the nBuLay, the B wells in its middle
+------------------------------------------------------------------------
+
+The outer A wells border the NWell frame and the guard ring, while the two B
+wells share a 0.62 um wall. Edge effects of the NWell and the nBuLay are
+therefore systematic between ``inp`` and ``inn``. A B B A does not cancel them,
+and Monte Carlo does not show them.
+
+A dummy well at each end of the row (D A B B A D), or equal distances to the
+frame, the walls and the nBuLay edge on both sides of every well, would remove
+the difference. The structure check would then compare those distances for
+each well.
+
+C5 The two body routes differ
+-----------------------------
+
+The ``inp`` line on Metal3 runs the whole row above the ``inn`` strip on
+Metal2. This couples the inputs by about 1 fF and gives ``inp`` more wire
+capacitance than ``inn``. The DC rows are not affected, but CMRR at AC and the
+unity-gain step are. Both bodies should be routed on the same metal with a
+mirrored crossing at the centre. After extraction, the two input capacitances
+should agree within 2 %.
+
+C6 Supply noise reaches the inputs through the nBuLay
+-----------------------------------------------------
+
+The shared nBuLay is tied to ``vdd`` and couples to each input through about
+49 fF. Supply noise is rejected only while the A and B wells match, which C4
+weakens. The specification has no PSRR row. The datasheet must state this
+coupling from an AC run with the source on ``vdd``.
