@@ -349,13 +349,13 @@ Metal3 and the B bodies on Metal2. ``ota_input_p`` has four n-wells of 10.44 by
 1.51 um in the same order. The well sizes were measured on the GDS from
 ``make``.
 
-This change to the plan was reviewed against the plan and the specification
-alone. The review found that the centroids of A and B coincide and that a
-linear gradient cancels, and that the junction leakage of the wells is far
-below the 60 nA supply row. It found the cases below. The figures of C1 and C3
-are estimates and short ngspice runs made for the review, which are not kept in
-the project. The two isolbox figures of C2 were run again at tt, 27 C with the
-kit's isolbox model.
+The change was read against the plan and the limits of the specification,
+with nothing else given. From the equal pitch of A B B A, the centroids of A
+and B coincide and a linear gradient cancels. The junction leakage of the
+wells is far below the 60 nA supply row. The cases below remain. The figures of
+C1 and C3 are estimates and short ngspice runs made for that reading, which are
+not kept in the project. The two isolbox figures of C2 were run again at tt,
+27 C with the kit's isolbox model.
 
 .. list-table::
    :header-rows: 1
