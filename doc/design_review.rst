@@ -5,7 +5,10 @@ Design review
 The plan of joltune was reviewed before design work began, and nine faults
 (R1 to R9) were found in it. Two more (P1 and P2) were measured on this machine
 with an nmos drawn in its own isolated p-well. Each fault is fixed in the plan,
-and no requirement was eased. Equation numbers refer to "On the Feasibility of
+and no requirement was eased. The figures of R1 to R9 are those of "Design
+review of the architecture", where they were shown with hand calculations and
+single ngspice operating points on the kit's models. They have not been run
+again in this project. Equation numbers refer to "On the Feasibility of
 Cascode and Regulated Cascode Amplifier Stages in ULV Circuits Exploiting MOS
 Transistors in Deep Subthreshold Operation".
 
@@ -263,7 +266,7 @@ Second review
 =============
 
 A later reading of the plan found four more cases. Nothing was simulated for
-them. None of the parts concerned is built yet (the trim, the benches and the
+them, and their figures are estimates from that reading. None of the parts concerned is built yet (the trim, the benches and the
 timer), so each rule stands as a pending row.
 
 .. list-table::

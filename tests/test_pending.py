@@ -29,6 +29,7 @@ NOT_BUILT = {
     "joltune:fault:bias_mirror_w4": "tests/faults/bias_mirror_w4.patch",
     "joltune:fault:cascode_l_past_tolerance": "tests/faults/cascode_l_past_tolerance.patch",
     "joltune:study:crossings": "doc/crossings.rst",
+    "joltune:sim:pool": "joltune/spice.py",
 }
 
 
