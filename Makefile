@@ -1,25 +1,37 @@
-PYTHON ?= python3
 export PDK ?= ihp-sg13g2
+
+# the package and its tests run in a virtual environment of their own
+SYSTEM_PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/.installed
 
 CELLS := ota_input_n ota_input_p
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all gds cells structure test signoff clean
+.PHONY: all setup gds cells structure test signoff clean
 
 all: gds structure
 
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 gds: $(GDS)
 
-build/gds/%.gds: joltune/layout/*.py
+build/gds/%.gds: joltune/layout/*.py | $(SETUP)
 	$(PYTHON) -m joltune draw $* --gds-dir build/gds --schematic-dir build/cells
 
 cells: gds
 	cp $(CELLS:%=build/cells/%.spice) cells/
 
-structure: gds
+structure: gds | $(SETUP)
 	$(PYTHON) -m joltune structure $(GDS)
 
-test:
+test: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds
