@@ -11,9 +11,9 @@ make
 make test
 ```
 
-`make` draws every cell into `build/gds/` and its schematic into `build/cells/`, then runs joltune's structure check on the GDS. `make test` runs the unit tests. `make cells` copies the generated schematics into `cells/`, where they are committed. `make signoff` runs the sign-off.
+`make` sets up a virtual environment in `.venv/` with the packages of `requirements.txt`, draws every cell into `build/gds/` and its schematic into `build/cells/`, then runs joltune's structure check on the GDS. `make test` runs the unit tests in the same environment, and sets it up first where `make` has not. `make cells` copies the generated schematics into `cells/`, where they are committed. `make signoff` runs the sign-off.
 
-The Python package needs Python 3.11 with the packages of `requirements.txt` (`python3 -m pip install -r requirements.txt`). The kit is taken from `PDK_ROOT`, and `PDK` is set to `ihp-sg13g2` by the Makefile. ngspice, Magic, Netgen and KLayout are used where they lie on the machine.
+The set-up needs Python 3.11 or newer with its `venv` module, and network access to PyPI the first time. Set `SYSTEM_PYTHON` to use another interpreter, or `VENV` to put the environment elsewhere. The commands below run in it, as `.venv/bin/python -m joltune ...`. The kit is taken from `PDK_ROOT`, and `PDK` is set to `ihp-sg13g2` by the Makefile. ngspice, Magic, Netgen and KLayout are used where they lie on the machine.
 
 ## Sign-off
 
@@ -34,6 +34,20 @@ The generators are `joltune/layout/input_pair.py` and the primitives in `joltune
 
 ## Structure check
 
-`python3 -m joltune structure FILE.gds ...` fails when a guard ring is missing or open, a dummy is missing, an isolated well is shared or open, or the centroids of the two devices of the pair differ by more than one grid step. It stands in where the extraction cannot see a fault (see `signoff/pending`).
+`.venv/bin/python -m joltune structure FILE.gds ...` reads each GDS and prints one line per finding. It stands in where the kit's DRC deck or the extraction cannot see a fault (see the `tool:` rows of `signoff/pending`). A file fails when:
 
-Two faults are planted in it by `signoff run signoff/ota.toml`: `tests/faults/guard_ring_deleted.patch` leaves out one side of the guard ring, and `tests/faults/dummy_deleted.patch` leaves out the gate of the left dummy of every row. Each patch is applied to a copy of the project, the cells are drawn again with `make -B gds`, and `make structure` must fail there with the finding that names the fault.
+- its top cell is not a cell that joltune draws, or not the cell that the file is named after
+- a guard ring is missing, open, split into several holes or crossed by a gate, or does not reach its net through Cont, metal and via (a p+ substrate ring must reach the label `vss`, an n+ ring in NWell the label `vdd`)
+- a dummy is missing at a row end
+- a gate lies outside its well, or an isolated well is open, shared by two rows or two taps, or has no body tap
+- a Cont, Via1 or Via2 is not exactly its rule's square (Cnt.a, V1.a, Vn.a), which the kit's deck checks only for square cuts
+- the centroids of the two devices of the pair differ by more than one grid step in x or y
+
+Four faults are planted in it by `signoff run signoff/ota.toml`. Each patch is applied to a copy of the project, the cells are drawn again with `make -B gds`, and `make structure` must fail there with the finding that names the fault.
+
+| patch | what it does | finding |
+|---|---|---|
+| `tests/faults/guard_ring_deleted.patch` | leaves out one side of the guard ring | guard ring open |
+| `tests/faults/dummy_deleted.patch` | leaves out the gate of the left dummy of every row | dummy missing |
+| `tests/faults/guard_ring_floating.patch` | leaves out the Metal2 strap and the two Via1 cuts that tie the ring of `ota_input_n` to `vss` | guard ring not tied to vss |
+| `tests/faults/contact_shrunk.patch` | draws every Cont 0.16 um wide and 0.04 um tall | Cont 0.160 x 0.040 um |
