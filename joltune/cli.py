@@ -13,7 +13,7 @@ def main(argv=None):
     draw.add_argument("cells", nargs="+")
     draw.add_argument("--gds-dir", default="build/gds")
     draw.add_argument("--schematic-dir", default="cells")
-    check = commands.add_parser("structure", help="check a GDS for rings, dummies, wells and centroids")
+    check = commands.add_parser("structure", help="check a GDS for rings and their ties, dummies, wells, cut sizes and centroids")
     check.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
 

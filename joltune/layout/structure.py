@@ -2,11 +2,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .tech import GRID, KitError, read_layer_map
+from .cells import CELLS
+from .tech import GRID, LAYER_NAMES, RULES, KitError, read_layer_map
 
 PORTS = ("inp", "inn")
 REGIONS = ("activ", "poly", "nwell", "nbulay", "psd", "cont")
 STACK = ("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5")
+CUTS = {"cont": "Cnt.a", "via1": "V1.a", "via2": "Vn.a"}
 
 
 class Sheet:
@@ -17,14 +19,23 @@ class Sheet:
         self.dbu = layout.dbu
         self.bbox = cell.bbox()
 
-        def read(key, kind):
-            index = layout.find_layer(*layers[key]) if key in layers else None
-            return kind(cell.begin_shapes_rec(index)) if index is not None else kind()
+        def find(key):
+            return layout.find_layer(*layers[key]) if key in layers else None
+
+        def read(key):
+            index = find(key)
+            return db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+
+        # a label only names a net of this cell when it lies in this cell
+        def texts(key):
+            index = find(key)
+            return db.Texts(cell.shapes(index)) if index is not None else db.Texts()
 
         for key in REGIONS:
-            setattr(self, key, read(key, db.Region).merged())
-        self.stack = [read(key, db.Region).merged() for key in STACK if key in layers]
-        self.labels = [read(f"{key}_text", db.Texts) for key in STACK[::2] if key in layers]
+            setattr(self, key, read(key))
+        self.stack = [read(key) for key in STACK if key in layers]
+        self.labels = [texts(f"{key}_text") for key in STACK[::2] if key in layers]
+        self.cuts = {key: read(key) for key in CUTS}
         self.gates = (self.poly & self.activ).merged()
         self.rows = self.activ.interacting(self.gates)
         taps = self.activ.not_interacting(self.gates).interacting(self.cont)
@@ -36,11 +47,25 @@ class Sheet:
         return f"({centre.x * self.dbu:.3f}, {centre.y * self.dbu:.3f})"
 
 
+def holes(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
+
+
+def rings(sheet):
+    """Tap diffusion closed around gates, each with the net it must reach."""
+    kinds = (((sheet.activ & sheet.psd) - sheet.nwell, "vss"), ((sheet.activ - sheet.psd) & sheet.nwell, "vdd"))
+    found = []
+    for diffusion, net in kinds:
+        for polygon in diffusion.each():
+            if any(not sheet.gates.inside(hole).is_empty() for hole in holes(polygon)):
+                found.append((polygon, net))
+    return found
+
+
 def guard_ring(sheet):
     ring = (sheet.activ & sheet.psd) - sheet.nwell
     for polygon in ring.each():
-        for index in range(polygon.holes()):
-            hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+        for hole in holes(polygon):
             if sheet.gates.not_inside(hole).is_empty():
                 return []
     if ring.is_empty() or not sheet.gates.bbox().inside(ring.bbox()):
@@ -49,9 +74,29 @@ def guard_ring(sheet):
     # the gates' side of the ring reaches the edge of its box through each gap
     box = db.Region(ring.bbox())
     gaps = (box - ring).interacting(sheet.gates).edges() & box.edges()
-    if gaps.is_empty():
-        return [f"guard ring open at {sheet.at(ring.bbox())}"]
-    return [f"guard ring open at {sheet.at(gap.bbox())}" for gap in gaps.merged().each()]
+    if not gaps.is_empty():
+        return [f"guard ring open at {sheet.at(gap.bbox())}" for gap in gaps.merged().each()]
+
+    # closed, yet no one hole holds every gate
+    enclosed, outline = db.Region(), db.Box()
+    for polygon in ring.each():
+        for hole in holes(polygon):
+            if not sheet.gates.inside(hole).is_empty():
+                enclosed.insert(hole)
+                outline += polygon.bbox()
+    findings = [f"gate on the guard ring at {sheet.at(gate.bbox())}"
+                for gate in sheet.gates.not_inside(enclosed).each()]
+    if enclosed.count() > 1:
+        findings.append(f"guard ring split into {enclosed.count()} holes at {sheet.at(outline)}")
+    return findings
+
+
+def ties(sheet):
+    findings = []
+    for polygon, net in rings(sheet):
+        if net not in nets(sheet, db.Region(polygon)):
+            findings.append(f"guard ring not tied to {net} at {sheet.at(polygon.bbox())}")
+    return findings
 
 
 def dummies(sheet):
@@ -107,10 +152,10 @@ def wells(sheet):
     return findings, found
 
 
-def ports(sheet, taps):
-    """Port names reached from body taps through Cont and the metal and via stack."""
+def nets(sheet, diffusion):
+    """Label names reached from diffusion through Cont and the metal and via stack."""
     metals, vias = sheet.stack[0::2], sheet.stack[1::2]
-    reached = [metals[0].interacting(sheet.cont.interacting(taps))] + [db.Region() for _ in metals[1:]]
+    reached = [metals[0].interacting(sheet.cont.interacting(diffusion))] + [db.Region() for _ in metals[1:]]
     count = None
     while count != sum(region.count() for region in reached):
         count = sum(region.count() for region in reached)
@@ -122,7 +167,24 @@ def ports(sheet, taps):
     names = set()
     for texts, metal in zip(sheet.labels, reached):
         names.update(text.string for text in texts.interacting(metal).each())
-    return sorted(names & set(PORTS))
+    return names
+
+
+def cut_sizes(sheet):
+    findings = []
+    for key, rule in CUTS.items():
+        layer = LAYER_NAMES[key].split(".")[0]
+        size = RULES[rule]
+        side = int(round(size / sheet.dbu))
+        limit = f"rule {rule} is {size:.3f} um square"
+        for polygon in sheet.cuts[key].each():
+            box = polygon.bbox()
+            if not polygon.is_box():
+                findings.append(f"{layer} not rectangular at {sheet.at(box)}, {limit}")
+            elif box.width() != side or box.height() != side:
+                drawn = f"{box.width() * sheet.dbu:.3f} x {box.height() * sheet.dbu:.3f} um"
+                findings.append(f"{layer} {drawn} at {sheet.at(box)}, {limit}")
+    return findings
 
 
 def centroid(region):
@@ -142,7 +204,7 @@ def centroids(sheet, found, dummy_gates):
     devices = {port: db.Region() for port in PORTS}
     for polygon, gates, taps in found:
         where = sheet.at(polygon.bbox())
-        reached = ports(sheet, taps) if not taps.is_empty() else None
+        reached = sorted(nets(sheet, taps) & set(PORTS)) if not taps.is_empty() else None
         if reached is None:
             findings.append(f"no body tap in the well at {where}")
         elif not reached:
@@ -172,13 +234,14 @@ def check_layout(layout, layers=None):
     if len(tops) != 1:
         return None, ["holds no cell" if not tops else f"holds {len(tops)} top cells, not one"]
     sheet = Sheet(layout, tops[0], layers or read_layer_map())
+    findings = [] if sheet.name in CELLS else [f"top cell {sheet.name} is not a known cell"]
     if sheet.gates.is_empty():
-        return sheet.name, ["has no gates"]
+        return sheet.name, findings + ["has no gates"]
 
-    findings = guard_ring(sheet)
+    findings += guard_ring(sheet) + ties(sheet)
     dummy_findings, dummy_gates = dummies(sheet)
     well_findings, found = wells(sheet)
-    findings += dummy_findings + well_findings
+    findings += dummy_findings + well_findings + cut_sizes(sheet)
     return sheet.name, findings + centroids(sheet, found, dummy_gates)
 
 
@@ -195,6 +258,8 @@ def check_file(path, layers=None):
         name, findings = check_layout(layout, layers)
     except KitError as error:
         return path.stem, [f"cannot map layers: {error}"]
+    if name is not None and name != path.stem:
+        findings = [f"top cell {name} does not match the file name {path.name}"] + findings
     return name or path.stem, findings
 
 
