@@ -111,7 +111,7 @@ def via1_row(canvas, x0, x1, y):
 
 
 def tie_strip(canvas, x0, x1, y0, p_type, psd_grow=None):
-    """A tap of one contact row: Activ, Cont and Metal1, with pSD for p+."""
+    """Draw a tap of one contact row (Activ, Cont, Metal1, and pSD for p+) and return its Metal1 box."""
     activ = canvas.rect("activ", x0, y0, x1, y0 + TIE)
     enclosure = RULES["Cnt.c"]
     contacts(canvas, activ.grown(-enclosure))
@@ -124,7 +124,7 @@ def tie_strip(canvas, x0, x1, y0, p_type, psd_grow=None):
 
 
 def guard_ring(canvas, inner):
-    """A closed p+ substrate ring just outside the inner box; returns its outer box."""
+    """Draw a closed p+ substrate ring around the inner box and return the ring's outer box."""
     outer = inner.grown(TIE)
     pieces = [
         Box(outer.x0, outer.y0, outer.x1, inner.y0),
@@ -163,9 +163,10 @@ class Row:
 
 
 def mos_row(canvas, x0, y0, width, length, fingers, p_type):
-    """Draw a row Dummy S G D G S ... S Dummy with fingers gates sharing drains.
+    """Draw one diffusion row, dummy S G D G S ... S dummy, whose fingers share their drains.
 
-    Returns the strips (Metal1 boxes over each diffusion contact column) by role.
+    Returns a Row with the Activ box, the gate and dummy boxes, the contact columns of the
+    sources, drains and row ends, and the Metal1 pads of the gates.
     """
     if fingers < 2 or fingers % 2:
         raise LayoutError(f"a row needs an even number of fingers, not {fingers}")
@@ -267,9 +268,10 @@ def via_stack(canvas, x, y, bottom="metal1", top="metal3"):
 
 
 def isolated_wells(canvas, activ_boxes, tie_y):
-    """Isolated p-wells: one nBuLay under all, an NWell frame with a hole around each Activ box.
+    """Draw one isolated p-well around each Activ box, over a shared nBuLay inside one NWell frame.
 
-    The frame is tied to vdd by an N+ strip along its top at tie_y; returns that strip's metal.
+    The frame is tied by an N+ strip along its top at tie_y. Returns that strip's Metal1 box,
+    where the cell takes vdd.
     """
     grow = RULES["nmosi.b"]
     hole = RULES["nmosi.c"]

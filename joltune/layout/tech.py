@@ -7,53 +7,37 @@ GRID = 0.005
 
 # design rules in um, keyed by the kit's rule name
 RULES = {
-    "Act.a": 0.15,     # Activ width
-    "Act.b": 0.21,     # Activ space
-    "Act.c": 0.23,     # Activ extension past a gate
-    "Gat.a": 0.13,     # GatPoly width
-    "Gat.b": 0.18,     # GatPoly space
     "Gat.c": 0.18,     # GatPoly end cap past Activ
     "Gat.d": 0.07,     # GatPoly space to Activ
-    "Cnt.a": 0.16,     # Cont size
+    "Cnt.a": 0.16,     # Cont size, square
     "Cnt.b": 0.18,     # Cont space
     "Cnt.c": 0.07,     # Activ enclosure of Cont
-    "Cnt.d": 0.07,     # GatPoly enclosure of Cont
-    "Cnt.e": 0.14,     # Cont on GatPoly space to Activ
     "Cnt.f": 0.11,     # Cont on Activ space to GatPoly
-    "Cnt.g1": 0.09,    # pSD space to Cont on N+ Activ
-    "M1.a": 0.16,      # Metal1 width
     "M1.b": 0.18,      # Metal1 space
     "M1.c1": 0.05,     # Metal1 end cap over Cont
     "M1.d": 0.09,      # Metal1 area, um2
-    "V1.a": 0.19,      # Via1 size
+    "V1.a": 0.19,      # Via1 size, square
     "V1.b": 0.22,      # Via1 space
     "V1.c1": 0.05,     # Metal1 end cap over Via1
-    "M2.a": 0.20,      # Metal2 width
-    "M2.b": 0.21,      # Metal2 space
     "M2.c1": 0.05,     # Metal2 end cap over Via1
-    "Vn.a": 0.19,      # Via2 size
-    "Vn.b": 0.22,      # Via2 space
-    "Mn.a": 0.20,      # Metal3 width
+    "Vn.a": 0.19,      # Via2 size, square
     "Mn.c1": 0.05,     # Metal end cap over Via2
     "Mn.d": 0.144,     # Metal2 and Metal3 area, um2
     "pSD.a": 0.31,     # pSD width
     "pSD.c": 0.18,     # pSD enclosure of P+ Activ in NWell
     "pSD.c1": 0.03,    # pSD enclosure of P+ Activ in PWell
-    "pSD.d": 0.18,     # pSD space to N+ Activ in PWell
     "pSD.d1": 0.03,    # pSD space to N+ Activ in NWell
     "pSD.i": 0.30,     # pSD enclosure of a PFET gate
     "pSD.j": 0.30,     # pSD space to an NFET gate
     "NW.a": 0.62,      # NWell width
     "NW.b1": 1.80,     # PWell width between NWells of different nets
     "NW.c": 0.31,      # NWell enclosure of P+ Activ
-    "NW.d": 0.31,      # NWell space to N+ Activ outside it
     "NW.e": 0.24,      # NWell enclosure of an NWell tie
     "NW.f": 0.24,      # NWell space to a substrate tie
     "NBL.f": 0.50,     # nBuLay space to unrelated P+ Activ
     "nmosi.b": 1.24,   # nBuLay enclosure of isolated-well Activ
     "nmosi.c": 0.39,   # NWell space to isolated-well Activ
     "nmosi.d": 0.62,   # NWell over nBuLay ring width
-    "LU.d": 6.0,       # tie Activ extension past its last Cont
 }
 
 LAYER_NAMES = {
@@ -74,7 +58,6 @@ LAYER_NAMES = {
     "metal3": "Metal3.drawing",
     "metal3_pin": "Metal3.pin",
     "metal3_text": "Metal3.text",
-    "boundary": "prBoundary.drawing",
 }
 
 
