@@ -17,8 +17,8 @@ each end on the rail. The four isolated p-wells of ``ota_input_n`` measure
 10.44 by 1.51 um. A p+ guard ring tied to ``vss`` surrounds each cell.
 
 In ``signoff run signoff/ota.toml`` the drc, lvs and pex items of both cells
-pass, and the planted faults ``guard_ring_deleted`` and ``dummy_deleted`` are
-caught by the structure check. The run ends in SIGNOFF OPEN, because the OTA's
+pass, and the four planted faults of the structure check (``guard_ring_deleted``,
+``dummy_deleted``, ``guard_ring_floating`` and ``contact_shrunk``) are caught. The run ends in SIGNOFF OPEN, because the OTA's
 rows are not built, and only SIGNOFF PASS is signed off. The structure check
 of joltune reads the GDS and fails on an open or missing guard ring, a ring not
 tied to ``vss``, a missing dummy, a shared or open isolated well, a cut that is
@@ -82,7 +82,7 @@ simulated, and their figures are estimates.
      - major
      - Robust targets bring the total near 20 nA, and every layout or sizing
        fault has ``build = "make ota"``.
-     - Partly built. The two structure-check faults of ``signoff run
+     - Partly built. The four structure-check faults of ``signoff run
        signoff/ota.toml`` redraw with ``make -B gds``. Row
        ``joltune:review:r5_fault_build``.
    * - R6
