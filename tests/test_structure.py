@@ -239,20 +239,16 @@ def gates_of_row(layout, index):
     return sorted(gates.each(), key=lambda gate: gate.bbox().left)
 
 
-def test_pmos_gate_outside_n_well(drawn):
-    layout = load(drawn, "ota_input_p")
+@pytest.mark.parametrize("name, layer, wells, message", [
+    ("ota_input_p", "nwell", n_wells, "pmos gate outside an n-well"),
+    ("ota_input_n", "nbulay", isolated, "nmos gate outside an isolated well"),
+])
+def test_gate_outside_its_well(drawn, name, layer, wells, message):
+    layout = load(drawn, name)
     gates = gates_of_row(layout, 0)
-    replace(layout, "nwell", region(layout, "nwell") - db.Region(n_wells(layout)[0]))
+    replace(layout, layer, region(layout, layer) - db.Region(wells(layout)[0]))
     found = [finding for finding in findings(layout) if "outside" in finding]
-    assert sorted(found) == sorted(f"pmos gate outside an n-well at {at(layout, gate.bbox())}" for gate in gates)
-
-
-def test_nmos_gate_outside_isolated_well(drawn):
-    layout = load(drawn, "ota_input_n")
-    gates = gates_of_row(layout, 0)
-    replace(layout, "nbulay", region(layout, "nbulay") - db.Region(isolated(layout)[0]))
-    found = [finding for finding in findings(layout) if "outside" in finding]
-    assert sorted(found) == sorted(f"nmos gate outside an isolated well at {at(layout, gate.bbox())}" for gate in gates)
+    assert sorted(found) == sorted(f"{message} at {at(layout, gate.bbox())}" for gate in gates)
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
