@@ -273,7 +273,8 @@ One well per device cannot give a common centroid in a single row, hence the
 split into A B B A. The change was read against the plan and the
 specification. The figures of C1 and C3 are estimates and short ngspice runs
 that are not kept in the project. The two isolbox figures of C2 were run again
-at tt, 27 C.
+at tt, 27 C in a scratch ngspice run of the kit's isolbox model, whose deck is
+not kept either.
 
 Each input device has 2.4 um2 of gate. The kit's mismatch coefficients give
 about 3.6 mV of threshold mismatch for the nmos pair and 2.0 mV for the pmos
@@ -353,7 +354,9 @@ Review of the landed input cells
 
 A review of the cells as taken through ``signoff run signoff/ota.toml`` found
 the cases below. L1 and L2 were run on a changed ``ota_input_n`` (L2 with
-``--only drc,lvs``), and the L3 figures come from the extracted netlists. The
+``--only drc,lvs``), and the L3 figures and the dummy junction areas come from
+the pex netlists of a whole ``signoff run signoff/ota.toml`` on the cells as
+drawn today, with W = 0.3 um, L = 2 um and four fingers per device. The
 L4 figure comes from the review. The kit's models have junction diodes but no
 bipolar action, so a scratch ngspice operating point at ff, 80 C (deck not
 kept) gave only the junction current at 0.5 V of forward body bias: 3.3 nA for
