@@ -8,10 +8,11 @@ SETUP := $(VENV)/.installed
 
 CELLS := ota_input_n ota_input_p
 GDS := $(CELLS:%=build/gds/%.gds)
+FIT := build/fit/.fitted
 
-.PHONY: all setup gds cells structure test signoff clean
+.PHONY: all setup gds cells structure fit study test signoff clean
 
-all: gds structure
+all: gds structure fit
 
 setup: $(SETUP)
 
@@ -31,7 +32,16 @@ cells: gds
 structure: gds | $(SETUP)
 	$(PYTHON) -m joltune structure $(GDS)
 
-test: | $(SETUP)
+fit: $(FIT)
+
+$(FIT): joltune/model/*.py joltune/spice.py joltune/kit.py | $(SETUP)
+	$(PYTHON) -m joltune fit --out build/fit
+	touch $@
+
+study: $(FIT)
+	$(PYTHON) -m joltune study --fits build/fit --doc doc
+
+test: $(FIT) | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds

@@ -1,8 +1,7 @@
-import os
 import re
-from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from ..kit import KIT, KitError, kit_root
+
 GRID = 0.005
 
 # design rules in um, keyed by the kit's rule name
@@ -59,20 +58,6 @@ LAYER_NAMES = {
     "metal3_pin": "Metal3.pin",
     "metal3_text": "Metal3.text",
 }
-
-
-class KitError(Exception):
-    pass
-
-
-def kit_root(kit=KIT):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    path = Path(root) / kit
-    if not path.is_dir():
-        raise KitError(f"kit {kit} is not installed under {root}")
-    return path
 
 
 def read_layer_map(kit=KIT):

@@ -1,0 +1,110 @@
+import numpy as np
+
+from .device import saturation_voltage
+from .sweep import VDD, VDS_BODY
+
+GAIN_DB = 3.0                       # eq. 9 against ngspice's gm/gds
+GAIN_IC = 0.01                      # weak-inversion bias of the gain check
+GAIN_VDS = tuple(round(0.05 * k, 2) for k in range(1, 11))
+REGION = 0.10                       # relative error of gm/ID and gmb/ID
+REGION_IC = (0.01, 0.3, 3.0)
+REGION_VBS = (0.0, VDD / 2)
+GATE_MV = 5.0                       # gate voltage error at equal current
+GATE_IC = (0.01, 10.0)
+GATE_VDS = 0.1                      # least Vds of the gate check, V, and never below Vds,sat
+
+
+class CheckError(Exception):
+    pass
+
+
+def nearest(values, target):
+    """Index of the value nearest to target on a log scale; the first of a tie."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or np.any(values <= 0):
+        raise CheckError("a current that is not positive cannot be placed on a log scale")
+    return int(np.argmin(np.abs(np.log(values / target))))
+
+
+def worst(errors):
+    """The error of largest magnitude, kept with its sign; the first of a tie."""
+    errors = list(errors)
+    if not errors:
+        raise CheckError("no errors to take the worst of")
+    return max(errors, key=abs)
+
+
+def select(table, **where):
+    mask = np.ones(len(table["vgs"]), dtype=bool)
+    for key, value in where.items():
+        mask &= np.isclose(table[key], value, atol=1e-6)
+    if not mask.any():
+        raise CheckError(f"no sweep point at {where}")
+    return mask
+
+
+def gain(sub, region, sweeps, ut):
+    """Eq. 9 against ngspice's gm/gds at 10 Vds points, at the grid Vgs nearest IC = 0.01."""
+    table = sweeps["vgs_vds"]
+    row = select(table, vds=VDS_BODY)
+    index = nearest(table["ids"][row] / region.specific_current, GAIN_IC)
+    vgs = float(table["vgs"][row][index])
+    ic = float(table["ids"][row][index] / region.specific_current)
+
+    points = []
+    for vds in GAIN_VDS:
+        at = np.nonzero(select(table, vgs=vgs, vds=vds))[0][0]
+        gm, gds = table["gm"][at], table["gds"][at]
+        if gm <= 0 or gds <= 0:
+            raise CheckError(f"ngspice gives gm {gm:g} S and gds {gds:g} S at vgs {vgs} V, vds {vds} V")
+        fitted = 20 * np.log10(sub.gain(vds, ut))
+        simulated = 20 * np.log10(gm / gds)
+        points.append([vds, float(fitted), float(simulated), float(fitted - simulated)])
+    return {"vgs": vgs, "ic": ic, "points": points, "worst_db": worst(p[3] for p in points)}
+
+
+def region(model, sweeps, ut):
+    """All-region gm/ID and gmb/ID against ngspice at three inversion levels and two body biases."""
+    table = sweeps["vgs_vbs"]
+    points = []
+    for vbs in REGION_VBS:
+        row = select(table, vbs=vbs)
+        currents = table["ids"][row]
+        for target in REGION_IC:
+            index = nearest(currents / model.specific_current, target)
+            vgs = float(table["vgs"][row][index])
+            current = currents[index]
+            gm_id, gmb_id, _ = model.small_signal(vgs, VDS_BODY, vbs, ut)
+            simulated_gm = table["gm"][row][index] / current
+            simulated_gmb = table["gmb"][row][index] / current
+            points.append({"ic": float(current / model.specific_current), "vgs": vgs, "vbs": vbs,
+                           "gm_id": [float(gm_id), float(simulated_gm)],
+                           "gmb_id": [float(gmb_id), float(simulated_gmb)],
+                           "gm_error": float(gm_id / simulated_gm - 1),
+                           "gmb_error": float(gmb_id / simulated_gmb - 1)})
+    return {"points": points,
+            "worst_gm": worst(p["gm_error"] for p in points),
+            "worst_gmb": worst(p["gmb_error"] for p in points)}
+
+
+def gate_error(model, sweeps, ut, scale=1.0):
+    """Largest gate voltage error in mV at equal current, over IC 0.01 to 10 in saturation."""
+    errors = []
+    for name in ("vgs_vds", "vgs_vbs"):
+        table = sweeps[name]
+        modelled = scale * model.current(table["vgs"], table["vds"], table["vbs"], ut)
+        ic = modelled / (scale * model.specific_current)
+        inside = (ic >= GATE_IC[0]) & (ic <= GATE_IC[1])
+        saturated = table["vds"] >= np.maximum(GATE_VDS, saturation_voltage(np.where(inside, ic, 1.0), ut))
+        mask = inside & saturated & (table["ids"] > 0)
+        if not mask.any():
+            raise CheckError("no sweep point in the gate check's range")
+        gm_id = table["gm"][mask] / table["ids"][mask]
+        errors.extend(1e3 * np.log(modelled[mask] / table["ids"][mask]) / gm_id)
+    return float(worst(errors))
+
+
+def device(geometry, sub, model, sweeps, ut):
+    return {"gain": gain(sub, model, sweeps, ut),
+            "region": region(model, sweeps, ut),
+            "gate_mv": gate_error(model, sweeps, ut)}

@@ -1,0 +1,166 @@
+from dataclasses import asdict, dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+from scipy.special import lambertw
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+SATURATION = 0.95
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+@dataclass(frozen=True)
+class Body:
+    """Threshold shift from the body, with a body coefficient that falls with gate-to-body voltage.
+
+    gmb/gm is `coefficient + slope * (vbs - gate)` at low current, where `gate`
+    follows vgs in weak inversion and stops at `knee` once the channel inverts."""
+    coefficient: float
+    slope: float
+    knee: float
+    width: float
+
+    def gate(self, vgs):
+        return vgs - self.width * np.logaddexp(0.0, (vgs - self.knee) / self.width)
+
+    def shift(self, vgs, vbs):
+        return vbs * (self.coefficient + self.slope * (vbs / 2 - self.gate(vgs)))
+
+    def shift_vgs(self, vgs, vbs):
+        return -vbs * self.slope / (1 + np.exp((vgs - self.knee) / self.width))
+
+    def shift_vbs(self, vgs, vbs):
+        return self.coefficient + self.slope * (vbs - self.gate(vgs))
+
+
+@dataclass(frozen=True)
+class Subthreshold:
+    """Eq. 2 of the regulated-cascode paper with the body term."""
+    i0: float          # A per square at vgs = vth
+    n: float
+    dibl: float
+    vth: float
+    body: Body
+    squares: float     # W/L
+
+    def current(self, vgs, vds, vbs, ut):
+        vgs, vds, vbs = map(np.asarray, (vgs, vds, vbs))
+        drive = (vgs - self.vth + self.body.shift(vgs, vbs) + self.dibl * vds) / (self.n * ut)
+        return self.i0 * self.squares * np.exp(drive) * triode(vds, ut)
+
+    def gain(self, vds, ut):
+        return intrinsic_gain(vds, self.n, self.dibl, ut)
+
+    def gmb_id(self, vgs, vbs, ut):
+        return self.body.shift_vbs(vgs, vbs) / (self.n * ut)
+
+
+@dataclass(frozen=True)
+class AllRegion:
+    """Charge-based EKV interpolation with the DIBL and body terms of the eq. 2 fit."""
+    specific_current: float
+    vth: float
+    n: float
+    dibl: float
+    body: Body
+
+    def drives(self, vgs, vds, vbs, ut):
+        vgs, vds, vbs = map(np.asarray, (vgs, vds, vbs))
+        forward = (vgs - self.vth + self.body.shift(vgs, vbs) + self.dibl * vds) / (self.n * ut)
+        return forward, forward - vds / ut
+
+    def current(self, vgs, vds, vbs, ut):
+        forward, reverse = self.drives(vgs, vds, vbs, ut)
+        return self.specific_current * (charge_current(charge(forward)) - charge_current(charge(reverse)))
+
+    def inversion(self, vgs, vds, vbs, ut):
+        forward, _ = self.drives(vgs, vds, vbs, ut)
+        return charge_current(charge(forward))
+
+    def small_signal(self, vgs, vds, vbs, ut):
+        """gm/ID, gmb/ID and gds/ID in 1/V."""
+        forward, reverse = self.drives(vgs, vds, vbs, ut)
+        qf, qr = charge(forward), charge(reverse)
+        current = charge_current(qf) - charge_current(qr)
+        nut = self.n * ut
+        gm = (qf - qr) * (1 + self.body.shift_vgs(vgs, vbs)) / nut
+        gmb = (qf - qr) * self.body.shift_vbs(vgs, vbs) / nut
+        gds = (qf - qr) * self.dibl / nut + qr / ut
+        return gm / current, gmb / current, gds / current
+
+    def gate_voltage(self, ic, vds, vbs, ut, low=-1.0, high=2.0):
+        """vgs at which the forward inversion coefficient is ic."""
+        target = np.log(ic)
+        return brentq(lambda vgs: np.log(self.inversion(vgs, vds, vbs, ut)) - target, low, high,
+                      xtol=1e-9)
+
+
+def charge(drive):
+    """Normalised mobile charge q from (VP - V)/UT = 2q + ln q."""
+    drive = np.asarray(drive, dtype=float)
+    return np.real(lambertw(2 * np.exp(np.minimum(drive, 600.0)))) / 2
+
+
+def charge_current(q):
+    return q * q + q
+
+
+def triode(vds, ut):
+    return -np.expm1(-np.asarray(vds) / ut)
+
+
+def intrinsic_gain(vds, n, dibl, ut):
+    """Eq. 9: gm/gds of a weak-inversion device."""
+    tail = np.exp(-np.asarray(vds) / ut)
+    alpha = dibl / n
+    return (1 - tail) / (n * (alpha + (1 - alpha) * tail))
+
+
+def saturation_voltage(ic, ut):
+    """Vds at which the current reaches 95% of its saturated value, eq. 3 and 4 in all regions.
+
+    The forward charge sets the inversion coefficient; DIBL enters through it,
+    because ic is taken at the operating point. Weak inversion gives UT ln 20."""
+    ic = np.asarray(ic, dtype=float)
+    forward = (np.sqrt(1 + 4 * ic) - 1) / 2
+    reverse = (np.sqrt(1 + 4 * (1 - SATURATION) * ic) - 1) / 2
+    return ut * (2 * (forward - reverse) + np.log(forward / reverse))
+
+
+def vdd_min(vth, underdrive, vdsat):
+    """Eq. 14."""
+    return vth - underdrive + 2 * vdsat
+
+
+def cascode_margin_db(vds, n, dibl, ut):
+    """Eq. 11 in dB: A0(Vds)^2 over A0(2 Vds); positive where the cascode wins."""
+    return 20 * np.log10(intrinsic_gain(vds, n, dibl, ut) ** 2 / intrinsic_gain(2 * vds, n, dibl, ut))
+
+
+def crossover(n, dibl, ut, high=1.0, steps=2000):
+    """Least Vds at which the cascode beats one device at equal headroom (eq. 12), or None."""
+    if dibl <= 0:
+        return None
+    grid = np.linspace(high / steps, high, steps)
+    margin = cascode_margin_db(grid, n, dibl, ut)
+    above = np.nonzero(margin > 0)[0]
+    if len(above) == 0:
+        return None
+    first = above[0]
+    if first == 0:
+        return float(grid[0])
+    return brentq(lambda v: cascode_margin_db(v, n, dibl, ut), grid[first - 1], grid[first], xtol=1e-9)
+
+
+def as_dict(model):
+    return asdict(model)
+
+
+def from_dict(kind, values):
+    values = dict(values)
+    values["body"] = Body(**values["body"])
+    return {"subthreshold": Subthreshold, "all_region": AllRegion}[kind](**values)

@@ -1,0 +1,65 @@
+from .check import GAIN_DB, GATE_MV, REGION
+from .sweep import TYPES, WIDTHS
+
+NARROW = min(WIDTHS)
+
+
+def worst_device(entries, figure):
+    """(name, value) of the device whose figure is largest in magnitude; the first of a tie."""
+    entries = list(entries)
+    if not entries:
+        raise ValueError("no devices to take the worst of")
+    return max(((name, figure(entry)) for name, entry in entries), key=lambda item: abs(item[1]))
+
+
+def gain(entry):
+    return entry["checks"]["gain"]["worst_db"]
+
+
+def region(entry):
+    checks = entry["checks"]["region"]
+    return max(checks["worst_gm"], checks["worst_gmb"], key=abs)
+
+
+def gate(entry):
+    return entry["checks"]["gate_mv"]
+
+
+def corner(result):
+    """Worst figure of each check and type at one corner, with the device that sets it."""
+    rows = {}
+    for kind in TYPES:
+        entries = [(name, e) for name, e in result["devices"].items() if e["type"] == kind]
+        narrow = [(name, e) for name, e in entries if e["width"] == NARROW]
+        rows[kind] = {
+            "gain_db": worst_device(entries, gain),
+            "gain_misses": sum(abs(gain(e)) > GAIN_DB for _, e in entries),
+            "region": worst_device(entries, region),
+            "narrow_mv": worst_device(narrow, gate),
+            "devices": len(entries),
+        }
+    return rows
+
+
+def misses(results):
+    """{pending key: figure text} for every check past its limit."""
+    found = {}
+    for name, result in results.items():
+        rows = corner(result)
+        failing = [kind for kind in TYPES if abs(rows[kind]["gain_db"][1]) > GAIN_DB]
+        if failing:
+            device, value = worst_device([rows[k]["gain_db"] for k in failing], lambda v: v)
+            counts = ", ".join(f"{rows[k]['gain_misses']} of {rows[k]['devices']} {k}" for k in failing)
+            found[f"joltune:model:gain_fit_{name}"] = (
+                f"eq. 9 lies {value:+.1f} dB from ngspice's gm/gds ({device}; {counts} past 3 dB)")
+        failing = [kind for kind in TYPES if abs(rows[kind]["region"][1]) > REGION]
+        if failing:
+            device, value = worst_device([rows[k]["region"] for k in failing], lambda v: v)
+            found[f"joltune:model:region_fit_{name}"] = (
+                f"all-region gm/ID or gmb/ID off by {100 * value:+.1f}% ({device})")
+        failing = [kind for kind in TYPES if abs(rows[kind]["narrow_mv"][1]) > GATE_MV]
+        if failing:
+            device, value = worst_device([rows[k]["narrow_mv"] for k in failing], lambda v: v)
+            found[f"joltune:model:narrow_fit_{name}"] = (
+                f"the W = {NARROW:g} um fit sets a gate voltage {value:+.1f} mV off ({device})")
+    return found
