@@ -102,13 +102,14 @@ def test_worst_device_in_both_orders():
     assert summary.worst_device(entries[::-1], lambda e: e["x"]) == ("b", -2.5)
 
 
-def synthetic(gain_n, gain_p, gate_p):
+def synthetic(gain_n, gain_p, gate_p, region_p=-0.02):
     devices = {}
     for kind, gain in (("nmos", gain_n), ("pmos", gain_p)):
         for width in sweep.WIDTHS:
             devices[f"{kind}_w{width:g}_l10"] = {
                 "type": kind, "width": width,
-                "checks": {"gain": {"worst_db": gain}, "region": {"worst_gm": 0.01, "worst_gmb": -0.02},
+                "checks": {"gain": {"worst_db": gain}, "region": {"worst_gm": 0.01,
+                                                                    "worst_gmb": region_p if kind == "pmos" else -0.02},
                            "gate_mv": gate_p if kind == "pmos" else 1.0}}
     return {"devices": devices}
 
@@ -123,8 +124,11 @@ def test_misses_pick_the_worse_type_in_both_orders():
 
 
 def test_limits_just_inside_and_just_past():
-    found = summary.misses({"tt_27c": synthetic(2.99, -2.99, -4.99), "ff_80c": synthetic(3.01, 0.0, -5.01)})
-    assert set(found) == {"joltune:model:gain_fit_ff_80c", "joltune:model:narrow_fit_ff_80c"}
+    found = summary.misses({"tt_27c": synthetic(2.99, -2.99, -4.99, -0.099),
+                            "ff_80c": synthetic(3.01, 0.0, -5.01, 0.101)})
+    assert set(found) == {"joltune:model:gain_fit_ff_80c", "joltune:model:narrow_fit_ff_80c",
+                          "joltune:model:region_fit_ff_80c"}
+    assert "+10.1%" in found["joltune:model:region_fit_ff_80c"]
 
 
 # inputs that must fail

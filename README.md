@@ -2,7 +2,7 @@
 
 joltune sizes, draws and trims ultra-low-voltage analog blocks on IHP SG13G2 at a 0.5 V rail. Its first block is a complementary body-driven OTA with a gain-boosted cascode output, after Fig. 4c of "On the Feasibility of Cascode and Regulated Cascode Amplifier Stages in ULV Circuits Exploiting MOS Transistors in Deep Subthreshold Operation". Its second is a nanowatt relaxation wake-up timer.
 
-This release draws the OTA's body-driven input devices as two layout cells and takes them through sign-off. The sizer, the device fit, the benches, the trim and the timer are not built yet. Everything that is not built or not met is a row of `signoff/pending`.
+This release fits the kit's low-voltage devices at every corner, and draws the OTA's body-driven input devices as two layout cells and takes them through sign-off. The sizer, the benches, the trim and the timer are not built yet. Everything that is not built or not met is a row of `signoff/pending`.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` sets up a virtual environment in `.venv/` with the packages of `requirements.txt`, draws every cell into `build/gds/` and its schematic into `build/cells/`, then runs joltune's structure check on the GDS. `make test` runs the unit tests in the same environment, and sets it up first where `make` has not. `make cells` copies the generated schematics into `cells/`, where they are committed. `make signoff` runs the sign-off.
+`make` sets up a virtual environment in `.venv/` with the packages of `requirements.txt`, draws every cell into `build/gds/` and its schematic into `build/cells/`, runs joltune's structure check on the GDS, and fits the device models into `build/fit/`. `make test` runs the unit tests in the same environment, and sets it up first where `make` has not. `make cells` copies the generated schematics into `cells/`, where they are committed. `make signoff` runs the sign-off.
 
 The set-up needs Python 3.11 or newer with its `venv` module, and network access to PyPI the first time. Set `SYSTEM_PYTHON` to use another interpreter, or `VENV` to put the environment elsewhere. The commands below run in it, as `.venv/bin/python -m joltune ...`. The kit is taken from `PDK_ROOT`, and `PDK` is set to `ihp-sg13g2` by the Makefile. ngspice, Magic, Netgen and KLayout are used where they lie on the machine.
 
@@ -20,6 +20,12 @@ The set-up needs Python 3.11 or newer with its `venv` module, and network access
 The project needs the machine's `signoff` command, which judges what the project has built: DRC, LVS and extraction of every cell, the specification rows over corners and mismatch, the locked specification and the planted faults. Only a last line of `SIGNOFF PASS` from `signoff run signoff/ota.toml` is signed off. A run that ends in `SIGNOFF OPEN` has every open item on `signoff/pending`, and is not signed off.
 
 The specification lies in `signoff/ota.limits.toml` and `signoff/timer.limits.toml`. Both are copies of the locked files and are never edited.
+
+## Device model
+
+`.venv/bin/python -m joltune fit` (or `make fit`) sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at W of 0.15, 0.3 and 1 um and L of 1, 2, 5 and 10 um, at each of the 15 corners of `cornerMOSlv` (tt, ss, ff, sf, fs at 0, 27 and 80 C). Each corner is one ngspice run in its own folder under `build/fit/runs/`, with one thread, and the runs share a process pool as wide as `nproc`. Two models are fitted per device and corner, eq. 2 of the regulated-cascode paper for the device study and an all-region charge-based EKV model for the sizer, and written to `build/fit/CORNER.json`. Options: `--corner ss_80c` (repeatable), `--out`, `--workers` and `--kit`.
+
+Each fit is checked against ngspice's own operating-point values: eq. 9 against gm/gds at IC 0.01 within 3 dB, the all-region gm/ID and gmb/ID within 10% near IC 0.01, 0.3 and 3, and the gate voltage of the W = 0.15 um devices within 5 mV at equal current. `joltune fit` prints the worst figure of each corner and every miss, and each miss is a `joltune:model:...` row of `signoff/pending`. `make study` writes `doc/device_model.rst` and its figures from the fits.
 
 ## Cells
 
