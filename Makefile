@@ -34,7 +34,7 @@ structure: gds | $(SETUP)
 
 fit: $(FIT)
 
-$(FIT): joltune/model/*.py joltune/spice.py joltune/kit.py | $(SETUP)
+$(FIT): $(filter-out joltune/model/study.py,$(wildcard joltune/model/*.py)) joltune/spice.py joltune/kit.py | $(SETUP)
 	$(PYTHON) -m joltune fit --out build/fit
 	touch $@
 
