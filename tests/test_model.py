@@ -195,6 +195,18 @@ def test_ngspice_without_output_fails(tmp_path):
         spice.run(deck, tmp_path, ["out.txt"])
 
 
+def test_ngspice_exit_status_fails(tmp_path):
+    deck = "status\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit 3\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="exited with 3"):
+        spice.run(deck, tmp_path, [])
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.run("empty\n.end\n", tmp_path, [])
+
+
 def test_missing_fit_fails(tmp_path):
     with pytest.raises(fit.FitError, match="no fit"):
         fit.load(tmp_path, [sweep.Corner("tt", 27)])
@@ -235,7 +247,7 @@ def recomputed(fits, sweeps, name):
     for device, entry in result["devices"].items():
         sub, model = fit.models(result, device)
         data = {s: sweeps[name][s][device] for s in sweeps[name]}
-        devices[device] = dict(entry, checks=check.device(None, sub, model, data, ut))
+        devices[device] = dict(entry, checks=check.device(sub, model, data, ut))
     return dict(result, devices=devices)
 
 

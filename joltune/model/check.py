@@ -104,7 +104,7 @@ def gate_error(model, sweeps, ut, scale=1.0):
     return float(worst(errors))
 
 
-def device(geometry, sub, model, sweeps, ut):
+def device(sub, model, sweeps, ut):
     return {"gain": gain(sub, model, sweeps, ut),
             "region": region(model, sweeps, ut),
             "gate_mv": gate_error(model, sweeps, ut)}

@@ -100,25 +100,26 @@ def fit_device(name, sweeps, ut, squares):
 
 def fit_corner(corner, sweeps, kit=KIT):
     ut = thermal_voltage(corner.temperature)
-    devices = {}
+    devices, regions = {}, {}
     for geometry in sweep.geometries():
         if geometry.name not in sweeps["vgs_vds"]:
             raise FitError(f"{corner.name}: no sweep of {geometry.name}")
-        sub, region = fit_device(geometry.name, sweeps, ut, geometry.width / geometry.length)
+        data = {s: sweeps[s][geometry.name] for s in sweeps}
+        sub, regions[geometry.name] = fit_device(geometry.name, sweeps, ut, geometry.width / geometry.length)
         devices[geometry.name] = {
             "type": geometry.type, "width": geometry.width, "length": geometry.length,
-            "subthreshold": as_dict(sub), "all_region": as_dict(region),
-            "checks": check.device(geometry, sub, region, {s: sweeps[s][geometry.name] for s in sweeps}, ut),
+            "subthreshold": as_dict(sub), "all_region": as_dict(regions[geometry.name]),
+            "checks": check.device(sub, regions[geometry.name], data, ut),
         }
 
     # the error that one wide fit scaled by width would make on each narrower device
+    widest = max(sweep.WIDTHS)
     for geometry in sweep.geometries():
-        wide = f"{geometry.type}_w{max(sweep.WIDTHS):g}_l{geometry.length:g}"
-        if geometry.name != wide:
-            _, model = models({"devices": devices}, wide)
+        if geometry.width < widest:
+            wide = regions[sweep.Geometry(geometry.type, widest, geometry.length).name]
             data = {s: sweeps[s][geometry.name] for s in sweeps}
             devices[geometry.name]["checks"]["gate_mv_from_wide"] = check.gate_error(
-                model, data, ut, scale=geometry.width / max(sweep.WIDTHS))
+                wide, data, ut, scale=geometry.width / widest)
     return {"corner": corner.name, "process": corner.process, "temperature": corner.temperature,
             "thermal_voltage": ut, "kit": kit, "devices": devices}
 
