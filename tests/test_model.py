@@ -287,4 +287,5 @@ def test_fit_files_name_their_corner_and_kit(fits):
     for name, result in fits.items():
         assert result["corner"] == name and result["kit"] == "ihp-sg13g2"
         assert len(result["devices"]) == len(sweep.geometries())
+        assert result["range"]["inversion"][1] == fit.STRONG
         json.dumps(result)

@@ -121,7 +121,13 @@ def fit_corner(corner, sweeps, kit=KIT):
             devices[geometry.name]["checks"]["gate_mv_from_wide"] = check.gate_error(
                 wide, data, ut, scale=geometry.width / widest)
     return {"corner": corner.name, "process": corner.process, "temperature": corner.temperature,
-            "thermal_voltage": ut, "kit": kit, "devices": devices}
+            "thermal_voltage": ut, "kit": kit, "range": fitted_range(), "devices": devices}
+
+
+def fitted_range():
+    """Where the all-region model was fitted, for the sizer to refuse a device outside it."""
+    return {"inversion": [0.0, STRONG], "vds": [LEAST_VDS, sweep.VDS[1]], "vbs": [sweep.VBS[0], sweep.VBS[1]],
+            "vgs": [sweep.VGS[0], sweep.VGS[1]], "widths": list(sweep.WIDTHS), "lengths": list(sweep.LENGTHS)}
 
 
 def corner_job(job):
