@@ -1,4 +1,4 @@
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 # the package and its tests run in a virtual environment of their own
 SYSTEM_PYTHON ?= python3
@@ -35,7 +35,7 @@ structure: gds | $(SETUP)
 fit: $(FIT)
 
 $(FIT): $(filter-out joltune/model/study.py,$(wildcard joltune/model/*.py)) joltune/spice.py joltune/kit.py | $(SETUP)
-	$(PYTHON) -m joltune fit --out build/fit
+	$(PYTHON) -m joltune fit --kit $(PDK) --out build/fit
 	touch $@
 
 study: $(FIT)

@@ -13,7 +13,7 @@ make test
 
 `make` sets up a virtual environment in `.venv/` with the packages of `requirements.txt`, draws every cell into `build/gds/` and its schematic into `build/cells/`, runs joltune's structure check on the GDS, and fits the device models into `build/fit/`. `make test` runs the unit tests in the same environment, and sets it up first where `make` has not. `make cells` copies the generated schematics into `cells/`, where they are committed. `make signoff` runs the sign-off.
 
-The set-up needs Python 3.11 or newer with its `venv` module, and network access to PyPI the first time. Set `SYSTEM_PYTHON` to use another interpreter, or `VENV` to put the environment elsewhere. The commands below run in it, as `.venv/bin/python -m joltune ...`. The kit is taken from `PDK_ROOT`, and `PDK` is set to `ihp-sg13g2` by the Makefile. ngspice, Magic, Netgen and KLayout are used where they lie on the machine.
+The set-up needs Python 3.11 or newer with its `venv` module, and network access to PyPI the first time. Set `SYSTEM_PYTHON` to use another interpreter, or `VENV` to put the environment elsewhere. The commands below run in it, as `.venv/bin/python -m joltune ...`. The kit is taken from `PDK_ROOT`, and `PDK` is set to `ihp-sg13g2` by the Makefile whatever the shell holds. `make fit PDK=NAME` fits the models of the kit NAME under `PDK_ROOT` instead, and fails where there is none. ngspice, Magic, Netgen and KLayout are used where they lie on the machine.
 
 ## Sign-off
 
