@@ -8,7 +8,8 @@ SETUP := $(VENV)/.installed
 
 CELLS := ota_input_n ota_input_p
 GDS := $(CELLS:%=build/gds/%.gds)
-FIT := build/fit/.fitted
+FIT := build/fit/.fitted-$(PDK)
+KIT_MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/*.lib)
 
 .PHONY: all setup gds cells structure fit study test signoff clean
 
@@ -34,7 +35,8 @@ structure: gds | $(SETUP)
 
 fit: $(FIT)
 
-$(FIT): $(filter-out joltune/model/study.py,$(wildcard joltune/model/*.py)) joltune/spice.py joltune/kit.py | $(SETUP)
+$(FIT): $(filter-out joltune/model/study.py,$(wildcard joltune/model/*.py)) joltune/spice.py joltune/kit.py $(KIT_MODELS) | $(SETUP)
+	rm -f build/fit/.fitted-*
 	$(PYTHON) -m joltune fit --kit $(PDK) --out build/fit
 	touch $@
 

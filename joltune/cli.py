@@ -46,7 +46,7 @@ def main(argv=None):
         from .model import study
         try:
             study.write(args.fits, args.doc)
-        except (FitError, CheckError, OSError) as error:
+        except (FitError, CheckError, SpiceError, OSError, ValueError) as error:
             print(f"joltune study: {error}", file=sys.stderr)
             return 1
         return 0
@@ -63,11 +63,11 @@ def fit_command(args):
         print(f"joltune fit: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'corner':8} {'type':5} {'gain dB':>8} {'gm, gmb %':>10} {'W 0.15 mV':>10}")
+    print(f"{'corner':8} {'type':5} {'eq. 2 ID %':>10} {'gain dB':>8} {'gm, gmb %':>10} {'W 0.15 mV':>10}")
     for result in results:
         for kind, row in summary.corner(result).items():
-            print(f"{result['corner']:8} {kind:5} {row['gain_db'][1]:+8.1f} {100 * row['region'][1]:+10.1f} "
-                  f"{row['narrow_mv'][1]:+10.1f}")
+            print(f"{result['corner']:8} {kind:5} {100 * row['subthreshold'][1]:+10.1f} {row['gain_db'][1]:+8.1f} "
+                  f"{100 * row['region'][1]:+10.1f} {row['narrow_mv'][1]:+10.1f}")
     misses = summary.misses({r["corner"]: r for r in results})
     for key, text in misses.items():
         print(f"miss {key}: {text}")

@@ -62,6 +62,17 @@ def run(deck, folder, outputs, kit=KIT):
     return log
 
 
+def version():
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        match = re.search(r"ngspice-\S+", line)
+        if match:
+            return match.group(0)
+    raise SpiceError("ngspice -v names no version")
+
+
 def read_table(path, columns, rows):
     """Read a wrdata table written with wr_singlescale and wr_vecnames."""
     path = Path(path)

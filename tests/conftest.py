@@ -10,11 +10,12 @@ FITS = ROOT / "build" / "fit"
 
 @pytest.fixture(scope="session")
 def fits():
-    """The fits of every corner, as make fit leaves them; fitted here where make has not run."""
-    if not (FITS / ".fitted").is_file():
+    """The fits of every corner as make fit leaves them, fitted again where they are missing or stale."""
+    try:
+        return fit.load(FITS)
+    except fit.FitError:
         fit.run(sweep.corners(), FITS)
-        (FITS / ".fitted").touch()
-    return fit.load(FITS)
+        return fit.load(FITS)
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -7,9 +8,10 @@ import pytest
 from joltune import cli, spice
 from joltune.kit import KitError
 from joltune.model import check, fit, summary, sweep
-from joltune.model.device import (AllRegion, Body, cascode_margin_db, crossover, intrinsic_gain,
+from joltune.model.device import (AllRegion, Body, as_dict, cascode_margin_db, crossover, intrinsic_gain,
                                   saturation_voltage, thermal_voltage, triode, vdd_min)
 
+from conftest import FITS
 from test_pending import PENDING, rows
 
 UT27 = thermal_voltage(27)
@@ -102,15 +104,18 @@ def test_worst_device_in_both_orders():
     assert summary.worst_device(entries[::-1], lambda e: e["x"]) == ("b", -2.5)
 
 
-def synthetic(gain_n, gain_p, gate_p, region_p=-0.02):
+def synthetic(gain_n, gain_p, gate_p, region_p=-0.02, sub_p=0.03):
     devices = {}
     for kind, gain in (("nmos", gain_n), ("pmos", gain_p)):
         for width in sweep.WIDTHS:
             devices[f"{kind}_w{width:g}_l10"] = {
                 "type": kind, "width": width,
-                "checks": {"gain": {"worst_db": gain}, "region": {"worst_gm": 0.01,
-                                                                    "worst_gmb": region_p if kind == "pmos" else -0.02},
-                           "gate_mv": gate_p if kind == "pmos" else 1.0}}
+                "checks": {"subthreshold": sub_p if kind == "pmos" else 0.01,
+                           "gain": {"worst_db": gain},
+                           "region": {"worst_gm": 0.01, "worst_gmb": region_p if kind == "pmos" else -0.02},
+                           "gate_mv": gate_p if kind == "pmos" else 1.0,
+                           "gate_ic_limit": 3.0 if kind == "pmos" else check.STRONG,
+                           "gate_worst": {"ic": 5.0, "vds": 0.2, "vbs": -0.25}}}
     return {"devices": devices}
 
 
@@ -124,11 +129,90 @@ def test_misses_pick_the_worse_type_in_both_orders():
 
 
 def test_limits_just_inside_and_just_past():
-    found = summary.misses({"tt_27c": synthetic(2.99, -2.99, -4.99, -0.099),
-                            "ff_80c": synthetic(3.01, 0.0, -5.01, 0.101)})
-    assert set(found) == {"joltune:model:gain_fit_ff_80c", "joltune:model:narrow_fit_ff_80c",
-                          "joltune:model:region_fit_ff_80c"}
+    found = summary.misses({"tt_27c": synthetic(2.99, -2.99, -4.99, -0.099, -0.099),
+                            "ff_80c": synthetic(3.01, 0.0, -5.01, 0.101, 0.101),
+                            "ss_0c": synthetic(-3.01, 0.0, 0.0, -0.101, -0.101)})
+    assert set(found) == {f"joltune:model:{check}_fit_{corner}" for corner in ("ff_80c", "ss_0c")
+                          for check in ("gain", "region", "subthreshold")} | {"joltune:model:narrow_fit_ff_80c"}
     assert "+10.1%" in found["joltune:model:region_fit_ff_80c"]
+    assert "-10.1%" in found["joltune:model:region_fit_ss_0c"]
+    assert "-3.0 dB" in found["joltune:model:gain_fit_ss_0c"]
+    assert "below IC 3.00" in found["joltune:model:narrow_fit_ff_80c"]
+
+
+def test_region_takes_gm_or_gmb_whichever_is_worse():
+    entry = {"checks": {"region": {"worst_gm": 0.04, "worst_gmb": -0.06}}}
+    assert summary.region(entry) == -0.06
+    entry = {"checks": {"region": {"worst_gm": -0.06, "worst_gmb": 0.04}}}
+    assert summary.region(entry) == -0.06
+
+
+@pytest.mark.parametrize("values", [[1.0, float("nan")], [float("nan"), 1.0], []])
+def test_worst_refuses_nan_and_nothing(values):
+    with pytest.raises(check.CheckError):
+        check.worst(values)
+
+
+def test_worst_device_refuses_nan_and_nothing():
+    with pytest.raises(check.CheckError, match="b"):
+        summary.worst_device([("a", 1.0), ("b", float("nan"))], lambda v: v)
+    with pytest.raises(check.CheckError):
+        summary.worst_device([], lambda v: v)
+
+
+def test_saturation_voltage_with_dibl_hand_calculation():
+    # weak inversion, n 1.25, lambda_D 0.05: exp(0.04 x) (1 - exp(-x)) = 0.95 at x = 2.075
+    # (exp(0.083) 1.08654 times 0.87444 is 0.95011), so Vds,sat = 2.075 UT = 53.7 mV at 27 C
+    assert saturation_voltage(1e-6, UT27, n=1.25, dibl=0.05) == pytest.approx(0.05367, rel=2e-3)
+    # DIBL lowers Vds,sat at every level
+    assert saturation_voltage(1.0, UT27, n=1.25, dibl=0.05) < saturation_voltage(1.0, UT27)
+
+
+def test_body_transconductance_with_slope_hand_calculation():
+    # coefficient 0.16, slope 0.1, vbs 0.2, vgs -0.1 V far below the knee (gate term -0.1001):
+    # gmb/gm at low current = 0.16 + 0.1 (0.2 + 0.1) = 0.19, and the threshold falls by
+    # slope vbs = 0.02 per volt of vgs, so gm/ID = 0.98 / (n UT)
+    model = AllRegion(1e-7, 0.3, 1.25, 0.01, Body(0.16, 0.1, 0.3, 2 * 1.25 * UT27))
+    gm_id, gmb_id, _ = model.small_signal(-0.1, 0.25, 0.2, UT27)
+    assert gmb_id == pytest.approx(0.19 / (1.25 * UT27), rel=2e-3)
+    assert gm_id == pytest.approx(0.98 / (1.25 * UT27), rel=2e-3)
+
+
+def gate_table(model, ids_scale):
+    vgs = np.array([model.gate_voltage(ic, 0.3, 0.0, UT27) for ic in (0.0099, 0.0101, 1.0, 9.9, 10.1)])
+    vds, vbs = np.full_like(vgs, 0.3), np.zeros_like(vgs)
+    ids = model.current(vgs, vds, vbs, UT27) * ids_scale
+    gm = ids * model.small_signal(vgs, vds, vbs, UT27)[0]
+    table = {"vgs": vgs, "vds": vds, "vbs": vbs, "ids": ids, "gm": gm}
+    return {"vgs_vds": table, "vgs_vbs": table}
+
+
+def test_gate_check_holds_to_its_range():
+    # points at IC 0.0099 and 10.1 lie just outside 0.01 to 10 and are not judged
+    model = AllRegion(1e-7, 0.3, 1.25, 0.0, Body(0.0, 0.0, 0.3, 2 * 1.25 * UT27))
+    points = check.gate_points(model, gate_table(model, 1.0), UT27)
+    assert len(points["ic"]) == 2 * 3
+    assert points["ic"].min() == pytest.approx(0.0101, rel=1e-3)
+    assert points["ic"].max() == pytest.approx(9.9, rel=1e-3)
+    assert np.allclose(points["error"], 0.0, atol=1e-6)
+    assert check.gate(model, gate_table(model, 1.0), UT27)["ic_limit"] == check.STRONG
+    # ngspice's current 20% below the model's: ln(1.25) / (gm/ID) is 7.2 mV at IC 0.01
+    points = check.gate_points(model, gate_table(model, 0.8), UT27)
+    low = np.argmin(points["ic"])
+    assert points["error"][low] == pytest.approx(1e3 * math.log(1.25) * 1.25 * UT27, rel=0.02)
+    assert check.gate(model, gate_table(model, 0.8), UT27)["ic_limit"] == pytest.approx(0.0101, rel=1e-3)
+
+
+def test_gate_check_names_its_worst_point_in_both_orders():
+    model = AllRegion(1e-7, 0.3, 1.25, 0.0, Body(0.0, 0.0, 0.3, 2 * 1.25 * UT27))
+    table = gate_table(model, 1.0)["vgs_vds"]
+    low = dict(table, ids=table["ids"] * np.array([1, 1, 1, 1.3, 1]))
+    # ngspice 30% high at IC 9.9 only: the worst point and the limit lie there
+    for order in (slice(None), slice(None, None, -1)):
+        part = {key: value[order] for key, value in low.items()}
+        found = check.gate(model, {"vgs_vds": part, "vgs_vbs": part}, UT27)
+        assert found["ic"] == pytest.approx(9.9, rel=1e-3) and found["mv"] < -check.GATE_MV
+        assert found["ic_limit"] == pytest.approx(9.9, rel=1e-3)
 
 
 # inputs that must fail
@@ -212,6 +296,43 @@ def test_missing_fit_fails(tmp_path):
         fit.load(tmp_path, [sweep.Corner("tt", 27)])
 
 
+def stored(fits, tmp_path, change):
+    """A copy of the tt_27c fit, changed by change(text) and written to tmp_path."""
+    text = json.dumps(fits["tt_27c"])
+    (tmp_path / "tt_27c.json").write_text(change(text))
+    return [sweep.Corner("tt", 27)]
+
+
+def test_stored_fit_reads_back(fits, tmp_path):
+    corners = stored(fits, tmp_path, lambda text: text)
+    assert fit.load(tmp_path, corners)["tt_27c"] == fits["tt_27c"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text[:len(text) // 2], "not JSON"),
+    (lambda text: "", "not JSON"),
+    (lambda text: re.sub(r'"i0": [^,]+', '"i0": NaN', text, count=1), "not a finite number"),
+    (lambda text: text.replace('"thermal_voltage": ', '"thermal_voltage": Infinity, "was": ', 1),
+     "not a finite number"),
+    (lambda text: text.replace('"nmos_w1_l10"', '"nmos_w1_l11"'), "lacks the devices nmos_w1_l10"),
+    (lambda text: text.replace('"corner": "tt_27c"', '"corner": "tt_80c"'), "holds the fit of tt_80c"),
+    (lambda text: text.replace('"specific_current"', '"current"'), "garbled model"),
+    (lambda text: text.replace('"gate_ic_limit"', '"limit"'), "lacks a model or a check"),
+    (lambda text: text.replace('"fingerprint"', '"print"'), "lacks one of"),
+])
+def test_garbled_fit_fails(fits, tmp_path, change, message):
+    corners = stored(fits, tmp_path, change)
+    with pytest.raises(fit.FitError, match=message):
+        fit.load(tmp_path, corners)
+
+
+def test_stale_fit_fails(fits, tmp_path):
+    corners = stored(fits, tmp_path, lambda text: text.replace(fit.fingerprint(), "0" * 16))
+    with pytest.raises(fit.FitError, match="other sources"):
+        fit.load(tmp_path, corners)
+    assert fit.load(tmp_path, corners, fresh=False)
+
+
 def test_fit_without_current_fails(sweeps):
     broken = {name: {device: dict(table) for device, table in data.items()}
               for name, data in sweeps["tt_27c"].items()}
@@ -279,8 +400,14 @@ def test_refit_reproduces_the_stored_fit(fits, sweeps):
     result = fits["tt_27c"]
     sub, model = fit.fit_device("pmos_w0.15_l10", sweeps["tt_27c"], result["thermal_voltage"], 0.015)
     stored = result["devices"]["pmos_w0.15_l10"]
-    assert model.specific_current == pytest.approx(stored["all_region"]["specific_current"], rel=1e-6)
-    assert sub.dibl == pytest.approx(stored["subthreshold"]["dibl"], rel=1e-6)
+    for kind, again in (("subthreshold", sub), ("all_region", model)):
+        values = as_dict(again)
+        for key, value in stored[kind].items():
+            if key == "body":
+                for part, number in value.items():
+                    assert values["body"][part] == pytest.approx(number, rel=1e-6, abs=1e-12), (kind, part)
+            else:
+                assert values[key] == pytest.approx(value, rel=1e-6), (kind, key)
 
 
 def test_fit_files_name_their_corner_and_kit(fits):
@@ -288,4 +415,39 @@ def test_fit_files_name_their_corner_and_kit(fits):
         assert result["corner"] == name and result["kit"] == "ihp-sg13g2"
         assert len(result["devices"]) == len(sweep.geometries())
         assert result["range"]["inversion"][1] == fit.STRONG
+        assert result["fingerprint"] == fit.fingerprint() and result["ngspice"].startswith("ngspice-")
         json.dumps(result)
+
+
+# the device study
+
+def test_study_derived_row_follows_eq_14(fits):
+    from joltune.model import study
+    result = fits["tt_27c"]
+    row = dict(zip(["process", "temperature", "a0", "limit", "vdsat", "vdsat_dibl", "vdsat_1", "crossover",
+                    "underdrive", "vdd_min"], study.derived_row(result, "nmos_w1_l10")))
+    _, model = fit.models(result, "nmos_w1_l10")
+    vdsat, underdrive = float(row["vdsat"]), float(row["underdrive"])
+    assert underdrive > 0
+    assert 0 < float(row["vdsat_dibl"]) <= vdsat
+    assert float(row["vdd_min"]) == pytest.approx(1e3 * model.vth - underdrive + 2 * vdsat, abs=0.15)
+
+
+def test_study_refuses_a_stale_fit(fits, tmp_path, capsys):
+    for name, result in fits.items():
+        text = json.dumps(result)
+        if name == "ss_80c":
+            text = text.replace(fit.fingerprint(), "0" * 16)
+        (tmp_path / f"{name}.json").write_text(text)
+    assert cli.main(["study", "--fits", str(tmp_path), "--doc", str(tmp_path / "doc")]) == 1
+    assert "ss_80c.json was fitted by other sources" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "device_model.rst").exists()
+
+
+def test_study_writes_its_page(fits, tmp_path):
+    from joltune.model import study
+    study.write(FITS, tmp_path)
+    text = (tmp_path / "device_model.rst").read_text()
+    for title in ("Fitted parameters", "Derived figures", "Checks against ngspice", "Misses"):
+        assert f"\n{title}\n" in text
+    assert (tmp_path / "device_model" / "a0_vds.png").stat().st_size > 0

@@ -1,8 +1,16 @@
+import math
+
 import numpy as np
 
 from .device import saturation_voltage
 from .sweep import VDD, VDS_BODY
 
+WEAK = (0.001, 0.1)                 # inversion coefficient range of the eq. 2 fit
+STRONG = 10.0                       # inversion coefficient bound of the all-region fit
+SATURATED = 8                       # least Vds of the eq. 2 fit, in UT
+LEAST_VDS = 0.01                    # least Vds of the all-region fit, V
+
+SUBTHRESHOLD = 0.10                 # eq. 2 current against ngspice over its own points
 GAIN_DB = 3.0                       # eq. 9 against ngspice's gm/gds
 GAIN_IC = 0.01                      # weak-inversion bias of the gain check
 GAIN_VDS = tuple(round(0.05 * k, 2) for k in range(1, 11))
@@ -10,7 +18,7 @@ REGION = 0.10                       # relative error of gm/ID and gmb/ID
 REGION_IC = (0.01, 0.3, 3.0)
 REGION_VBS = (0.0, VDD / 2)
 GATE_MV = 5.0                       # gate voltage error at equal current
-GATE_IC = (0.01, 10.0)
+GATE_IC = (0.01, STRONG)
 GATE_VDS = 0.1                      # least Vds of the gate check, V, and never below Vds,sat
 
 
@@ -31,6 +39,8 @@ def worst(errors):
     errors = list(errors)
     if not errors:
         raise CheckError("no errors to take the worst of")
+    if any(math.isnan(error) for error in errors):
+        raise CheckError("an error is not a number")
     return max(errors, key=abs)
 
 
@@ -87,9 +97,10 @@ def region(model, sweeps, ut):
             "worst_gmb": worst(p["gmb_error"] for p in points)}
 
 
-def gate_error(model, sweeps, ut, scale=1.0):
-    """Largest gate voltage error in mV at equal current, over IC 0.01 to 10 in saturation."""
-    errors = []
+def gate_points(model, sweeps, ut, scale=1.0):
+    """Gate voltage errors in mV at equal current over IC 0.01 to 10 in saturation, as arrays
+    ic, vds, vbs and error."""
+    found = {key: [] for key in ("ic", "vds", "vbs", "error")}
     for name in ("vgs_vds", "vgs_vbs"):
         table = sweeps[name]
         modelled = scale * model.current(table["vgs"], table["vds"], table["vbs"], ut)
@@ -100,11 +111,48 @@ def gate_error(model, sweeps, ut, scale=1.0):
         if not mask.any():
             raise CheckError("no sweep point in the gate check's range")
         gm_id = table["gm"][mask] / table["ids"][mask]
-        errors.extend(1e3 * np.log(modelled[mask] / table["ids"][mask]) / gm_id)
+        found["ic"].extend(ic[mask])
+        found["vds"].extend(table["vds"][mask])
+        found["vbs"].extend(table["vbs"][mask])
+        found["error"].extend(1e3 * np.log(modelled[mask] / table["ids"][mask]) / gm_id)
+    return {key: np.array(values, dtype=float) for key, values in found.items()}
+
+
+def gate_error(model, sweeps, ut, scale=1.0):
+    """Largest gate voltage error in mV at equal current."""
+    return float(worst(gate_points(model, sweeps, ut, scale)["error"]))
+
+
+def gate(model, sweeps, ut):
+    """The gate check: its worst error with where it lies, and the least IC at which the error passes
+    its limit (the top of the range where none does)."""
+    points = gate_points(model, sweeps, ut)
+    errors = points["error"]
+    at = int(np.argmax(np.abs(errors)))
+    if math.isnan(errors[at]):
+        raise CheckError("a gate error is not a number")
+    failing = points["ic"][np.abs(errors) > GATE_MV]
+    return {"mv": float(errors[at]), "ic": float(points["ic"][at]), "vds": float(points["vds"][at]),
+            "vbs": float(points["vbs"][at]), "ic_limit": float(failing.min()) if len(failing) else GATE_IC[1]}
+
+
+def subthreshold_error(sub, model, sweeps, ut):
+    """Largest relative error of the eq. 2 current over the points it was fitted on."""
+    errors = []
+    for name in ("vgs_vds", "vgs_vbs"):
+        table = sweeps[name]
+        ic = model.inversion(table["vgs"], table["vds"], table["vbs"], ut)
+        mask = (ic >= WEAK[0]) & (ic < WEAK[1]) & (table["vds"] >= SATURATED * ut) & (table["ids"] > 0)
+        modelled = sub.current(table["vgs"][mask], table["vds"][mask], table["vbs"][mask], ut)
+        errors.extend(modelled / table["ids"][mask] - 1)
     return float(worst(errors))
 
 
 def device(sub, model, sweeps, ut):
-    return {"gain": gain(sub, model, sweeps, ut),
+    narrow = gate(model, sweeps, ut)
+    return {"subthreshold": subthreshold_error(sub, model, sweeps, ut),
+            "gain": gain(sub, model, sweeps, ut),
             "region": region(model, sweeps, ut),
-            "gate_mv": gate_error(model, sweeps, ut)}
+            "gate_mv": narrow["mv"],
+            "gate_ic_limit": narrow["ic_limit"],
+            "gate_worst": {key: narrow[key] for key in ("ic", "vds", "vbs")}}

@@ -55,9 +55,6 @@ class Subthreshold:
     def gain(self, vds, ut):
         return intrinsic_gain(vds, self.n, self.dibl, ut)
 
-    def gmb_id(self, vgs, vbs, ut):
-        return self.body.shift_vbs(vgs, vbs) / (self.n * ut)
-
 
 @dataclass(frozen=True)
 class AllRegion:
@@ -120,15 +117,30 @@ def intrinsic_gain(vds, n, dibl, ut):
     return (1 - tail) / (n * (alpha + (1 - alpha) * tail))
 
 
-def saturation_voltage(ic, ut):
-    """Vds at which the current reaches 95% of its saturated value, eq. 3 and 4 in all regions.
+def saturation_voltage(ic, ut, n=1.0, dibl=0.0):
+    """Vds at which the current reaches 95% of its saturated value at Vds = 0 (eq. 3 and 4).
 
-    The forward charge sets the inversion coefficient; DIBL enters through it,
-    because ic is taken at the operating point. Weak inversion gives UT ln 20."""
+    ic is the forward inversion coefficient at Vds = 0. Without DIBL this is
+    2 UT (qf - qr) + UT ln(qf / qr) with qr^2 + qr = 0.05 ic, UT ln 20 in weak
+    inversion. DIBL lowers the threshold as Vds rises, so the current reaches
+    95% sooner, as eq. 2 and 4 give with lambda_D."""
     ic = np.asarray(ic, dtype=float)
     forward = (np.sqrt(1 + 4 * ic) - 1) / 2
     reverse = (np.sqrt(1 + 4 * (1 - SATURATION) * ic) - 1) / 2
-    return ut * (2 * (forward - reverse) + np.log(forward / reverse))
+    plain = ut * (2 * (forward - reverse) + np.log(forward / reverse))
+    if dibl == 0:
+        return plain
+
+    def shortfall(vds, drive, target):
+        return charge_current(charge(drive + dibl * vds / (n * ut))) \
+            - charge_current(charge(drive + dibl * vds / (n * ut) - vds / ut)) - target
+
+    result = []
+    for level, upper in zip(np.atleast_1d(ic), np.atleast_1d(plain)):
+        q = (np.sqrt(1 + 4 * level) - 1) / 2
+        drive = 2 * q + np.log(q)
+        result.append(brentq(shortfall, 1e-9, upper, args=(drive, SATURATION * level), xtol=1e-12))
+    return np.reshape(result, np.shape(ic)) if np.ndim(ic) else result[0]
 
 
 def vdd_min(vth, underdrive, vdsat):

@@ -1,4 +1,6 @@
+import hashlib
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -9,13 +11,12 @@ from ..kit import KIT
 from . import check, sweep
 from .device import AllRegion, Body, Subthreshold, as_dict, from_dict, thermal_voltage
 
-WEAK = 0.1          # inversion coefficient bound of the eq. 2 fit
-STRONG = 10.0       # inversion coefficient bound of the all-region fit
-SATURATED = 8       # least Vds of the eq. 2 fit, in UT
-LEAST_VDS = 0.01    # least Vds of the all-region fit, V
+from .check import LEAST_VDS, SATURATED, STRONG, WEAK
+
 ITERATIONS = 20
 MASK_ROUNDS = 6     # rounds that may move a point in or out of a fit's range
 SETTLED = 1e-4      # change of every parameter between rounds
+MINIMUM_POINTS = 30 # weak-inversion points of the eq. 2 fit
 
 
 class FitError(Exception):
@@ -27,16 +28,22 @@ def points(sweeps, name):
     return {key: np.concatenate([part[key] for part in parts]) for key in ("vgs", "vds", "vbs", "ids")}
 
 
+def solve(columns, target):
+    return np.linalg.lstsq(np.column_stack(columns), target, rcond=None)[0]
+
+
 def weak_fit(data, mask, body, ut):
     """Linear least squares of log(ID) on eq. 2 in weak inversion."""
+    if mask.sum() < MINIMUM_POINTS:
+        raise FitError(f"{mask.sum()} weak-inversion points, at least {MINIMUM_POINTS} needed")
     vgs, vds, vbs = data["vgs"][mask], data["vds"][mask], data["vbs"][mask]
     target = np.log(data["ids"][mask]) - np.log(-np.expm1(-vds / ut))
     columns = [np.ones_like(vgs), vgs, vds, vbs, vbs * (vbs / 2 - body.gate(vgs))]
-    coefficients = np.linalg.lstsq(np.column_stack(columns), target, rcond=None)[0]
+    coefficients = solve(columns, target)
     if coefficients[2] < 0:
         # no DIBL in the sweep; a negative one would give an unbounded eq. 9 gain
         del columns[2]
-        coefficients = np.insert(np.linalg.lstsq(np.column_stack(columns), target, rcond=None)[0], 2, 0.0)
+        coefficients = np.insert(solve(columns, target), 2, 0.0)
     if coefficients[1] <= 0:
         raise FitError("log(ID) does not rise with Vgs in weak inversion")
     nut = 1 / coefficients[1]
@@ -71,11 +78,12 @@ def fit_device(name, sweeps, ut, squares):
     for round in range(ITERATIONS):
         # a point on the edge of a range can toggle from round to round, so the ranges freeze
         if round < MASK_ROUNDS:
-            weak_mask = valid & (inversion < WEAK) & (data["vds"] >= SATURATED * ut)
+            weak_mask = valid & (inversion >= WEAK[0]) & (inversion < WEAK[1]) & (data["vds"] >= SATURATED * ut)
             region_mask = valid & (inversion <= STRONG) & (data["vds"] >= LEAST_VDS)
-        if weak_mask.sum() < 30:
-            raise FitError(f"{name}: {weak_mask.sum()} weak-inversion points, at least 30 needed")
-        weak = weak_fit(data, weak_mask, body, ut)
+        try:
+            weak = weak_fit(data, weak_mask, body, ut)
+        except FitError as error:
+            raise FitError(f"{name}: {error}") from None
         body = Body(weak["coefficient"], weak["slope"], body.knee, body.width)
 
         start = region_fit(data, region_mask, weak, body, start, ut)
@@ -121,13 +129,28 @@ def fit_corner(corner, sweeps, kit=KIT):
             devices[geometry.name]["checks"]["gate_mv_from_wide"] = check.gate_error(
                 wide, data, ut, scale=geometry.width / widest)
     return {"corner": corner.name, "process": corner.process, "temperature": corner.temperature,
-            "thermal_voltage": ut, "kit": kit, "range": fitted_range(), "devices": devices}
+            "thermal_voltage": ut, "kit": kit, "fingerprint": fingerprint(), "ngspice": spice.version(),
+            "range": fitted_range(), "devices": devices}
 
 
 def fitted_range():
     """Where the all-region model was fitted, for the sizer to refuse a device outside it."""
     return {"inversion": [0.0, STRONG], "vds": [LEAST_VDS, sweep.VDS[1]], "vbs": [sweep.VBS[0], sweep.VBS[1]],
-            "vgs": [sweep.VGS[0], sweep.VGS[1]], "widths": list(sweep.WIDTHS), "lengths": list(sweep.LENGTHS)}
+            "vgs": [sweep.VGS[0], sweep.VGS[1]], "widths": list(sweep.WIDTHS), "lengths": list(sweep.LENGTHS),
+            "signs": "pmos voltages are magnitudes (vsg, vsd, vsb); vbs > 0 is forward body bias for both types"}
+
+
+SOURCES = ("spice.py", "kit.py", "model/sweep.py", "model/device.py", "model/fit.py", "model/check.py",
+           "model/summary.py")
+
+
+def fingerprint():
+    """Hash of the sources that make a fit, so that stale fits are refused."""
+    root = Path(__file__).resolve().parents[1]
+    digest = hashlib.sha256()
+    for name in SOURCES:
+        digest.update(name.encode() + b"\0" + (root / name).read_bytes())
+    return digest.hexdigest()[:16]
 
 
 def corner_job(job):
@@ -147,15 +170,59 @@ def run(corners, out, kit=KIT, workers=None):
     return results
 
 
-def load(folder, corners=None):
+def load(folder, corners=None, fresh=True):
+    """Read and validate CORNER.json; with fresh, refuse fits made by other sources."""
     folder = Path(folder)
     results = {}
     for corner in corners or sweep.corners():
         path = folder / f"{corner.name}.json"
         if not path.is_file():
             raise FitError(f"no fit of {corner.name} in {folder}: run joltune fit")
-        results[corner.name] = json.loads(path.read_text())
+        try:
+            result = json.loads(path.read_text())
+        except ValueError as error:
+            raise FitError(f"{path} is not JSON: {error}") from None
+        validate(result, corner, path)
+        if fresh and result["fingerprint"] != fingerprint():
+            raise FitError(f"{path} was fitted by other sources: run joltune fit")
+        results[corner.name] = result
     return results
+
+
+KEYS = ("corner", "process", "temperature", "thermal_voltage", "kit", "fingerprint", "ngspice", "range", "devices")
+DEVICE_KEYS = ("type", "width", "length", "subthreshold", "all_region", "checks")
+CHECK_KEYS = ("subthreshold", "gain", "region", "gate_mv", "gate_ic_limit", "gate_worst")
+
+
+def validate(result, corner, path):
+    if not isinstance(result, dict) or any(key not in result for key in KEYS):
+        raise FitError(f"{path} lacks one of {', '.join(KEYS)}")
+    if result["corner"] != corner.name:
+        raise FitError(f"{path} holds the fit of {result['corner']}")
+    names = {geometry.name for geometry in sweep.geometries()}
+    if set(result["devices"]) != names:
+        raise FitError(f"{path} lacks the devices {', '.join(sorted(names - set(result['devices'])))}")
+    for name, entry in result["devices"].items():
+        if any(key not in entry for key in DEVICE_KEYS) or any(key not in entry["checks"] for key in CHECK_KEYS):
+            raise FitError(f"{path}: {name} lacks a model or a check")
+        try:
+            models(result, name)
+        except (TypeError, KeyError) as error:
+            raise FitError(f"{path}: {name} has a garbled model: {error}") from None
+    bad = list(not_finite(result))
+    if bad:
+        raise FitError(f"{path}: {bad[0]} is not a finite number")
+
+
+def not_finite(value, where="fit"):
+    if isinstance(value, dict):
+        for key, item in value.items():
+            yield from not_finite(item, f"{where}.{key}")
+    elif isinstance(value, list):
+        for index, item in enumerate(value):
+            yield from not_finite(item, f"{where}[{index}]")
+    elif isinstance(value, float) and not math.isfinite(value):
+        yield where
 
 
 def models(result, name):

@@ -24,6 +24,8 @@ DPI = 100
 WIDTH = 79
 GAIN_VDS = 0.1          # bias of the A0 column, V
 TYPICAL = "tt_27c"
+LEAKAGE_VDS = 0.2       # Vsd of the leakage conductance comparison, V
+LEAKAGE_VGS = 0.2       # top of its Vsg range, V
 PER_TYPE = len(sweep.WIDTHS) * len(sweep.LENGTHS)
 
 
@@ -117,8 +119,8 @@ def model_text(results):
               r"   I_D = I_0 \frac{W}{L} \exp\frac{V_{GS} - V_{TH} + \Delta V_B + \lambda_D V_{DS}}{n U_T}"
               r" \left(1 - e^{-V_{DS}/U_T}\right)", ""]
     lines += paragraph(
-        f"It is fitted by linear least squares of log(ID) on the points with IC < {fit.WEAK:g} and "
-        f"Vds >= {fit.SATURATED} UT, which gives I0, n, lambda_D and the body term. VTH is taken from the "
+        f"It is fitted by linear least squares of log(ID) on the points with {check.WEAK[0]:g} <= IC < "
+        f"{check.WEAK[1]:g} and Vds >= {check.SATURATED} UT, which gives I0, n, lambda_D and the body term. VTH is taken from the "
         "all-region fit, so I0 is the eq. 2 current per square at Vgs = VTH. A negative lambda_D is set "
         "to zero and the fit repeated, because eq. 9 would otherwise grow without bound. The threshold "
         "shift from the body is")
@@ -137,19 +139,22 @@ def model_text(results):
     lines += paragraph(
         "The reverse charge qr solves the same relation at that value less Vds/UT, and IC = qf^2 + qf. "
         "lambda_D and the body term are those of the eq. 2 fit. IS, VTH and n are fitted by least squares "
-        f"on log(ID) over the points with IC <= {fit.STRONG:g} and Vds >= {1e3 * fit.LEAST_VDS:g} mV. The "
+        f"on log(ID) over the points with IC <= {check.STRONG:g} and Vds >= {1e3 * check.LEAST_VDS:g} mV. The "
         "two fits alternate, because each sets the other's points and the body knee, until no parameter "
         f"moves by more than {fit.SETTLED:g}. In saturation the model gives")
     lines += [".. math::", "",
               r"   \frac{g_m}{I_D} = \frac{2}{n U_T \left(1 + \sqrt{1 + 4\,IC}\right)}", ""]
     lines += paragraph(
-        "Vds,sat is the Vds at which the current reaches 95% of its saturated value (eq. 3 and 4, "
-        "extended to all regions):")
+        "Vds,sat is the Vds at which the current reaches 95% of the current at the same Vgs and Vds = 0 "
+        "taken without the triode factor, that is of its saturated value (eq. 3 and 4, extended to all "
+        "regions). Without DIBL it is")
     lines += [".. math::", "",
               r"   V_{DS,sat} = 2 U_T (q_f - q_r) + U_T \ln\frac{q_f}{q_r}, \qquad q_r^2 + q_r = 0.05\,IC",
               ""]
     lines += paragraph(
-        f"In weak inversion this tends to UT ln 20, which is {1e3 * ut * np.log(20):.1f} mV at 27 C.")
+        f"In weak inversion this tends to UT ln 20, which is {1e3 * ut * np.log(20):.1f} mV at 27 C. With "
+        "DIBL the current rises with Vds as exp(lambda_D Vds / (n UT)), so it reaches 95% sooner; "
+        "``saturation_voltage`` then solves eq. 4 with lambda_D by root search.")
     return lines
 
 
@@ -189,18 +194,25 @@ def parameters(results, commit):
 
 # derived figures
 
+def gain_errors(results, kind):
+    """Eq. 9 less ngspice's gm/gds in dB at every point of the gain check, over every corner and geometry."""
+    return [point[3] for result in results.values() for entry in result["devices"].values()
+            if entry["type"] == kind for point in entry["checks"]["gain"]["points"]]
+
+
 def derived_row(result, name):
     ut = result["thermal_voltage"]
     sub, region = fit.models(result, name)
     gate = region.gate_voltage(check.GAIN_IC, sweep.VDS_BODY, 0.0, ut)
     underdrive = region.vth - gate
     weak = float(saturation_voltage(check.GAIN_IC, ut))
+    dibl = float(saturation_voltage(check.GAIN_IC, ut, sub.n, sub.dibl))
     moderate = float(saturation_voltage(1.0, ut))
     crossing = crossover(sub.n, sub.dibl, ut)
     limit = f"{-db(sub.dibl):.1f}" if sub.dibl > 0 else "none"
     return [result["process"], result["temperature"],
             f"{db(intrinsic_gain(GAIN_VDS, sub.n, sub.dibl, ut)):.1f}", limit,
-            f"{1e3 * weak:.1f}", f"{1e3 * moderate:.1f}",
+            f"{1e3 * weak:.1f}", f"{1e3 * dibl:.1f}", f"{1e3 * moderate:.1f}",
             f"{1e3 * crossing:.1f}" if crossing is not None else "none",
             f"{1e3 * underdrive:.1f}", f"{1e3 * vdd_min(region.vth, underdrive, weak):.1f}"]
 
@@ -209,13 +221,25 @@ def derived(results, commit):
     lines = heading("Derived figures", "=")
     lines += paragraph(
         f"A0 is eq. 9 at Vds = {GAIN_VDS:g} V and 1/lambda_D is its limit at high Vds. Vds,sat is given at "
-        f"IC = {check.GAIN_IC:g} and IC = 1. The crossover is the least Vds at which a cascode of two devices, "
-        "each at Vds, has more gain than one device at 2 Vds (eq. 12). Vud = VTH - Vgs is the underdrive "
+        f"IC = {check.GAIN_IC:g} without DIBL (eq. 3) and with it (eq. 4), and at IC = 1 without DIBL. The "
+        "crossover is the least Vds at which a cascode of two devices, each at Vds, has more gain than one "
+        "device at 2 Vds (eq. 12). Vud = VTH - Vgs is the underdrive "
         f"at IC = {check.GAIN_IC:g}, with Vgs from the all-region model at Vds = {sweep.VDS_BODY:g} V and "
-        f"Vbs = 0. VDD,min is eq. 14 with that Vud and Vds,sat at IC = {check.GAIN_IC:g}.")
+        f"Vbs = 0. VDD,min is eq. 14 with that Vud and the larger Vds,sat at IC = {check.GAIN_IC:g}, the one "
+        "without DIBL.")
+    errors = gain_errors(results, "pmos")
+    if max(errors) < 0:
+        lines += paragraph(
+            "The pmos figures that come from eq. 9 (A0, 1/lambda_D and the crossover) understate the pmos: "
+            f"eq. 9 lies {spread([-e for e in errors])} dB below ngspice's pmos gm/gds at every point of "
+            "the gain check, at every corner and geometry (see Misses), so the pmos A0 is a floor and its "
+            "crossover lies higher than ngspice's devices would give.")
+    else:
+        lines += paragraph(
+            f"Eq. 9 lies {min(errors):+.1f} to {max(errors):+.1f} dB from ngspice's pmos gm/gds over the "
+            "points of the gain check (see Misses), so the pmos figures that come from eq. 9 are not bounds.")
     header = ["process", "T (C)", "A0 (dB)", "1/lambda_D (dB)", f"Vds,sat IC {check.GAIN_IC:g} (mV)",
-              "Vds,sat IC 1 (mV)",
-              "crossover (mV)", "Vud (mV)", "VDD,min (mV)"]
+              f"with DIBL (mV)", "Vds,sat IC 1 (mV)", "crossover (mV)", "Vud (mV)", "VDD,min (mV)"]
     for kind in sweep.TYPES:
         name = REFERENCE[kind]
         rows = [derived_row(result, name) for result in results.values()]
@@ -237,7 +261,9 @@ def checks(results, commit):
         f"Vbs = {check.REGION_VBS[0]:g} and {check.REGION_VBS[1]:g} V and Vds = {sweep.VDS_BODY:g} V. The "
         f"all-region gate voltage of the W = {summary.NARROW:g} um devices must lie within "
         f"{check.GATE_MV:g} mV of ngspice's at equal current, over IC = {check.GATE_IC[0]:g} to "
-        f"{check.GATE_IC[1]:g} on both sweeps at Vds of at least {check.GATE_VDS:g} V and Vds,sat.")
+        f"{check.GATE_IC[1]:g} on both sweeps at Vds of at least {check.GATE_VDS:g} V and Vds,sat. The eq. 2 "
+        f"current must lie within {100 * check.SUBTHRESHOLD:.0f}% of ngspice's over the points it was "
+        "fitted on.")
     lines += paragraph(
         f"Each table gives the worst figure of its type with its sign, over the {PER_TYPE} geometries for "
         f"the gain and region checks and over the {len(sweep.LENGTHS)} of W = {summary.NARROW:g} um for the "
@@ -246,8 +272,8 @@ def checks(results, commit):
         "carries more current than ngspice at the same gate voltage. The last column is the gate error "
         f"that the W = {max(sweep.WIDTHS):g} um fit of the same L, scaled by width, would make on the "
         f"W = {summary.NARROW:g} um devices. It is the reason why every width has a fit of its own.")
-    header = ["process", "T (C)", "gain (dB)", "set by", f"past {check.GAIN_DB:g} dB", "gm/ID (%)",
-              "gmb/ID (%)", f"W {summary.NARROW:g} (mV)", f"W {max(sweep.WIDTHS):g} scaled (mV)"]
+    header = ["process", "T (C)", "eq. 2 ID (%)", "gain (dB)", "set by", f"past {check.GAIN_DB:g} dB",
+              "gm/ID (%)", "gmb/ID (%)", f"W {summary.NARROW:g} (mV)", f"W {max(sweep.WIDTHS):g} scaled (mV)"]
     for kind in sweep.TYPES:
         rows = []
         for result in results.values():
@@ -258,7 +284,8 @@ def checks(results, commit):
             gmb = summary.worst_device(entries, lambda e: e["checks"]["region"]["worst_gmb"])[1]
             scaled = summary.worst_device(narrow, lambda e: e["checks"]["gate_mv_from_wide"])[1]
             device, gain = row["gain_db"]
-            rows.append([result["process"], result["temperature"], f"{gain:+.1f}", short(device),
+            rows.append([result["process"], result["temperature"], f"{100 * row['subthreshold'][1]:+.1f}",
+                         f"{gain:+.1f}", short(device),
                          f"{row['gain_misses']} of {row['devices']}", f"{100 * gm:+.1f}", f"{100 * gmb:+.1f}",
                          f"{row['narrow_mv'][1]:+.1f}", f"{scaled:+.1f}"])
         lines += table(f"Checks of every {kind} geometry against ngspice. {made_by(commit)}", header, rows)
@@ -350,12 +377,17 @@ def figures(results, folder, commit):
 
 # misses
 
+def listed(items):
+    items = [str(item) for item in items]
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
 def spread(values, digits=1):
     low, high = min(values), max(values)
     return f"{low:.{digits}f} to {high:.{digits}f}"
 
 
-def misses(results, commit):
+def misses(results, commit, fits):
     found = summary.misses(results)
     families = {}
     for key in found:
@@ -399,14 +431,10 @@ def misses(results, commit):
     if overstated:
         text += f" {len(overstated)} pmos points overstate the gain by more than {check.GAIN_DB:g} dB."
     else:
-        text += " No pmos point overstates the gain, so the miss is on the safe side."
+        text += (f" No pmos point overstates the gain by more than {check.GAIN_DB:g} dB (the most is "
+                 f"{max(p[3] for p in pmos_points):+.1f} dB), so the miss is on the safe side.")
     lines += paragraph(text)
-    lines += paragraph(
-        "ngspice's gds also carries a conductance that does not scale with the channel current, for which "
-        "eq. 2 has no term. In scratch comparisons of the [gds] output with the slope of [ids], made on "
-        "the sweeps during the work on this page, it is 0.3 to 0.5 pS for ``pmos_w1_l10`` at tt, 27 C and "
-        "Vsd = 0.2 V over Vsg = 0 to 0.2 V, while the current grows 600 times, and it is gone at "
-        "Vsg = 0.3 V. At the check bias it is a tenth of gds, about 1 dB of gain.")
+    lines += leakage_text(fits, plain)
 
     nmos = [(r, summary.corner(r)["nmos"]) for r in results.values()]
     nmos_missing = [(r, row) for r, row in nmos if row["gain_misses"]]
@@ -415,47 +443,112 @@ def misses(results, commit):
         failing = {n for r, _ in nmos_missing for n, e in r["devices"].items()
                    if e["type"] == "nmos" and abs(e["checks"]["gain"]["worst_db"]) > check.GAIN_DB}
         geometries = [f"``{g.name}``" for g in sweep.geometries() if g.name in failing]
+        points = [p for r, _ in nmos_missing for n in failing for p in r["devices"][n]["checks"]["gain"]["points"]
+                  if abs(p[3]) > check.GAIN_DB]
         worst = max(abs(row["gain_db"][1]) for _, row in nmos_missing)
         lines += paragraph(
-            f"The nmos misses {check.GAIN_DB:g} dB at {' and '.join(map(str, temperatures))} C only, at "
-            f"{len(nmos_missing)} of the {len(results)} corners, on {' and '.join(geometries)} and by up to "
-            f"{worst:.1f} dB.")
+            f"The nmos misses {check.GAIN_DB:g} dB at {listed(temperatures)} C, at "
+            f"{len(nmos_missing)} of the {len(results)} corners, on {listed(geometries)} and by up to "
+            f"{worst:.1f} dB, at Vds = {spread([p[0] for p in points], 2)} V, where the narrow nmos, like "
+            "the pmos, leaves the triode region more sharply than eq. 2.")
 
     dibl = [e["subthreshold"]["dibl"] for r in results.values() for e in r["devices"].values()
             if e["type"] == "pmos"]
     lines += paragraph(
-        "Three sets of points were tried for the pmos lambda_D. Attempts 1 and 2 are scratch fits of the "
-        "same sweeps, made during the work on this page. Attempt 3 is the fit in use, and its figures come "
-        "from the present fits.")
+        "Four ways of fitting the pmos lambda_D were tried. Attempts 1, 2 and 4 are scratch fits of the "
+        "same sweeps, made during the work on this page and not kept. Attempt 3 is the fit in use, and "
+        "its figures come from the present fits.")
     lines += table(
         f"Attempts at the pmos lambda_D. {made_by(commit)}",
         ["attempt", "points of the eq. 2 fit", "pmos lambda_D", "eq. 9 against ngspice"],
         [["1", "Vds >= 10 mV", "negative for long L, held at 0", "unbounded, 88 to 115 dB above"],
          ["2", "Vds >= 0.1 V", "0 for L >= 5 um", "unbounded as in 1"],
-         ["3 (in use)", f"Vds >= {fit.SATURATED} UT", f"{min(dibl):.2g} to {max(dibl):.2g}",
-          f"{spread([-v for v in pmos_gain])} dB below"]])
+         ["3 (in use)", f"Vds >= {check.SATURATED} UT", f"{min(dibl):.2g} to {max(dibl):.2g}",
+          f"{spread([-v for v in pmos_gain])} dB below"],
+         ["4", "lambda_D from the Vds sweep alone, then the rest", "larger", "up to 14.8 dB above at 80 C, "
+          "dropped"]])
+    lines += paragraph(
+        "Attempt 4 traded a miss on the safe side for one on the unsafe side: a sizer that trusts an "
+        "overstated A0 builds an amplifier short of its gain, one that trusts an understated A0 builds "
+        "one with margin.")
+    lines += narrow_text(results, commit)
+    return lines
 
-    # narrow pmos
-    narrow = [summary.corner(r)["pmos"]["narrow_mv"][1] for r in results.values()]
-    lines += heading(f"W = {summary.NARROW:g} um pmos gate voltage", "-")
+
+def leakage_text(fits, result):
+    """ngspice's gds against the slope of its own current, for the reference pmos at the typical corner."""
+    name = REFERENCE["pmos"]
+    table = sweep.load(Path(fits) / "runs" / result["corner"])["vgs_vds"][name]
+
+    def at(vgs, vds):
+        return np.nonzero(np.isclose(table["vgs"], vgs) & np.isclose(table["vds"], vds))[0][0]
+
+    def excess(vgs, vds, step=sweep.VDS[2]):
+        slope = (table["ids"][at(vgs, vds + step)] - table["ids"][at(vgs, vds - step)]) / (2 * step)
+        return table["gds"][at(vgs, vds)] - slope
+
+    low = sweep.grid(0.0, LEAKAGE_VGS, sweep.VGS[2])
+    found = [excess(vgs, LEAKAGE_VDS) for vgs in low]
+    rise = table["ids"][at(low[-1], LEAKAGE_VDS)] / table["ids"][at(low[0], LEAKAGE_VDS)]
+    bias = result["devices"][name]["checks"]["gain"]["vgs"]
+    share = excess(bias, sweep.VDS_BODY) / table["gds"][at(bias, sweep.VDS_BODY)]
+    return paragraph(
+        "ngspice's gds also carries a conductance that does not scale with the channel current, for which "
+        "eq. 2 has no term. For ``{0}`` at {1} and Vsd = {2:g} V, ngspice's gds exceeds the slope of its own "
+        "current (the central difference over the {3:g} mV Vds grid) by {4} pS over Vsg = 0 to {5:g} V, "
+        "while the current grows {6:.0f} times; at Vsg = {7:g} V the excess is {8:+.2f} pS. At the bias of "
+        "the gain check (Vsg = {9:g} V, Vsd = {10:g} V) it is {11:.0f}% of gds, {12:.1f} dB of gain.".format(
+            name, label(result), LEAKAGE_VDS, 1e3 * sweep.VDS[2], spread([1e12 * v for v in found], 2),
+            LEAKAGE_VGS, rise, LEAKAGE_VGS + 0.1, 1e12 * excess(LEAKAGE_VGS + 0.1, LEAKAGE_VDS), bias,
+            sweep.VDS_BODY, 100 * share, -db(1 - share)))
+
+
+def narrow_text(results, commit):
+    rows, figures, limits = [], [], []
+    for result in results.values():
+        entries = [(n, e) for n, e in result["devices"].items()
+                   if e["type"] == "pmos" and e["width"] == summary.NARROW]
+        device, value = summary.worst_device(entries, summary.gate)
+        where = result["devices"][device]["checks"]["gate_worst"]
+        limit = min(e["checks"]["gate_ic_limit"] for _, e in entries)
+        figures.append(value)
+        limits.append(limit)
+        rows.append([result["process"], result["temperature"], f"{value:+.1f}", short(device),
+                     f"{where['ic']:.2f}", f"{where['vds']:.2f}", f"{where['vbs']:+.3f}", f"{limit:.2f}"])
+    lines = heading(f"W = {summary.NARROW:g} um pmos gate voltage", "-")
     lines += paragraph(
         f"The all-region fit of the W = {summary.NARROW:g} um pmos sets the gate voltage "
-        f"{spread(narrow)} mV off at equal current, against the {check.GATE_MV:g} mV limit. The model "
-        "carries too much current at high IC, most of all under reverse body bias. A scratch comparison of the present "
-        "fits with the sweeps, made during the work on this page, puts every point past 5 mV above IC 4.1. "
-        "At Vbs = -0.25 V the error passes 5 mV from IC 4.1, and at Vbs = 0 only above IC 7 and near "
-        "Vds,sat (Vsd of 0.14 to 0.27 V), by up to 8.7 mV.")
+        f"{spread(figures)} mV off at equal current, against the {check.GATE_MV:g} mV limit; a positive "
+        "error means that the model carries too much current. The table gives the worst point of each "
+        "corner and the least IC at which any W = {0:g} um pmos passes {1:g} mV; below it every point "
+        "holds. Vbs is Vsb for the pmos, negative under reverse body bias.".format(summary.NARROW, check.GATE_MV))
+    lines += table(
+        f"Worst gate error of the W = {summary.NARROW:g} um pmos. {made_by(commit)}",
+        ["process", "T (C)", "error (mV)", "device", "IC", "Vsd (V)", "Vsb (V)", "holds below IC"], rows)
     lines += paragraph(
-        "Three body terms were tried. Attempts 1 and 3 are scratch fits of the same sweeps, made during "
-        "the work on this page. Attempt 2 is the fit in use, and its "
+        f"A W = {summary.NARROW:g} um pmos biased above IC {min(limits):.2f} lies outside the range where "
+        "this fit holds at every corner.")
+    lines += paragraph(
+        "Three body terms were tried, each with the eq. 2 points taken from IC "
+        f"{check.WEAK[0]:g} up. Attempts 1 and 3 are scratch fits of the same sweeps, made during "
+        "the work on this page and not kept. Attempt 2 is the fit in use, and its "
         "figure comes from the present fits.")
     lines += table(
         f"Attempts at the W = {summary.NARROW:g} um pmos. {made_by(commit)}",
         ["attempt", "body term", "result"],
         [["1", "linear in Vbs and Vgs, no knee", "gmb/ID off by up to 14% at IC 3; gate error not taken"],
-         ["2 (in use)", "knee at VTH", f"gate error {spread(narrow)} mV"],
+         ["2 (in use)", "knee at VTH", f"gate error {spread(figures)} mV"],
          ["3", "knee, and mobility 1/(1 + theta (qf + qr))", "gate error 8.5 to 19.0 mV, dropped"]])
     return lines
+
+
+def provenance(results, commit):
+    prints = sorted({result["fingerprint"] for result in results.values()})
+    versions = sorted({result["ngspice"] for result in results.values()})
+    return paragraph(
+        f"The fits on this page were made by ``joltune fit --kit {next(iter(results.values()))['kit']}`` "
+        f"with {' and '.join(versions)}, from the fit sources of commit {commit} (source fingerprint "
+        f"{', '.join(prints)}); ``{COMMAND}`` refuses fits made from other sources.")
 
 
 def write(fits, doc):
@@ -468,11 +561,12 @@ def write(fits, doc):
     lines = [".. generated by joltune study from the fits of joltune fit; edit joltune/model/study.py instead",
              ""]
     lines += model_text(results)
+    lines += provenance(results, commit)
     lines += parameters(results, commit)
     lines += derived(results, commit)
     lines += checks(results, commit)
     lines += figures(results, folder, commit)
-    lines += misses(results, commit)
+    lines += misses(results, commit, fits)
     while lines[-1] == "":
         lines.pop()
     (doc / "device_model.rst").write_text("\n".join(lines) + "\n")

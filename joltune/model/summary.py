@@ -1,4 +1,6 @@
-from .check import GAIN_DB, GATE_MV, REGION
+import math
+
+from .check import GAIN_DB, GATE_MV, REGION, SUBTHRESHOLD, CheckError
 from .sweep import TYPES, WIDTHS
 
 NARROW = min(WIDTHS)
@@ -6,10 +8,13 @@ NARROW = min(WIDTHS)
 
 def worst_device(entries, figure):
     """(name, value) of the device whose figure is largest in magnitude; the first of a tie."""
-    entries = list(entries)
-    if not entries:
-        raise ValueError("no devices to take the worst of")
-    return max(((name, figure(entry)) for name, entry in entries), key=lambda item: abs(item[1]))
+    figures = [(name, figure(entry)) for name, entry in entries]
+    if not figures:
+        raise CheckError("no devices to take the worst of")
+    for name, value in figures:
+        if math.isnan(value):
+            raise CheckError(f"{name}: a figure is not a number")
+    return max(figures, key=lambda item: abs(item[1]))
 
 
 def gain(entry):
@@ -25,6 +30,10 @@ def gate(entry):
     return entry["checks"]["gate_mv"]
 
 
+def subthreshold(entry):
+    return entry["checks"]["subthreshold"]
+
+
 def corner(result):
     """Worst figure of each check and type at one corner, with the device that sets it."""
     rows = {}
@@ -36,6 +45,8 @@ def corner(result):
             "gain_misses": sum(abs(gain(e)) > GAIN_DB for _, e in entries),
             "region": worst_device(entries, region),
             "narrow_mv": worst_device(narrow, gate),
+            "narrow_ic": min(e["checks"]["gate_ic_limit"] for _, e in narrow),
+            "subthreshold": worst_device(entries, subthreshold),
             "devices": len(entries),
         }
     return rows
@@ -60,6 +71,13 @@ def misses(results):
         failing = [kind for kind in TYPES if abs(rows[kind]["narrow_mv"][1]) > GATE_MV]
         if failing:
             device, value = worst_device([rows[k]["narrow_mv"] for k in failing], lambda v: v)
+            level = min(rows[k]["narrow_ic"] for k in failing)
             found[f"joltune:model:narrow_fit_{name}"] = (
-                f"the W = {NARROW:g} um fit sets a gate voltage {value:+.1f} mV off ({device})")
+                f"the W = {NARROW:g} um fit sets a gate voltage {value:+.1f} mV off ({device}), "
+                f"within {GATE_MV:g} mV only below IC {level:.2f}")
+        failing = [kind for kind in TYPES if abs(rows[kind]["subthreshold"][1]) > SUBTHRESHOLD]
+        if failing:
+            device, value = worst_device([rows[k]["subthreshold"] for k in failing], lambda v: v)
+            found[f"joltune:model:subthreshold_fit_{name}"] = (
+                f"the eq. 2 current lies {100 * value:+.1f}% from ngspice's in weak inversion ({device})")
     return found

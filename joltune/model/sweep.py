@@ -16,7 +16,7 @@ VDD = 0.5
 # sweep grids in V, magnitudes for both types
 VGS = (-0.2, 0.7, 0.01)
 VDS = (0.0, 0.5, 0.01)
-VBS = (-0.25, 0.25, 0.05)
+VBS = (-0.25, 0.275, 0.025)    # past VDD/2 at the highest supply, 0.2625 V
 VDS_BODY = 0.25
 QUANTITIES = ("ids", "gm", "gds", "gmb")
 
