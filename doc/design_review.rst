@@ -53,9 +53,11 @@ simulated, and their figures are estimates.
        coefficient of 10.
      - ``test_fit_checks_pass_or_stand_listed`` in ``tests/test_model.py``
        compares the fit's gm/ID and gmb/ID with ngspice near IC 0.01, 0.3 and
-       3 at Vbs of 0 and 0.25 V, at all 15 corners of ``joltune fit``. All
-       were within 10% (worst 7.2%, pmos at ss, 80 C). The sizing check is not
-       built yet. Row ``joltune:review:r1_all_region_fit``.
+       3 at Vbs of 0 and 0.25 V, at all 15 corners. In ``make fit`` at commit
+       8514f4c all were within 10% (worst 4.1%, ``pmos_w0.15_l1`` at ss,
+       0 C). Every fit records the range of IC, Vgs, Vds, Vbs, W and L that
+       it was fitted over, for the sizer to refuse a device outside it. The
+       sizing check is not built yet. Row ``joltune:review:r1_all_region_fit``.
    * - R2
      - With a sizing made at ss, 0 C, Mn4 gets a Vds of 204 less 237.5 mV at
        ff, 80 C, 0.475 V, because Vsg5 at 1 nA spans 204 to 412 mV against a
@@ -78,12 +80,14 @@ simulated, and their figures are estimates.
      - major
      - Fits are made at W = 0.15, 0.3 and 1 um for each L, and each mirror
        uses one unit width.
-     - ``joltune fit`` fits every width apart. In ``tests/test_model.py`` the
-       W = 0.15 um fits set the gate voltage within 4.3 mV of ngspice for the
-       nmos and within 11.9 mV for the pmos, which is past the 5 mV limit at
-       every corner (rows ``joltune:model:narrow_fit_*``). The W = 1 um fit
-       scaled by width would set it 9 to 84 mV wrong. The unit width per
-       mirror waits for the sizer.
+     - ``joltune fit`` fits every width apart. In ``make fit`` at commit
+       8514f4c, checked again by ``tests/test_model.py``, the W = 0.15 um
+       fits set the gate voltage within 4.3 mV of ngspice for the nmos and
+       7.4 to 8.4 mV off for the pmos, past the 5 mV limit at every corner
+       (rows ``joltune:model:narrow_fit_*``), and within 5 mV below IC 6.4.
+       The W = 1 um fit scaled by width would set it 9.7 to 84 mV wrong. The
+       unit width per mirror waits for the sizer. Row
+       ``joltune:review:r4_unit_width_mirror``.
    * - R5
      - At 11 to 15 nA, mirrored legs multiplied by 4 draw only 35 to 51 nA,
        inside the 60 nA row, and a layout patch with no build step is judged
