@@ -317,6 +317,8 @@ def test_stored_fit_reads_back(fits, tmp_path):
     (lambda text: text.replace('"nmos_w1_l10"', '"nmos_w1_l11"'), "lacks the devices nmos_w1_l10"),
     (lambda text: text.replace('"corner": "tt_27c"', '"corner": "tt_80c"'), "holds the fit of tt_80c"),
     (lambda text: text.replace('"specific_current"', '"current"'), "garbled model"),
+    (lambda text: re.sub(r'"vth": ([^,]+)', r'"vth": "\1"', text, count=1), "not a number"),
+    (lambda text: re.sub(r'"knee": [^,]+', '"knee": null', text, count=1), "not a number"),
     (lambda text: text.replace('"gate_ic_limit"', '"limit"'), "lacks a model or a check"),
     (lambda text: text.replace('"fingerprint"', '"print"'), "lacks one of"),
 ])

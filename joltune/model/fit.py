@@ -140,8 +140,7 @@ def fitted_range():
             "signs": "pmos voltages are magnitudes (vsg, vsd, vsb); vbs > 0 is forward body bias for both types"}
 
 
-SOURCES = ("spice.py", "kit.py", "model/sweep.py", "model/device.py", "model/fit.py", "model/check.py",
-           "model/summary.py")
+SOURCES = ("spice.py", "kit.py", "model/sweep.py", "model/device.py", "model/fit.py", "model/check.py")
 
 
 def fingerprint():
@@ -209,6 +208,11 @@ def validate(result, corner, path):
             models(result, name)
         except (TypeError, KeyError) as error:
             raise FitError(f"{path}: {name} has a garbled model: {error}") from None
+        for kind in ("subthreshold", "all_region"):
+            values = dict(entry[kind], **entry[kind]["body"])
+            del values["body"]
+            if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values.values()):
+                raise FitError(f"{path}: {name} has a garbled model: a {kind} parameter is not a number")
     bad = list(not_finite(result))
     if bad:
         raise FitError(f"{path}: {bad[0]} is not a finite number")

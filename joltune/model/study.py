@@ -165,27 +165,22 @@ def parameters(results, commit):
     lines += paragraph(
         "The reference devices are W = 1 um, L = 10 um. I0 is per square and IS is for the whole "
         "device. The second n is that of the all-region fit.")
-    header = ["process", "T (C)", "I0 (nA)", "n", "lambda_D", "VTH (mV)", "eta0", "eta1 (1/V)", "IS (nA)",
-              "n (EKV)"]
-    for kind in sweep.TYPES:
-        name = REFERENCE[kind]
-        rows = []
-        for result in results.values():
-            sub, region = fit.models(result, name)
-            rows.append([result["process"], result["temperature"], f"{1e9 * sub.i0:#.4g}", f"{sub.n:.3f}",
-                         f"{sub.dibl:#.3g}", f"{1e3 * sub.vth:.1f}", f"{sub.body.coefficient:.3f}",
-                         f"{sub.body.slope:.3f}", f"{1e9 * region.specific_current:#.4g}", f"{region.n:.3f}"])
-        lines += table(f"Fitted parameters of ``{name}``. {made_by(commit)}", header, rows)
-
-    header = ["process", "T (C)", "I0 (nA)", "n", "VTH (mV)", "IS (nA)"]
-    for kind in sweep.TYPES:
-        name = NARROW[kind]
-        rows = []
-        for result in results.values():
-            sub, region = fit.models(result, name)
-            rows.append([result["process"], result["temperature"], f"{1e9 * sub.i0:#.4g}", f"{sub.n:.3f}",
-                         f"{1e3 * sub.vth:.1f}", f"{1e9 * region.specific_current:#.4g}"])
-        lines += table(f"Fitted parameters of ``{name}``. {made_by(commit)}", header, rows)
+    full = {"I0 (nA)": lambda sub, region: f"{1e9 * sub.i0:#.4g}",
+            "n": lambda sub, region: f"{sub.n:.3f}",
+            "lambda_D": lambda sub, region: f"{sub.dibl:#.3g}",
+            "VTH (mV)": lambda sub, region: f"{1e3 * sub.vth:.1f}",
+            "eta0": lambda sub, region: f"{sub.body.coefficient:.3f}",
+            "eta1 (1/V)": lambda sub, region: f"{sub.body.slope:.3f}",
+            "IS (nA)": lambda sub, region: f"{1e9 * region.specific_current:#.4g}",
+            "n (EKV)": lambda sub, region: f"{region.n:.3f}"}
+    brief = {key: full[key] for key in ("I0 (nA)", "n", "VTH (mV)", "IS (nA)")}
+    for names, columns in ((REFERENCE, full), (NARROW, brief)):
+        for kind in sweep.TYPES:
+            rows = [[result["process"], result["temperature"],
+                     *(cell(*fit.models(result, names[kind])) for cell in columns.values())]
+                    for result in results.values()]
+            lines += table(f"Fitted parameters of ``{names[kind]}``. {made_by(commit)}",
+                           ["process", "T (C)", *columns], rows)
     lines += paragraph(
         "The fit of every geometry, with its checks, is in build/fit/CORNER.json as written by "
         "``joltune fit``.")

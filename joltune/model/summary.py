@@ -57,27 +57,38 @@ def misses(results):
     found = {}
     for name, result in results.items():
         rows = corner(result)
-        failing = [kind for kind in TYPES if abs(rows[kind]["gain_db"][1]) > GAIN_DB]
-        if failing:
-            device, value = worst_device([rows[k]["gain_db"] for k in failing], lambda v: v)
-            counts = ", ".join(f"{rows[k]['gain_misses']} of {rows[k]['devices']} {k}" for k in failing)
-            found[f"joltune:model:gain_fit_{name}"] = (
-                f"eq. 9 lies {value:+.1f} dB from ngspice's gm/gds ({device}; {counts} past 3 dB)")
-        failing = [kind for kind in TYPES if abs(rows[kind]["region"][1]) > REGION]
-        if failing:
-            device, value = worst_device([rows[k]["region"] for k in failing], lambda v: v)
-            found[f"joltune:model:region_fit_{name}"] = (
-                f"all-region gm/ID or gmb/ID off by {100 * value:+.1f}% ({device})")
-        failing = [kind for kind in TYPES if abs(rows[kind]["narrow_mv"][1]) > GATE_MV]
-        if failing:
-            device, value = worst_device([rows[k]["narrow_mv"] for k in failing], lambda v: v)
-            level = min(rows[k]["narrow_ic"] for k in failing)
-            found[f"joltune:model:narrow_fit_{name}"] = (
-                f"the W = {NARROW:g} um fit sets a gate voltage {value:+.1f} mV off ({device}), "
-                f"within {GATE_MV:g} mV only below IC {level:.2f}")
-        failing = [kind for kind in TYPES if abs(rows[kind]["subthreshold"][1]) > SUBTHRESHOLD]
-        if failing:
-            device, value = worst_device([rows[k]["subthreshold"] for k in failing], lambda v: v)
-            found[f"joltune:model:subthreshold_fit_{name}"] = (
-                f"the eq. 2 current lies {100 * value:+.1f}% from ngspice's in weak inversion ({device})")
+        for family, column, limit, text in FAMILIES:
+            failing = [kind for kind in TYPES if abs(rows[kind][column][1]) > limit]
+            if failing:
+                found[f"joltune:model:{family}_{name}"] = text(rows, failing)
     return found
+
+
+def gain_text(rows, failing):
+    device, value = worst_device([rows[k]["gain_db"] for k in failing], lambda v: v)
+    counts = ", ".join(f"{rows[k]['gain_misses']} of {rows[k]['devices']} {k}" for k in failing)
+    return f"eq. 9 lies {value:+.1f} dB from ngspice's gm/gds ({device}; {counts} past {GAIN_DB:g} dB)"
+
+
+def region_text(rows, failing):
+    device, value = worst_device([rows[k]["region"] for k in failing], lambda v: v)
+    return f"all-region gm/ID or gmb/ID off by {100 * value:+.1f}% ({device})"
+
+
+def narrow_text(rows, failing):
+    device, value = worst_device([rows[k]["narrow_mv"] for k in failing], lambda v: v)
+    level = min(rows[k]["narrow_ic"] for k in failing)
+    return (f"the W = {NARROW:g} um fit sets a gate voltage {value:+.1f} mV off ({device}), "
+            f"within {GATE_MV:g} mV only below IC {level:.2f}")
+
+
+def subthreshold_text(rows, failing):
+    device, value = worst_device([rows[k]["subthreshold"] for k in failing], lambda v: v)
+    return f"the eq. 2 current lies {100 * value:+.1f}% from ngspice's in weak inversion ({device})"
+
+
+# pending key family, column of corner(), limit, row text
+FAMILIES = (("gain_fit", "gain_db", GAIN_DB, gain_text),
+            ("region_fit", "region", REGION, region_text),
+            ("narrow_fit", "narrow_mv", GATE_MV, narrow_text),
+            ("subthreshold_fit", "subthreshold", SUBTHRESHOLD, subthreshold_text))
