@@ -25,7 +25,7 @@ The specification lies in `signoff/ota.limits.toml` and `signoff/timer.limits.to
 
 `.venv/bin/python -m joltune fit` (or `make fit`) sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at W of 0.15, 0.3 and 1 um and L of 1, 2, 5 and 10 um, at each of the 15 corners of `cornerMOSlv` (tt, ss, ff, sf, fs at 0, 27 and 80 C). Each corner is one ngspice run in its own folder under `build/fit/runs/`, with one thread, and the runs share a process pool as wide as `nproc`. Two models are fitted per device and corner, eq. 2 of the regulated-cascode paper for the device study and an all-region charge-based EKV model for the sizer, and written to `build/fit/CORNER.json`. Options: `--corner ss_80c` (repeatable), `--out`, `--workers` and `--kit`.
 
-Each fit is checked against ngspice's own operating-point values: eq. 9 against gm/gds at IC 0.01 within 3 dB, the all-region gm/ID and gmb/ID within 10% near IC 0.01, 0.3 and 3, and the gate voltage of the W = 0.15 um devices within 5 mV at equal current. `joltune fit` prints the worst figure of each corner and every miss, and each miss is a `joltune:model:...` row of `signoff/pending`. `make study` writes `doc/device_model.rst` and its figures from the fits.
+Each fit is checked against ngspice's own operating-point values: the eq. 2 current within 10% over the weak-inversion points it was fitted on, eq. 9 against gm/gds at IC 0.01 within 3 dB, the all-region gm/ID and gmb/ID within 10% near IC 0.01, 0.3 and 3, and the gate voltage of the W = 0.15 um devices within 5 mV at equal current. `joltune fit` prints the worst figure of each corner and every miss, and each miss is a `joltune:model:...` row of `signoff/pending`. Each fit file records the hash of the sources that made it and the ngspice version, and a fit made by other sources, or a file that is garbled or holds a value that is not a finite number, is refused by `joltune study` and the tests. `make study` writes `doc/device_model.rst` and its figures from the fits.
 
 ## Cells
 
