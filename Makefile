@@ -9,11 +9,12 @@ SETUP := $(VENV)/.installed
 CELLS := ota_input_n ota_input_p
 GDS := $(CELLS:%=build/gds/%.gds)
 FIT := build/fit/.fitted-$(PDK)
+SIZE := build/size/ota.json
 KIT_MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/*.lib)
 
-.PHONY: all setup gds cells structure fit study test signoff clean
+.PHONY: all setup gds cells structure fit study size booster-study test signoff clean
 
-all: gds structure fit
+all: gds structure fit size
 
 setup: $(SETUP)
 
@@ -27,8 +28,11 @@ gds: $(GDS)
 build/gds/%.gds: joltune/layout/*.py | $(SETUP)
 	$(PYTHON) -m joltune draw $* --gds-dir build/gds --schematic-dir build/cells
 
-cells: gds
+cells: gds size
 	cp $(CELLS:%=build/cells/%.spice) cells/
+	cp build/size/ota.spice cells/ota.spice
+	mkdir -p trim
+	cp build/trim/ota_codes.csv trim/ota_codes.csv
 
 structure: gds | $(SETUP)
 	$(PYTHON) -m joltune structure $(GDS)
@@ -40,10 +44,18 @@ $(FIT): $(filter-out joltune/model/study.py,$(wildcard joltune/model/*.py)) jolt
 	$(PYTHON) -m joltune fit --kit $(PDK) --out build/fit
 	touch $@
 
+size: $(SIZE)
+
+$(SIZE): $(FIT) $(wildcard joltune/size/*.py) signoff/ota.limits.toml | $(SETUP)
+	$(PYTHON) -m joltune size ota --fits build/fit --out build/size --trim build/trim
+
+booster-study: $(FIT) | $(SETUP)
+	$(PYTHON) -m joltune booster-study --fits build/fit --out build/study --doc doc
+
 study: $(FIT)
 	$(PYTHON) -m joltune study --fits build/fit --doc doc
 
-test: $(FIT) | $(SETUP)
+test: $(FIT) $(SIZE) | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds

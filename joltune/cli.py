@@ -27,6 +27,26 @@ def main(argv=None):
     study = commands.add_parser("study", help="write doc/device_model.rst from the fits")
     study.add_argument("--fits", default="build/fit")
     study.add_argument("--doc", default="doc")
+    bench = commands.add_parser("bench", help="simulate an OTA bench at the corner that signoff sets in SIGNOFF_*")
+    bench.add_argument("bench", choices=["op", "ac"])
+    bench.add_argument("--codes", default="trim/ota_codes.csv")
+    bench.add_argument("--sizing", default="build/size/ota.json")
+    bench.add_argument("--fits", default="build/fit")
+    size = commands.add_parser("size", help="size a block from the fits and its limits")
+    size.add_argument("block", choices=["ota"])
+    size.add_argument("--form", help="booster form (default: the one the booster study chose)")
+    size.add_argument("--fits", default="build/fit")
+    size.add_argument("--limits", default="signoff/ota.limits.toml")
+    size.add_argument("--out", default="build/size")
+    size.add_argument("--cells", help="also write the netlist into this folder")
+    size.add_argument("--trim", help="also write the code table into this folder")
+    size.add_argument("--kit", default=KIT)
+    booster = commands.add_parser("booster-study", help="size and simulate each booster form, write doc/ota_sizing.rst")
+    booster.add_argument("--fits", default="build/fit")
+    booster.add_argument("--limits", default="signoff/ota.limits.toml")
+    booster.add_argument("--out", default="build/study")
+    booster.add_argument("--doc", default="doc")
+    booster.add_argument("--workers", type=int, help="ngspice runs at once (default: nproc)")
     args = parser.parse_args(argv)
 
     if args.command == "draw":
@@ -42,6 +62,10 @@ def main(argv=None):
         return structure.main(args.gds)
     if args.command == "fit":
         return fit_command(args)
+    if args.command == "size":
+        return size_command(args)
+    if args.command == "booster-study":
+        return booster_command(args)
     if args.command == "study":
         from .model import study
         try:
@@ -50,7 +74,61 @@ def main(argv=None):
             print(f"joltune study: {error}", file=sys.stderr)
             return 1
         return 0
+    if args.command == "bench":
+        from . import bench
+        return bench.main(args.bench, args.codes, args.sizing, args.fits)
     return 2
+
+
+def booster_command(args):
+    from .model.study import revision
+    from .size import study
+    from .size.attempts import ATTEMPTS
+    from .size.devices import SizeError
+    from .size.limits import LimitsError
+    started = time.monotonic()
+    try:
+        results = study.run(args.fits, args.limits, args.out, args.workers)
+        study.write(results, args.doc, revision(), ATTEMPTS)
+    except (KitError, SpiceError, FitError, SizeError, LimitsError, ValueError, OSError) as error:
+        print(f"joltune booster-study: {error}", file=sys.stderr)
+        return 1
+    for form in study.rank(results):
+        simulated = results[form]["simulated"].values()
+        gains = [entry.get("gain_db", float("-inf")) for entry in simulated]
+        print(f"{form:12} least gain {min(gains):6.1f} dB, {sum(g >= 70 for g in gains)} of {len(gains)} corners "
+              f"at 70 dB, {sum(any(k.endswith('_failed') for k in e) for e in simulated)} failed runs")
+    print(f"joltune booster-study: {time.monotonic() - started:.1f} s, written to {args.doc}/ota_sizing.rst")
+    return 0
+
+
+def size_command(args):
+    from .size import forms, ota
+    from .size.devices import SizeError
+    from .size.limits import LimitsError
+    form = args.form or forms.CHOSEN
+    try:
+        result, points = ota.run(form, args.fits, args.limits, args.out, args.cells, args.trim, args.kit)
+        misses = ota.summary(points)
+    except (KitError, SpiceError, FitError, SizeError, LimitsError, ValueError) as error:
+        print(f"joltune size: {error}", file=sys.stderr)
+        return 1
+    print(f"form {form}, iref {result['iref_na']:g} nA, codes "
+          + " ".join(f"{process} {code}" for process, code in result["codes"].items()))
+    print(f"{'corner':14} {'code':>4} {'gain dB':>8} {'GBW kHz':>8} {'idd nA':>7} {'A mV':>6} {'A in mV':>8} "
+          f"{'offset mV':>9} {'Vds mV':>7}")
+    for point in points:
+        if not point.figures:
+            print(f"{point.corner:14} {point.code:4d}  not predicted")
+            continue
+        figures = point.figures
+        print(f"{point.corner:14} {point.code:4d} {figures['gain_db']:8.1f} {figures['gbw_hz'] / 1e3:8.2f} "
+              f"{figures['idd_na']:7.1f} {figures['a_window_mv']['a']:6.0f} {figures['a_window_mv']['inside']:+8.0f} "
+              f"{figures['offset_mv']:+9.2f} {figures['vds_margin_mv']:+7.0f}")
+    for key, text in ota.pending(misses, len(points)).items():
+        print(f"miss {key}: {text}")
+    print(f"joltune size: {len(misses)} kinds of miss, written to {args.out}")
+    return 0
 
 
 def fit_command(args):

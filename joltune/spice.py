@@ -73,8 +73,9 @@ def version():
     raise SpiceError("ngspice -v names no version")
 
 
-def read_table(path, columns, rows):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns, rows, scale=False):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames; with scale, the first column too,
+    under its own name."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path} is missing")
@@ -91,15 +92,16 @@ def read_table(path, columns, rows):
         if len(fields) != len(header):
             raise SpiceError(f"{path} line {number}: {len(fields)} fields, expected {len(header)}")
         try:
-            values.append([float(field) for field in fields[1:]])
+            values.append([float(field) for field in fields[0 if scale else 1:]])
         except ValueError:
             raise SpiceError(f"{path} line {number} is not numeric: {line.strip()!r}") from None
-    table = np.array(values).reshape(-1, len(columns))
+    names = [header[0], *columns] if scale else list(columns)
+    table = np.array(values).reshape(-1, len(names))
     if len(table) != rows:
         raise SpiceError(f"{path}: {len(table)} rows, expected {rows}")
     if not np.all(np.isfinite(table)):
         raise SpiceError(f"{path} holds a value that is not finite")
-    return {name: table[:, index] for index, name in enumerate(columns)}
+    return {name: table[:, index] for index, name in enumerate(names)}
 
 
 def width():

@@ -10,7 +10,6 @@ KEY = re.compile(r"^(ota|timer|joltune):[a-z0-9_*/]+(:[a-z0-9_*/]+)?$")
 # rows of parts not built yet, with the file whose absence keeps each row true
 NOT_BUILT = {
     "joltune:model:fit": "joltune/model/fit.py",
-    "joltune:size:ota": "cells/ota.spice",
     "joltune:bench:ota_op": "benches/ota_op.sp",
     "joltune:bench:ota_ac": "benches/ota_ac.sp",
     "joltune:bench:ota_cm": "benches/ota_cm.sp",
@@ -18,7 +17,6 @@ NOT_BUILT = {
     "joltune:bench:ota_step": "benches/ota_step.sp",
     "joltune:bench:ota_boost": "benches/ota_boost.sp",
     "joltune:bench:ota_start": "benches/ota_start.sp",
-    "joltune:trim:ota": "trim/ota_codes.csv",
     "joltune:rules:latchup_tie_distance": "joltune/rules/latchup.py",
     "joltune:rules:wide_metal_spacing": "joltune/rules/wide_metal.py",
     "joltune:view:ota_lef": "views/ota.lef",

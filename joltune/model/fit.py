@@ -8,7 +8,7 @@ from scipy.optimize import least_squares
 
 from .. import spice
 from ..kit import KIT
-from . import check, sweep
+from . import check, leakage, sweep
 from .device import AllRegion, Body, Subthreshold, as_dict, from_dict, thermal_voltage
 
 from .check import LEAST_VDS, SATURATED, STRONG, WEAK
@@ -106,7 +106,7 @@ def fit_device(name, sweeps, ut, squares):
     return sub, region
 
 
-def fit_corner(corner, sweeps, kit=KIT):
+def fit_corner(corner, sweeps, leakages, kit=KIT):
     ut = thermal_voltage(corner.temperature)
     devices, regions = {}, {}
     for geometry in sweep.geometries():
@@ -130,7 +130,7 @@ def fit_corner(corner, sweeps, kit=KIT):
                 wide, data, ut, scale=geometry.width / widest)
     return {"corner": corner.name, "process": corner.process, "temperature": corner.temperature,
             "thermal_voltage": ut, "kit": kit, "fingerprint": fingerprint(), "ngspice": spice.version(),
-            "range": fitted_range(), "devices": devices}
+            "range": fitted_range(), "devices": devices, "leakage": leakages}
 
 
 def fitted_range():
@@ -140,7 +140,8 @@ def fitted_range():
             "signs": "pmos voltages are magnitudes (vsg, vsd, vsb); vbs > 0 is forward body bias for both types"}
 
 
-SOURCES = ("spice.py", "kit.py", "model/sweep.py", "model/device.py", "model/fit.py", "model/check.py")
+SOURCES = ("spice.py", "kit.py", "model/sweep.py", "model/device.py", "model/fit.py", "model/check.py",
+           "model/leakage.py")
 
 
 def fingerprint():
@@ -155,7 +156,7 @@ def fingerprint():
 def corner_job(job):
     corner, folder, kit = job
     sweeps = sweep.run(corner, folder, kit=kit)
-    return fit_corner(corner, sweeps, kit=kit)
+    return fit_corner(corner, sweeps, leakage.read(folder), kit=kit)
 
 
 def run(corners, out, kit=KIT, workers=None):
@@ -188,7 +189,8 @@ def load(folder, corners=None, fresh=True):
     return results
 
 
-KEYS = ("corner", "process", "temperature", "thermal_voltage", "kit", "fingerprint", "ngspice", "range", "devices")
+KEYS = ("corner", "process", "temperature", "thermal_voltage", "kit", "fingerprint", "ngspice", "range", "devices",
+        "leakage")
 DEVICE_KEYS = ("type", "width", "length", "subthreshold", "all_region", "checks")
 CHECK_KEYS = ("subthreshold", "gain", "region", "gate_mv", "gate_ic_limit", "gate_worst")
 
@@ -213,6 +215,10 @@ def validate(result, corner, path):
             del values["body"]
             if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values.values()):
                 raise FitError(f"{path}: {name} has a garbled model: a {kind} parameter is not a number")
+    try:
+        leakage.validate(result["leakage"])
+    except leakage.LeakageError as error:
+        raise FitError(f"{path} has a garbled leakage table: {error}") from None
     bad = list(not_finite(result))
     if bad:
         raise FitError(f"{path}: {bad[0]} is not a finite number")

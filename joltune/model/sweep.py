@@ -20,6 +20,15 @@ VBS = (-0.25, 0.275, 0.025)    # past VDD/2 at the highest supply, 0.2625 V
 VDS_BODY = 0.25
 QUANTITIES = ("ids", "gm", "gds", "gmb")
 
+# leakage sweep, V in magnitudes
+LEAKAGE = (0.0, 0.55, 0.025)
+GATE_WIDTH = 10.0
+GATE_LENGTHS = (10.0, 1.0)
+JUNCTION_LENGTH = 1.0
+# junction devices as (name, W um, AS = AD um2, PS = PD um); each later one changes one figure of the first
+JUNCTIONS = (("base", 10.0, 10.0, 20.0), ("area", 10.0, 100.0, 20.0), ("perimeter", 10.0, 10.0, 200.0),
+             ("width", 1.0, 10.0, 20.0))
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -65,6 +74,8 @@ def grid(start, stop, step):
 
 
 def points(sweep):
+    if sweep == "leakage":
+        return len(grid(*LEAKAGE))
     inner, outer = (VGS, VDS) if sweep == "vgs_vds" else (VGS, VBS)
     return len(grid(*inner)) * len(grid(*outer))
 
@@ -81,6 +92,44 @@ def columns(devices):
     return ["vg", "vd", "vb"] + [f"d{i}_{q}" for i in range(len(devices)) for q in QUANTITIES]
 
 
+def leakage_devices():
+    """(column, part, type, W, L, AS, PS) of every leakage device."""
+    found = []
+    for kind in TYPES:
+        for part in ("gate", "gate_off"):
+            for length in GATE_LENGTHS:
+                found.append((f"{kind}_{part}_l{length:g}", part, kind, GATE_WIDTH, length, 0.0, 0.0))
+        for name, width, area, perimeter in JUNCTIONS:
+            found.append((f"{kind}_junction_{name}", "junction", kind, width, JUNCTION_LENGTH, area, perimeter))
+    return found
+
+
+def leakage_columns():
+    return ["vl"] + [device[0] for device in leakage_devices()]
+
+
+def leakage_lines():
+    """Leakage devices on nodes of their own, each read by a 0 V source in one terminal.
+
+    A junction device holds gate, drain and source at the rail, so neither the channel nor the oxide
+    carries current and its body current is that of the two diffusions alone."""
+    lines = ["vl l 0 0", "elp lp 0 l 0 -1"]
+    for index, (column, part, kind, width, length, area, perimeter) in enumerate(leakage_devices()):
+        rail = "l" if kind == "nmos" else "lp"
+        terminal = f"t{index}"
+        pins = {"gate": f"0 {terminal} 0 0", "gate_off": f"{rail} {terminal} 0 0",
+                "junction": f"{rail} {rail} {rail} {terminal}"}[part]
+        supply = rail if part == "gate" else "0"
+        # the source is turned so that the leakage reads positive for both types
+        if (kind == "nmos") == (part == "gate"):
+            lines.append(f"vl{index} {supply} {terminal} 0")
+        else:
+            lines.append(f"vl{index} {terminal} {supply} 0")
+        diffusion = f" as={area:g}p ad={area:g}p ps={perimeter:g}u pd={perimeter:g}u" if area else ""
+        lines.append(f"xl{index} {pins} sg13_lv_{kind} w={width:g}u l={length:g}u{diffusion}")
+    return lines
+
+
 def deck(corner, devices):
     """One deck per corner: the models load once and every sweep runs on every device."""
     lines = [f"joltune device sweeps {corner.name}",
@@ -92,8 +141,9 @@ def deck(corner, devices):
              "* the pmos sees the same magnitudes with its source at ground",
              "egp gp 0 g 0 -1",
              "edp dp 0 d 0 -1",
-             "ebp bp 0 b 0 -1"]
-    saves = ["v(g)", "v(d)", "v(b)"]
+             "ebp bp 0 b 0 -1",
+             *leakage_lines()]
+    saves = ["v(g)", "v(d)", "v(b)", "v(l)"] + [f"i(vl{i})" for i in range(len(leakage_devices()))]
     aliases = ["let vg = v(g)", "let vd = v(d)", "let vb = v(b)"]
     for index, geometry in enumerate(devices):
         line, path = instance(index, geometry)
@@ -115,6 +165,10 @@ def deck(corner, devices):
               f"dc vg {VGS[0]} {VGS[1]} {VGS[2]} vb {VBS[0]} {VBS[1]} {VBS[2]}",
               *aliases,
               f"wrdata vgs_vbs.txt {names}",
+              f"dc vl {LEAKAGE[0]} {LEAKAGE[1]} {LEAKAGE[2]}",
+              "let vl = v(l)",
+              *[f"let {device[0]} = i(vl{i})" for i, device in enumerate(leakage_devices())],
+              f"wrdata leakage.txt {' '.join(leakage_columns())}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -126,7 +180,7 @@ SWEEPS = ("vgs_vds", "vgs_vbs")
 def run(corner, folder, kit=KIT, devices=None):
     """Sweep every device at one corner and return {sweep: {geometry: {quantity: array}}}."""
     devices = devices or geometries()
-    spice.run(deck(corner, devices), folder, [f"{name}.txt" for name in SWEEPS], kit=kit)
+    spice.run(deck(corner, devices), folder, [f"{name}.txt" for name in SWEEPS + ("leakage",)], kit=kit)
     return load(folder, devices)
 
 

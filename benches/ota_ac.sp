@@ -1,0 +1,34 @@
+* joltune OTA open-loop gain, 1 pF, DC loop closed through 1e12 H
+.include "$header"
+.include "$netlist"
+
+* supplies, input and reference sink
+vdd vdd 0 {vdd}
+vss vss 0 0
+vin inp 0 dc {vdd/2} ac 1
+iref iref vss $iref
+
+* trim pins tied to the rails of the corner's code
+xdut inp inn out iref $trim vdd vss ota
+cload out 0 1p
+
+* lloop closes the loop at DC only, so out keeps its operating point and is open at 1 mHz
+eloop loop 0 out 0 1
+lloop loop inn 1e12
+cloop inn 0 1
+
+
+* starting points of the operating point
+$nodesets
+
+.control
+op
+ac dec 50 1m 1g
+let magnitude_db = vdb(out)
+let phase_deg = 180/pi*cph(v(out))
+set wr_singlescale
+set wr_vecnames
+wrdata ota_ac_curve.txt magnitude_db phase_deg
+.endc
+
+.end

@@ -1,0 +1,38 @@
+* joltune OTA operating point, unity-gain buffer at VDD/2 with 1 pF
+.include "$header"
+.include "$netlist"
+
+* supplies, input and reference sink
+vdd vdd 0 {vdd}
+vss vss 0 0
+vin inp 0 {vdd/2}
+iref iref vss $iref
+
+* trim pins tied to the rails of the corner's code
+xdut inp out out iref $trim vdd vss ota
+cload out 0 1p
+
+
+* starting points of the operating point
+$nodesets
+
+.control
+op
+let idd_na = -1e9*i(vdd)
+let vout_mv = 1e3*v(out)
+let vos_mv = 1e3*(v(out) - v(inp))
+let va_mv = 1e3*v(xdut.a)
+let vx_mv = 1e3*v(xdut.x)
+let vy_mv = 1e3*v(xdut.y)
+print idd_na
+print vout_mv
+print vos_mv
+print va_mv
+print vx_mv
+print vy_mv
+
+* stacked devices
+$probes
+.endc
+
+.end

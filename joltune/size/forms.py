@@ -1,0 +1,34 @@
+from .netlist import Size
+
+CHOSEN = "same"
+CURRENT_AIM = 45.0      # nA at the worst corner
+N, P = "nmos", "pmos"
+
+# common to every form: the bias mirror's unit (input_p), its output legs to the input pmos, and its trim
+COMMON = dict(input_p=Size(P, 1, 10), leg=Size(P, 1, 10), switch=Size(N, 0.3, 1), reference_base=2,
+              reference_step=1)
+
+# the sizes that the booster study left each form with
+SIZES = {
+    "differential": dict(
+        COMMON, input_n=Size(N, 1, 10, 4), cascode_n=Size(N, 1, 1, 7), cascode_p=Size(P, 1, 1),
+        divider=Size(N, 0.15, 10, 16), sense_n=Size(N, 1, 10, 16, 2), load_n=Size(P, 1, 10, 2),
+        tail_n=Size(N, 1, 10), sense_p=Size(P, 1, 10), load_p=Size(N, 0.3, 10, 8), tail_p=Size(P, 1, 10),
+        bias_n=Size(P, 1, 10, 1, 2), bias_p=Size(P, 1, 10), mirror_n=Size(N, 0.3, 10, 4)),
+    "same": dict(
+        COMMON, input_n=Size(N, 0.3, 10, 4), cascode_n=Size(N, 0.3, 5), cascode_p=Size(P, 1, 1, 1, 2),
+        divider=Size(N, 0.3, 10, 32), sense_n=Size(N, 0.3, 10, 10), load_n=Size(P, 0.3, 10, 4),
+        sense_p=Size(P, 1, 2), load_p=Size(N, 0.3, 10, 10), booster_cap=Size(P, 0.3, 10, 1, 4)),
+    "opposite": dict(
+        COMMON, input_n=Size(N, 0.3, 10, 4), cascode_n=Size(N, 1, 2), cascode_p=Size(P, 1, 1, 1, 4),
+        divider=Size(N, 0.15, 10, 4), sense_n=Size(P, 0.15, 10, 8), load_n=Size(N, 0.15, 10),
+        sense_p=Size(N, 0.15, 10), load_p=Size(P, 0.15, 10, 8)),
+}
+IREF = {"differential": 4.2e-9, "same": 5.5e-9, "opposite": 4e-9}
+
+
+def start(form):
+    """The sizes and reference current of a booster form, as the booster study left them."""
+    if form not in SIZES:
+        raise ValueError(f"booster form {form!r} is not one of {', '.join(SIZES)}")
+    return dict(SIZES[form]), IREF[form]

@@ -1,0 +1,247 @@
+import json
+import math
+import os
+from pathlib import Path
+
+from .. import bench, spice
+from ..kit import KIT, kit_root
+from . import limits, ota
+from .netlist import FORMS
+
+BENCHES = ("op", "ac")
+
+
+def header(corner, folder, kit=KIT):
+    """The models, temperature and supply of one corner, as signoff's header gives them to a bench."""
+    models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    lines = [f"* {corner.name}"]
+    lines += [f".lib {models}/corner{name}.lib {section}" for name, section in (
+        ("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", "res_typ"),
+        ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", f"dio_{diode}"))]
+    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1", f".temp {corner.temp}",
+              f".param vdd={corner.vdd:g}"]
+    path = Path(folder) / "header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(job):
+    """Both benches of one form at one corner; a bench that fails gives its reason instead of figures."""
+    form_dir, corner, fits = job
+    folder = Path(form_dir) / "runs" / corner.name
+    environ = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    environ.update(SIGNOFF_CORNER=corner.name, SIGNOFF_PROCESS=corner.process, SIGNOFF_TEMP=str(corner.temp),
+                   SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_SEED="", SIGNOFF_HEADER=str(header(corner, folder)),
+                   SIGNOFF_NETLIST=str(Path(form_dir) / "ota.spice"))
+    found = {"corner": corner.name}
+    for kind in BENCHES:
+        environ["SIGNOFF_DIR"] = str(folder / kind)
+        try:
+            found.update(bench.run(kind, Path(form_dir) / "ota_codes.csv", Path(form_dir) / "ota.json", fits,
+                                   environ))
+        except (bench.BenchError, spice.SpiceError) as error:
+            found[f"{kind}_failed"] = str(error)
+    return found
+
+
+def run(fits, limits_path, out, workers=None):
+    """Size every form, simulate each at every corner, and keep the sizer's and the benches' figures."""
+    corners, _ = limits.read(limits_path)
+    results = {}
+    for form in FORMS:
+        form_dir = Path(out) / form
+        sizing, points = ota.run(form, fits, limits_path, form_dir)
+        simulated = spice.pool(simulate, [(form_dir, corner, Path(fits)) for corner in corners], workers)
+        results[form] = {"sizing": sizing, "misses": {k: list(v) for k, v in ota.summary(points).items()},
+                         "simulated": {entry.pop("corner"): entry for entry in simulated}}
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "study.json").write_text(json.dumps(results, indent=1) + "\n")
+    return results
+
+
+# the page
+
+WORST = 9
+EXTREMES = ("ff_80c_475mv", "ss_0c_475mv")
+
+
+def rank(results):
+    """Forms ordered by corners at the gain row, then by least gain; a failed bench counts as a miss."""
+    def key(form):
+        figures = results[form]["simulated"].values()
+        gains = [f.get("gain_db", -math.inf) for f in figures]
+        row = results[form]["sizing"]["rows"]["dc_gain"]
+        return (-sum(g >= row for g in gains), -min(gains))
+    return sorted(results, key=key)
+
+
+def table(caption, header, rows):
+    cells = [list(header)] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return [f".. table:: {caption}", "", "   " + rule, "   " + line(cells[0]), "   " + rule,
+            *("   " + line(row) for row in cells[1:]), "   " + rule, ""]
+
+
+def number(value, digits=1):
+    return "failed" if value is None else f"{value:.{digits}f}"
+
+
+def figures_of(entry):
+    if any(key.endswith("_failed") for key in entry):
+        return None
+    return entry
+
+
+def comparison(results, made):
+    rows = []
+    for form in rank(results):
+        simulated = results[form]["simulated"]
+        good = {c: e for c, e in simulated.items() if figures_of(e)}
+        failed = len(simulated) - len(good)
+        row_gain = results[form]["sizing"]["rows"]["dc_gain"]
+        if good:
+            gain = min(good.items(), key=lambda item: item[1]["gain_db"])
+            rows.append([form, f"{sum(e['gain_db'] >= row_gain for e in good.values())} of {len(simulated)}",
+                         f"{gain[1]['gain_db']:.1f} ({gain[0]})", number(min(e['gbw_khz'] for e in good.values()), 2),
+                         number(min(e['pm_deg'] for e in good.values())),
+                         number(max(e['idd_na'] for e in good.values())),
+                         number(min(e['vds_margin_mv'] for e in good.values()), 0), str(failed)])
+        else:
+            rows.append([form, f"0 of {len(simulated)}", "failed", "", "", "", "", str(failed)])
+    return table(f"The three booster forms over the {len(next(iter(results.values()))['simulated'])} corners. "
+                 f"{made}", ["form", "gain >= row", "least gain (dB)", "least GBW (kHz)", "least PM (deg)",
+                             "largest idd (nA)", "least Vds margin (mV)", "failed runs"], rows)
+
+
+def worst_corners(form, result, made):
+    simulated = result["simulated"]
+    predicted = result["sizing"]["corners"]
+    order = sorted(simulated, key=lambda c: simulated[c].get("gain_db", -math.inf))[:WORST]
+    rows = []
+    for name in order:
+        entry = simulated[name]
+        boosters = predicted[name].get("boosters", {})
+        speed = "/".join(f"{b['unity_hz'] / 1e3:.2g}" for b in boosters.values()) or "-"
+        damping = "/".join(f"{b['damping']:.2f}" for b in boosters.values()) or "-"
+        current = "/".join(f"{1e12 * b['current']:.3g}" for b in boosters.values()) or "-"
+        if figures_of(entry):
+            rows.append([name, number(entry["gain_db"]), number(entry["gbw_khz"], 2), number(entry["pm_deg"]),
+                         number(entry["idd_na"]), number(entry["vds_margin_mv"], 0), current, speed, damping])
+        else:
+            reason = next(v for k, v in entry.items() if k.endswith("_failed"))
+            rows.append([name, "failed", "", "", "", "", current, speed, damping])
+            rows[-1][2] = reason[:60]
+    return table(f"The {WORST} corners of least gain of the {form} form, simulated, with the sizer's booster "
+                 f"current, unity-gain frequency and damping (n/p). {made}",
+                 ["corner", "gain (dB)", "GBW (kHz)", "PM (deg)", "idd (nA)", "Vds margin (mV)",
+                  "booster (pA)", "booster UGF (kHz)", "damping"], rows)
+
+
+def headroom(form, result, made):
+    predicted = result["sizing"]["corners"]
+    rows = []
+    for name in EXTREMES:
+        entry = predicted.get(name, {})
+        devices = entry.get("devices", {})
+        boosters = entry.get("boosters", {})
+        cells = [f"{1e3 * devices[d]['margin']:+.0f}" if d in devices else "-"
+                 for d in ("mn3", "mn4", "mp4", "mp3", "mn2", "mp2")]
+        for side in ("n", "p"):
+            booster = boosters.get(side)
+            cells.append(f"{1e3 * booster['sense_margin']:+.0f}/{1e3 * booster['load_margin']:+.0f}" if booster
+                         else "-")
+        rows.append([name, *cells])
+    return table(f"Headroom of the {form} form at the extreme corners, as the sizer predicts it: Vds - Vds,sat "
+                 f"in mV of each stacked device and of each booster's sense and load device. {made}",
+                 ["corner", "mn3", "mn4", "mp4", "mp3", "mn2", "mp2", "booster n", "booster p"], rows)
+
+
+def spread(form, result):
+    currents = {"n": [], "p": []}
+    for entry in result["sizing"]["corners"].values():
+        for side, booster in entry.get("boosters", {}).items():
+            currents[side].append(booster["current"])
+    parts = []
+    for side, values in currents.items():
+        if values:
+            parts.append(f"the {side} booster carries {1e12 * min(values):.3g} to {1e12 * max(values):.3g} pA, "
+                         f"{max(values) / min(values):.0f} times")
+    return f"Over the corners, as the sizer predicts, " + " and ".join(parts) + "."
+
+
+def paragraph(text, width=79):
+    import textwrap
+    return [textwrap.fill(text, width, break_on_hyphens=False, break_long_words=False), ""]
+
+
+def heading(title, mark="="):
+    return [title, mark * len(title), ""]
+
+
+def sizes_table(form, result, made):
+    rows = []
+    for key, size in result["sizing"]["sizes"].items():
+        if isinstance(size, dict):
+            rows.append([key, size["type"], f"{size['w']:g}", f"{size['l']:g}", size["series"], size["parallel"],
+                         f"{size['w'] * size['l'] * size['series'] * size['parallel']:.2f}"])
+        else:
+            rows.append([key, "", "", "", size, "", ""])
+    return table(f"Sizes of the {form} form. W and L are those of each instance. {made}",
+                 ["device", "type", "W (um)", "L (um)", "series", "parallel", "gate (um2)"], rows)
+
+
+def write(results, doc, commit, attempts=()):
+    """doc/ota_sizing.rst from the study's results."""
+    from .forms import CHOSEN
+    made = f"Written by ``joltune booster-study`` at commit {commit}."
+    ranked = rank(results)
+    chosen = results[CHOSEN]
+    lines = ["=" * 10, "OTA sizing", "=" * 10, ""]
+    lines += paragraph(
+        f"The OTA is the complementary body-driven amplifier with a gain-boosted cascode output of Fig. 4c of "
+        f"\"On the Feasibility of Cascode and Regulated Cascode Amplifier Stages in ULV Circuits Exploiting MOS "
+        f"Transistors in Deep Subthreshold Operation\" (section IV.C), here with the {CHOSEN} booster form. "
+        f"Each cascode's body is tied to its source, each booster's load is biased from a replica of its sense "
+        f"device held at the target of its node, and the targets VDD/4 and 3 VDD/4 come from a divider of four "
+        f"equal nmos diodes. The diode side has boosters of its own, so that its cascode gates do not carry "
+        f"the output side's error into the mirror. The bias pmos carry iref = "
+        f"{chosen['sizing']['iref_na']:g} nA through a diode of trimmed width.")
+    lines += sizes_table(CHOSEN, chosen, made)
+    lines += heading("Booster study")
+    lines += paragraph(
+        "``joltune booster-study`` sizes each form with ``joltune size ota --form FORM``, which picks one trim "
+        "code per process, and runs the op and ac benches of the sign-off at every corner of the limits, with "
+        "the header that the sign-off gives a bench. Booster loop phase margins are not simulated here: the "
+        "boost bench is not built, and the sizer's predicted damping stands in.")
+    lines += comparison(results, made)
+    best = ranked[0]
+    verdict = (f"The {best} form ranks first by corners at the gain row and then by least gain"
+               + (f", and it is the form chosen." if best == CHOSEN else
+                  f", while the form chosen is {CHOSEN}; the choice is to be revisited."))
+    lines += paragraph(verdict)
+    for form in ranked:
+        result = results[form]
+        lines += heading(f"The {form} form", "-")
+        lines += paragraph(spread(form, result))
+        lines += worst_corners(form, result, made)
+        lines += headroom(form, result, made)
+        misses = result["misses"]
+        if misses:
+            lines += table(f"The sizer's misses of the {form} form, each with the corner of its largest "
+                           f"shortfall. {made}", ["target", "corners", "worst at", "figure"],
+                           [[kind, count, corner, text] for kind, (count, corner, text) in misses.items()])
+    if attempts:
+        lines += heading("Attempts")
+        for form, rows in attempts:
+            lines += table(f"Attempts at the {form} form", ["attempt", "change", "figure reached"], rows)
+    while lines[-1] == "":
+        lines.pop()
+    Path(doc).mkdir(parents=True, exist_ok=True)
+    (Path(doc) / "ota_sizing.rst").write_text("\n".join(lines) + "\n")

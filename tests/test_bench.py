@@ -1,0 +1,456 @@
+import json
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from joltune import bench, trim
+from joltune.model.device import saturation_voltage, thermal_voltage
+
+from conftest import FITS, ROOT
+
+CASES = ROOT / "tests" / "cases"
+STUB = CASES / "ota_stub.spice"
+SIZING = CASES / "ota_stub.json"
+CODES = CASES / "ota_codes.csv"
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
+UT27 = thermal_voltage(27)
+OP_FIGURES = ["idd_na", "vout_mv", "vos_mv", "va_mv", "vx_mv", "vy_mv", "vds_margin_mv"]
+AC_FIGURES = ["gain_db", "gbw_khz", "pm_deg"]
+
+TABLE = """# generator: tests/test_bench.py
+corner,process,temp,vdd,code
+tt_27c_500mv,tt,27,0.5,3
+ss_80c_475mv,ss,80,0.475,6
+ff_0c_525mv,ff,0,0.525,0
+"""
+
+
+def table_file(folder, text, name="codes.csv"):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+# trim code lookup
+
+@pytest.mark.parametrize("name, process, temp, vdd, code", [("tt_27c_500mv", "tt", 27, 0.5, 3),
+                                                             ("ss_80c_475mv", "ss", 80, 0.475, 6),
+                                                             ("ff_0c_525mv", "ff", 0, 0.525, 0)])
+def test_name_and_point_give_one_code(tmp_path, name, process, temp, vdd, code):
+    table = trim.read_codes(table_file(tmp_path, TABLE))
+    assert trim.code_for(table, corner=name) == code
+    assert trim.code_for(table, process=process, temp=temp, vdd=vdd) == code
+    assert trim.code_for(table, name, process, str(temp), str(vdd)) == code
+
+
+def test_fixture_table_holds_every_corner_of_the_limits():
+    table = trim.read_codes(CODES)
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    assert len(corners) == 45
+    for corner in corners:
+        by_name = trim.code_for(table, corner=corner["name"])
+        assert by_name == trim.code_for(table, process=corner["process"], temp=corner["temp"], vdd=corner["vdd"])
+
+
+def test_vdd_matches_within_a_microvolt(tmp_path):
+    table = trim.read_codes(table_file(tmp_path, TABLE))
+    assert trim.code_for(table, process="tt", temp=27, vdd=0.5 + 0.9e-6) == 3
+    assert trim.code_for(table, process="ss", temp=80, vdd=0.475 - 0.9e-6) == 6
+    for vdd in (0.5 + 1.1e-6, 0.5 - 1.1e-6):
+        with pytest.raises(trim.TrimError):
+            trim.code_for(table, process="tt", temp=27, vdd=vdd)
+
+
+def test_missing_corner_fails_naming_it(tmp_path):
+    table = trim.read_codes(table_file(tmp_path, TABLE))
+    with pytest.raises(trim.TrimError, match="fs_80c_475mv"):
+        trim.code_for(table, corner="fs_80c_475mv")
+    with pytest.raises(trim.TrimError, match="fs, 80 C, 0.475 V"):
+        trim.code_for(table, process="fs", temp=80, vdd=0.475)
+
+
+def test_name_and_point_that_disagree_fail(tmp_path):
+    table = trim.read_codes(table_file(tmp_path, TABLE))
+    with pytest.raises(trim.TrimError, match="tt_27c_500mv"):
+        trim.code_for(table, "tt_27c_500mv", "ss", 80, 0.475)
+    with pytest.raises(trim.TrimError):
+        trim.code_for(table, "tt_27c_500mv", "tt", 27, None)
+    with pytest.raises(trim.TrimError):
+        trim.code_for(table)
+    with pytest.raises(trim.TrimError):
+        trim.code_for(table, process="tt", temp="warm", vdd=0.5)
+
+
+GARBLED = {
+    "no comment line": "corner,process,temp,vdd,code\ntt_27c_500mv,tt,27,0.5,3\n",
+    "empty comment": "#\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,27,0.5,3\n",
+    "bad header": "# t\ncorner,process,temperature,vdd,code\ntt_27c_500mv,tt,27,0.5,3\n",
+    "columns swapped": "# t\ncorner,process,vdd,temp,code\ntt_27c_500mv,tt,0.5,27,3\n",
+    "no header": "# t\n",
+    "code 8": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,27,0.5,8\n",
+    "code -1": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,27,0.5,-1\n",
+    "repeated corner": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,27,0.5,3\ntt_27c_500mv,tt,27,0.5,3\n",
+    "name and temp": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,80,0.5,3\n",
+    "name and vdd": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,27,0.525,3\n",
+    "name and process": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,ss,27,0.5,3\n",
+    "unknown process": "# t\ncorner,process,temp,vdd,code\nxx_27c_500mv,xx,27,0.5,3\n",
+    "text temp": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,warm,0.5,3\n",
+    "text vdd": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,27,half,3\n",
+    "fractional code": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,27,0.5,3.0\n",
+    "short line": "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,27,0.5\n",
+    "empty file": "",
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_table_fails(tmp_path, case):
+    with pytest.raises(trim.TrimError):
+        trim.read_codes(table_file(tmp_path, GARBLED[case]))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="cannot read"):
+        trim.read_codes(tmp_path / "none.csv")
+
+
+def test_code_pins():
+    assert trim.pins(0) == ["vss", "vss", "vss"]
+    assert trim.pins(1) == ["vdd", "vss", "vss"]
+    assert trim.pins(6) == ["vss", "vdd", "vdd"]
+    for code in (-1, 8):
+        with pytest.raises(trim.TrimError):
+            trim.pins(code)
+
+
+# Vds margin
+
+@pytest.mark.parametrize("margins", [{"Mn3": 0.031, "Mp4": 0.052}, {"Mp4": 0.052, "Mn3": 0.031}])
+def test_least_margin_in_both_orders(margins):
+    assert bench.least_margin(margins) == ("Mn3", 0.031)
+
+
+@pytest.mark.parametrize("margins", [{"Mn3": -0.004, "Mp4": 0.002}, {"Mp4": 0.002, "Mn3": -0.004}])
+def test_least_margin_below_zero_in_both_orders(margins):
+    assert bench.least_margin(margins) == ("Mn3", -0.004)
+
+
+def test_no_stacked_device_fails():
+    with pytest.raises(bench.BenchError):
+        bench.least_margin({})
+
+
+def test_inversion_hand_calculation():
+    # n 1.2 at 27 C, IC 3: gm/ID = 2 / (1.2 UT (1 + sqrt(13))) = 13.9912 /V
+    assert bench.inversion(13.991229844684042, 1.2, UT27) == pytest.approx(3.0, rel=1e-9)
+    # at or past 1 / (n UT) the device is taken as weak
+    assert bench.inversion(1 / (1.2 * UT27), 1.2, UT27) == 0.0
+    assert bench.inversion(1.1 / (1.2 * UT27), 1.2, UT27) == 0.0
+
+
+def test_saturation_hand_calculation():
+    # IC 3: qf 1.30278, qr 0.13246 (qr^2 + qr = 0.15), 2 (qf - qr) + ln(qf / qr) = 4.62665 UT
+    assert bench.saturation(3.0, UT27) == pytest.approx(4.62665 * UT27, rel=1e-5)
+
+
+def test_saturation_is_three_ut_in_weak_inversion():
+    # UT ln 20 + 0.95 IC UT meets 3 UT near IC 0.0045
+    for ic in (0.0, 1e-9, 1e-3):
+        assert bench.saturation(ic, UT27) == 3 * UT27
+    assert bench.saturation(0.01, UT27) == pytest.approx(saturation_voltage(0.01, UT27))
+    assert bench.saturation(0.01, UT27) > 3 * UT27
+
+
+# well junctions and pins
+
+def test_junctions_of_the_stub_wells():
+    sizing = bench.load_sizing(SIZING)
+    assert bench.junctions(sizing) == ["xisolbox_n1a inp vdd vss isolbox w=5.2u l=14.1u",
+                                       "xisolbox_n1b inn vdd vss isolbox w=5.2u l=14.1u",
+                                       "xnwell_p1a inp vss ddnwpsub w=4u l=12u",
+                                       "xnwell_p1b inn vss ddnwpsub w=4u l=12u"]
+
+
+def test_a_well_on_an_inner_net_goes_inside_the_subcircuit(tmp_path):
+    sizing = bench.load_sizing(SIZING)
+    sizing["wells"][0]["net"] = "x"
+    path = bench.with_junctions(STUB, bench.junctions(sizing), tmp_path)
+    lines = path.read_text().splitlines()
+    inside = lines.index("xisolbox_n1a x vdd vss isolbox w=5.2u l=14.1u")
+    assert lines[inside + 4].lower().startswith(".ends")
+    assert lines.index(next(line for line in lines if line.lower().startswith(".subckt ota "))) < inside
+
+
+@pytest.mark.parametrize("text, message", [("* nothing\n", "0 subcircuits"),
+                                           (".subckt ota a b\nr1 a b 1\n", "no .ends"),
+                                           (".subckt ota a b\n.ends\n.subckt ota a b\n.ends\n", "2 subcircuits")])
+def test_a_netlist_without_one_closed_ota_fails(tmp_path, text, message):
+    netlist = tmp_path / "bad.spice"
+    netlist.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.with_junctions(netlist, ["r0 a b 1"], tmp_path / "run")
+
+
+# end to end on the stub at tt, 27 C, 0.5 V
+
+def signoff_header(folder, process="tt", temp=27, vdd=0.5):
+    """The header that signoff writes for a corner without mismatch."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    dio = process if process in ("ss", "ff") else "tt"
+    lines = [f"* {process}_{temp}c_{round(vdd * 1000)}mv"]
+    lines += [f".lib {models}/corner{name}.lib {section}" for name, section in (
+        ("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", "res_typ"), ("CAP", "cap_typ"),
+        ("HBT", "hbt_typ"), ("DIO", f"dio_{dio}"))]
+    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1 ", f".temp {temp}", f".param vdd={vdd}"]
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def environment(folder, netlist=STUB, **changes):
+    folder = Path(folder)
+    values = {"SIGNOFF_CORNER": "tt_27c_500mv", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "0.5",
+              "SIGNOFF_SEED": "", "SIGNOFF_DIR": str(folder / "run"),
+              "SIGNOFF_HEADER": str(signoff_header(folder)), "SIGNOFF_NETLIST": str(netlist)}
+    values.update(changes)
+    environ = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    return environ | values
+
+
+def run_bench(kind, environ, codes=CODES, sizing=SIZING, fits=FITS):
+    return subprocess.run([sys.executable, "-m", "joltune", "bench", kind, "--codes", str(codes),
+                           "--sizing", str(sizing), "--fits", str(fits)],
+                          cwd=ROOT, env=environ, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"not a figure: {line!r}"
+        found[name] = float(value)
+    return found
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory, fits):
+    done = {}
+    for kind in ("op", "ac"):
+        folder = tmp_path_factory.mktemp(kind)
+        done[kind] = (run_bench(kind, environment(folder)), folder / "run")
+    return done
+
+
+def test_op_prints_its_figures(runs):
+    result, folder = runs["op"]
+    values = figures(result)
+    assert list(values) == OP_FIGURES
+    assert 5 < values["idd_na"] < 60
+    assert values["vos_mv"] == pytest.approx(values["vout_mv"] - 250, abs=2e-3)
+    assert 300 < values["vx_mv"] < 450
+    report = json.loads((folder / "ota_op.json").read_text())
+    least = min(device["margin"] for device in report["stack"])
+    assert values["vds_margin_mv"] == pytest.approx(1e3 * least, abs=1e-3)
+    assert [device["instance"] for device in report["stack"]] == ["xmp5_1", "xmp1", "xmp2", "xmn3_1", "xmn4_1"]
+
+
+def test_op_deck_holds_the_code_and_the_junctions(runs):
+    _, folder = runs["op"]
+    deck = (folder / "ota_op.sp").read_text()
+    assert deck.startswith("* ")
+    assert "xdut inp out out iref vdd vdd vdd vdd vss ota" in deck
+    assert "ota_with_junctions.spice" in deck
+    assert "xisolbox_n1b inn vdd vss isolbox w=5.2u l=14.1u" in (folder / "ota_with_junctions.spice").read_text()
+    assert "iref iref vss 5n" in deck
+
+
+def test_ac_prints_its_figures(runs):
+    values = figures(runs["ac"][0])
+    assert list(values) == AC_FIGURES
+    assert values["gain_db"] > 0
+    assert values["gbw_khz"] > 0
+    assert 0 < values["pm_deg"] < 180
+
+
+def test_gbw_hand_calculation(runs):
+    # the stub's transconductance is the body transconductance of one pair device, so
+    # GBW = gmb / (2 pi CL); its DC gain of about 5 moves the unity-gain point by 2% only
+    report = json.loads((runs["op"][1] / "ota_op.json").read_text())
+    pair = [device["gmb"] for device in report["stack"] if device["device"] in ("Mp1", "Mp2")]
+    predicted = sum(pair) / len(pair) / (2 * math.pi * 1e-12) / 1e3
+    assert figures(runs["ac"][0])["gbw_khz"] == pytest.approx(predicted, rel=0.2)
+
+
+def test_supply_current_hand_calculation(runs):
+    # iref and the tail Mp5 are the only paths from vdd; the junctions add pA
+    report = json.loads((runs["op"][1] / "ota_op.json").read_text())
+    tail = next(device["ids"] for device in report["stack"] if device["device"] == "Mp5")
+    sizing = json.loads(SIZING.read_text())
+    assert figures(runs["op"][0])["idd_na"] == pytest.approx(sizing["iref_na"] + 1e9 * tail, rel=0.01)
+
+
+def test_code_reaches_the_trim_pins(tmp_path, fits):
+    # code 0 switches in every diode leg of the stub, so the tail carries a quarter of iref
+    codes = table_file(tmp_path, "# t\ncorner,process,temp,vdd,code\ntt_27c_500mv,tt,27,0.5,0\n")
+    result = run_bench("op", environment(tmp_path), codes=codes)
+    assert figures(result)["idd_na"] < 7.5
+    assert "xdut inp out out iref vss vss vss vdd vss ota" in (tmp_path / "run" / "ota_op.sp").read_text()
+
+
+def test_signoff_spiceinit_gives_the_same_figures(tmp_path, runs):
+    # signoff points SPICE_USERINIT_DIR at a .spiceinit of its own, and none is written beside the deck then
+    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = tmp_path / "spice"
+    init.mkdir()
+    (init / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+                                                "set numdgt=10"] + [f"osdi {path}" for path in sorted(pdk.glob("*.osdi"))]) + "\n")
+    environ = environment(tmp_path, SPICE_USERINIT_DIR=str(init))
+    result = run_bench("op", environ)
+    assert not (tmp_path / "run" / ".spiceinit").exists()
+    assert figures(result)["idd_na"] == pytest.approx(figures(runs["op"][0])["idd_na"], rel=1e-4)
+
+
+# failures: each exits non-zero and prints no figure
+
+def assert_fails(result, says):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert says in result.stderr
+
+
+def test_missing_code_fails(tmp_path):
+    codes = table_file(tmp_path, TABLE.replace("tt_27c_500mv,tt,27,0.5,3\n", ""))
+    for kind in ("op", "ac"):
+        assert_fails(run_bench(kind, environment(tmp_path), codes=codes), "tt_27c_500mv")
+
+
+def test_code_of_another_point_fails(tmp_path):
+    assert_fails(run_bench("ac", environment(tmp_path, SIGNOFF_TEMP="80")), "tt_27c_500mv")
+
+
+GARBLED_SIZING = {
+    "truncated": lambda text: text[:len(text) // 2],
+    "no stack": lambda text: json.dumps({k: v for k, v in json.loads(text).items() if k != "stack"}),
+    "empty stack": lambda text: json.dumps(json.loads(text) | {"stack": []}),
+    "iref text": lambda text: json.dumps(json.loads(text) | {"iref_na": "5"}),
+    "iref zero": lambda text: json.dumps(json.loads(text) | {"iref_na": 0}),
+    "unknown type": lambda text: text.replace('"type": "pmos"', '"type": "pfet"', 1),
+    "unknown well": lambda text: text.replace('"kind": "nwell"', '"kind": "deep_nwell"', 1),
+    "negative well": lambda text: text.replace('"width_um": 3.1', '"width_um": -3.1', 1),
+    "no nbulay": lambda text: json.dumps(json.loads(text) | {"nbulay": None}),
+    "not an object": lambda text: "[]",
+    "repeated device": lambda text: text.replace('"device": "Mp2"', '"device": "Mp1"'),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED_SIZING))
+def test_garbled_sizing_fails(tmp_path, case):
+    sizing = tmp_path / "ota.json"
+    sizing.write_text(GARBLED_SIZING[case](SIZING.read_text()))
+    assert_fails(run_bench("op", environment(tmp_path), sizing=sizing), str(sizing))
+
+
+def test_missing_sizing_fails(tmp_path):
+    assert_fails(run_bench("ac", environment(tmp_path), sizing=tmp_path / "none.json"), "none.json")
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert_fails(run_bench("op", environment(tmp_path, netlist=tmp_path / "none.spice")), "none.spice")
+
+
+def test_missing_header_fails(tmp_path):
+    assert_fails(run_bench("op", environment(tmp_path, SIGNOFF_HEADER=str(tmp_path / "none.spice"))), "none.spice")
+
+
+def test_missing_variable_fails(tmp_path):
+    environ = environment(tmp_path)
+    del environ["SIGNOFF_DIR"]
+    assert_fails(run_bench("op", environ), "SIGNOFF_DIR")
+
+
+def test_ngspice_error_fails(tmp_path, fits):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(STUB.read_text().replace("sg13_lv_nmos", "nokit_nmos"))
+    for kind in ("op", "ac"):
+        assert_fails(run_bench(kind, environment(tmp_path, netlist=netlist)), "ngspice")
+
+
+def test_instance_not_in_the_netlist_fails(tmp_path, fits):
+    sizing = tmp_path / "ota.json"
+    sizing.write_text(SIZING.read_text().replace('"xmn4_1"', '"xmn9_1"'))
+    assert_fails(run_bench("op", environment(tmp_path), sizing=sizing), "ngspice")
+
+
+def test_missing_fits_fail(tmp_path):
+    assert_fails(run_bench("op", environment(tmp_path), fits=tmp_path), "no fit")
+
+
+def test_gain_below_0_db_fails(tmp_path):
+    # a divider in place of the amplifier: -6 dB at every frequency, so there is no unity-gain point
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(".subckt ota inp inn out iref trim0 trim1 trim2 vdd vss\n"
+                       "r1 inp out 1g\nr2 out vss 1g\nr3 iref vdd 1g\n.ends ota\n")
+    assert_fails(run_bench("ac", environment(tmp_path, netlist=netlist)), "never crosses 0 dB")
+
+
+def test_inverting_amplifier_fails(tmp_path):
+    # gain -10 with a pole at 159 Hz on the 1 pF load: out crosses 0 dB, but in antiphase to inp
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(".subckt ota inp inn out iref trim0 trim1 trim2 vdd vss\n"
+                       "e1 drive mid inp mid -10\nr1 drive out 1g\nr2 vdd mid 1g\nr3 mid vss 1g\n"
+                       "r4 iref vdd 1g\n.ends ota\n")
+    assert_fails(run_bench("ac", environment(tmp_path, netlist=netlist)), "does not follow inp")
+
+
+# the open-loop curve
+
+def single_pole(gain=1000.0, pole=10.0, extra=None):
+    frequency = np.logspace(-3, 9, bench.CURVE_POINTS)
+    response = gain / (1 + 1j * frequency / pole)
+    if extra is not None:
+        response = response * extra(frequency)
+    return frequency, 20 * np.log10(np.abs(response)), np.degrees(np.unwrap(np.angle(response)))
+
+
+def test_open_loop_of_a_single_pole_hand_calculation():
+    # 60 dB and a pole at 10 Hz: unity gain at 10 Hz * sqrt(1000^2 - 1) = 9.9999 kHz, with 90 deg of margin
+    figures = bench.open_loop(*single_pole())
+    assert figures["gain_db"] == pytest.approx(60.0, abs=1e-3)
+    assert figures["gbw_khz"] == pytest.approx(10.0, rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(90.0, abs=0.2)
+
+
+def test_open_loop_with_a_second_pole_loses_margin():
+    # a second pole at the unity-gain frequency takes 45 deg, and moves unity gain to 7.86 kHz
+    figures = bench.open_loop(*single_pole(extra=lambda f: 1 / (1 + 1j * f / 10e3)))
+    assert figures["gbw_khz"] == pytest.approx(7.86, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(180 - 90 - np.degrees(np.arctan(0.786)), abs=0.3)
+
+
+def test_a_phase_unwrapped_past_a_turn_is_taken_into_one_turn():
+    frequency, magnitude, phase = single_pole()
+    assert bench.open_loop(frequency, magnitude, phase + 360 * (frequency > 5e3))["pm_deg"] == pytest.approx(
+        90.0, abs=0.2)
+
+
+def test_a_gain_that_comes_back_above_0_db_fails():
+    # a resonance at 30 kHz with a Q of 20 lifts the gain above 0 dB again after unity
+    peak = lambda f: 1 / (1 - (f / 30e3) ** 2 + 1j * f / 30e3 / 20)
+    with pytest.raises(bench.BenchError, match="comes back above"):
+        bench.open_loop(*single_pole(extra=peak))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda f, m, p: (f, m - 100, p), "never crosses"),
+    (lambda f, m, p: (f, np.maximum(m, 1.0), p), "stays above"),
+    (lambda f, m, p: (f, m, p - 180), "does not follow"),
+])
+def test_open_loop_without_a_margin_fails(change, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.open_loop(*change(*single_pole()))

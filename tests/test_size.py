@@ -1,0 +1,213 @@
+import math
+
+import pytest
+
+from joltune import cli
+from joltune.size import forms, limits, ota
+from joltune.size.devices import Devices, SizeError, overlap_length, oxide_capacitance
+from joltune.size.netlist import Size
+
+LIMITS = "signoff/ota.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def setting(fits):
+    corners, specification = limits.read(LIMITS)
+    rows = {name: limits.bound(specification, name) for name in ("dc_gain", "gbw", "phase_margin", "supply_current")}
+    rows["current_aim"] = forms.CURRENT_AIM
+    return corners, rows, (oxide_capacitance(), overlap_length())
+
+
+def corner(corners, name):
+    return next(c for c in corners if c.name == name)
+
+
+# the sizer's predictions at the extreme corners
+
+@pytest.mark.parametrize("name", ["ff_80c_475mv", "ss_0c_475mv"])
+def test_nodes_inside_their_windows_at_the_extremes(fits, setting, name):
+    corners, rows, cox = setting
+    form = forms.CHOSEN
+    sizes, iref = forms.start(form)
+    codes = ota.choose_codes(fits, sizes, form, corners, iref, cox, rows)
+    point = ota.predict(fits, sizes, form, corner(corners, name), codes[name[:2]], iref, cox)
+    for device in ("mn3", "mn4", "mp3", "mp4"):
+        assert point.devices[device]["margin"] > 0, f"{device} at {name}"
+    position = point.figures["a_window_mv"]
+    assert position["low"] < position["high"] and math.isfinite(position["inside"])
+    assert math.isfinite(point.figures["offset_mv"])
+
+
+def test_a_row_just_past_reach_is_reported(fits, setting):
+    corners, rows, cox = setting
+    form = forms.CHOSEN
+    sizes, iref = forms.start(form)
+    codes = {process: 0 for process in ("tt", "ss", "ff", "sf", "fs")}
+    points = ota.sweep(fits, sizes, form, corners, codes, iref, cox, rows)
+    least = min(p.figures["gain_db"] for p in points if p.figures)
+    for limit, reported in ((least + 0.1, True), (least - 0.1, False)):
+        again = ota.sweep(fits, sizes, form, corners, codes, iref, cox, dict(rows, dc_gain=limit))
+        assert ("gain" in ota.summary(again)) is reported
+
+
+# hand calculations
+
+def test_gbw_and_gain_hand_calculation():
+    # gmb 30 nS and 20 nS: GBW = 50 nS / (2 pi 1 pF) = 7.958 kHz (eq. 16)
+    # n half: boost 100, gm4 200 nS, gds4 5 nS, gds3 1 nS: Av4 40, alpha 0.2,
+    #   R = 100 * 40 / 1 nS * (1 + 1.2 / 40) = 4.12e12 ohm; p half: boost 50, gm4 100 nS, gds4 2 nS, gds3 0.5 nS:
+    #   Av4 50, alpha 0.25, R = 50 * 50 / 0.5 nS * (1 + 1.25 / 50) = 5.125e12 ohm (eq. 26 for each half)
+    # parallel 2.2839e12 ohm; gain = 50 nS * 2.2839e12 = 114196, 101.15 dB (eq. 25)
+    points = {"mn3": {"gds": 1e-9, "gmb": 30e-9}, "mn4": {"gm": 200e-9, "gds": 5e-9},
+              "mp3": {"gds": 0.5e-9, "gmb": 20e-9}, "mp4": {"gm": 100e-9, "gds": 2e-9}}
+    figures = ota.gain(points, 100, 50)
+    assert figures["gbw_hz"] == pytest.approx(7958, rel=1e-3)
+    assert figures["rout_n"] == pytest.approx(4.12e12, rel=1e-3)
+    assert figures["rout_p"] == pytest.approx(5.125e12, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(101.15, abs=0.01)
+
+
+def test_oxide_capacitance_of_the_kit():
+    # toxo 2.2404 nm: 3.9 * 8.854e-12 / 2.2404e-9 = 15.41 fF/um2
+    assert oxide_capacitance() == pytest.approx(15.41e-15, rel=1e-3)
+
+
+# picks of a worst
+
+def test_worst_in_both_orders():
+    one, two = ota.Point("a", 0, figures={"x": 1.0}), ota.Point("b", 0, figures={"x": -2.0})
+    for points in ([one, two], [two, one]):
+        assert ota.worst(points, lambda p: p.figures["x"]) == ("b", -2.0)
+        assert ota.worst(points, lambda p: p.figures["x"], least=False) == ("a", 1.0)
+
+
+def test_worst_refuses_nan_and_nothing():
+    with pytest.raises(SizeError):
+        ota.worst([ota.Point("a", 0, figures={"x": math.nan})], lambda p: p.figures["x"])
+    with pytest.raises(SizeError):
+        ota.worst([ota.Point("a", 0)], lambda p: 0.0)
+
+
+def test_summary_keeps_the_largest_shortfall_in_both_orders():
+    one = ota.Point("a", 0, misses=[("gain", 1.0, "gain 69.0 dB")])
+    two = ota.Point("b", 0, misses=[("gain", 3.0, "gain 67.0 dB")])
+    for points in ([one, two], [two, one]):
+        assert ota.summary(points) == {"gain": (2, "b", "gain 67.0 dB")}
+    with pytest.raises(SizeError):
+        ota.summary([ota.Point("c", 0, misses=[("gain", math.nan, "")])])
+
+
+# inputs that must fail
+
+def test_a_device_outside_the_fitted_geometries_is_refused(fits):
+    devices = Devices(fits["tt_27c"], "tt_27c")
+    with pytest.raises(SizeError, match="mp4"):
+        devices.current("mp4", Size("pmos", 4, 1), 0.2, 0.1, 0.0)
+
+
+def test_a_body_bias_outside_the_fit_is_refused(fits):
+    devices = Devices(fits["tt_27c"], "tt_27c")
+    with pytest.raises(SizeError, match="Vbs"):
+        devices.current("mn1", Size("nmos", 1, 10), 0.2, 0.1, 0.3)
+
+
+@pytest.mark.parametrize("text", ["", "kind = 'analog'\n", "[[corner]]\nname = 'tt'\n", "not toml ["])
+def test_garbled_limits_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(limits.LimitsError):
+        limits.read(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(limits.LimitsError, match="no limits"):
+        limits.read(tmp_path / "none.toml")
+
+
+def test_size_refuses_nokit(tmp_path, capsys):
+    assert cli.main(["size", "ota", "--kit", "nokit", "--out", str(tmp_path)]) == 1
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_unknown_form_fails(tmp_path, capsys):
+    assert cli.main(["size", "ota", "--form", "folded", "--out", str(tmp_path)]) == 1
+
+
+def test_the_least_current_code_that_breaks_a_window_is_not_picked(monkeypatch, setting):
+    # code 7 draws the least current but squeezes mn4; code 3 holds every node at more current
+    corners, rows, cox = setting
+
+    def fake(fits, sizes, form, mine, codes, iref, cox, rows):
+        code = codes[mine[0].process]
+        points = []
+        for corner in mine:
+            figures = {"idd_na": 40.0 - 4 * code, "a_window_mv": {"inside": 10.0}}
+            misses = [("vds_mn4", 0.004, "mn4 Vds 80 mV, Vds,sat 84 mV")] if code == 7 else []
+            if code not in (3, 7):
+                misses.append(("gbw", 100.0, "GBW 5.9 kHz against twice the row"))
+            points.append(ota.Point(corner.name, code, figures=figures, misses=misses))
+        return points
+
+    monkeypatch.setattr(ota, "sweep", fake)
+    chosen = ota.choose_codes(None, None, "same", corners, 4e-9, cox, rows)
+    assert set(chosen.values()) == {3}
+
+
+# the leakage budget
+
+def test_a_net_at_5_1_percent_is_refused_and_at_4_9_accepted():
+    currents = {"gn": 1e-9, "gp": 1e-9}
+    assert ota.budget({"gn": 0.051e-9, "gp": 0.049e-9}, currents) == [("gn", pytest.approx(0.051))]
+    assert ota.budget({"gn": 0.049e-9, "gp": 0.051e-9}, currents) == [("gp", pytest.approx(0.051))]
+    with pytest.raises(SizeError, match="gn"):
+        ota.budget({"gn": 1e-12}, {"gn": 0.0})
+
+
+def test_a_short_wide_gate_is_counted_as_well_as_a_long_one(fits):
+    from joltune.model import leakage as tables
+    data = fits["ff_80c"]["leakage"]
+    voltages = {"vdd": 0.475, "vss": 0.0, "x": 0.119, "gn": 0.3}
+    short = {"cascode_n": Size("nmos", 1, 1, 1, 10)}
+    long = {"cascode_n": Size("nmos", 1, 10)}
+    found = {}
+    for name, sizes in (("short", short), ("long", long)):
+        device = [("mn4", "x", "gn", "vss", "vss", "cascode_n")]
+        found[name] = ota.leakage_of(device, sizes, voltages, data)[0]["gn"]
+    # equal gate area: the short wide gate carries ten gate edges where the long one has one
+    expected = 10 * tables.gate_current("nmos", 1, 1, 0.3, data) + 10 * tables.gate_off_current("nmos", 1, 1, 0.0, data)
+    assert found["short"] == pytest.approx(expected, rel=1e-9)
+    assert found["short"] > 0 and found["long"] > 0
+    assert found["short"] != pytest.approx(found["long"], rel=0.01)
+
+
+def test_every_miss_of_the_chosen_form_stands_listed(fits, setting):
+    from test_pending import PENDING, rows as pending_rows
+    corners, rows, cox = setting
+    sizes, iref = forms.start(forms.CHOSEN)
+    codes = ota.choose_codes(fits, sizes, forms.CHOSEN, corners, iref, cox, rows)
+    found = ota.pending(ota.summary(ota.sweep(fits, sizes, forms.CHOSEN, corners, codes, iref, cox, rows)),
+                        len(corners))
+    listed = {k: v for k, v in pending_rows(PENDING.read_text()).items() if k.startswith("joltune:size:ota_")}
+    assert set(listed) == set(found), "each miss of the sizer has its row, and each row is a miss"
+    for key, text in found.items():
+        assert listed[key].startswith(text), f"{key} gives another figure than the sizer"
+
+
+def test_gate_capacitance_hand_calculation(fits):
+    # seven 1 x 1 um instances: oxide 15.41 fF/um2 over 7 um2 times (n - 1)/n, and an overlap of 29.423 nm
+    # at both ends of each: 15.41 fF/um2 * 2 * 0.029423 um * 1 um * 7 = 6.35 fF
+    devices = Devices(fits["tt_27c"], "tt_27c")
+    size = Size("nmos", 1, 1, 7)
+    n = devices.model("mn4", size).n
+    expected = 15.41e-15 * (7 * (n - 1) / n) + 6.35e-15
+    assert devices.gate_capacitance("mn4", size, oxide_capacitance(), overlap_length()) == pytest.approx(
+        expected, rel=2e-3)
+    assert overlap_length() == pytest.approx(0.029423, rel=1e-4)
+
+
+def test_a_mirror_leg_of_another_width_is_refused():
+    sizes, _ = forms.start("same")
+    ota.mirror_units(sizes)
+    ota.mirror_units(dict(sizes, leg=Size("pmos", 1, 10, 1, 4)))
+    with pytest.raises(SizeError, match="leg"):
+        ota.mirror_units(dict(sizes, leg=Size("pmos", 0.3, 10)))
