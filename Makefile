@@ -58,7 +58,7 @@ study: $(FIT)
 test: $(FIT) $(SIZE) | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds size
 	signoff run signoff/ota.toml
 
 clean:

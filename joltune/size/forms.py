@@ -20,11 +20,11 @@ SIZES = {
         divider=Size(N, 0.3, 10, 32), sense_n=Size(N, 0.3, 10, 10), load_n=Size(P, 0.3, 10, 4),
         sense_p=Size(P, 1, 2), load_p=Size(N, 0.3, 10, 10), booster_cap=Size(P, 0.3, 10, 1, 4)),
     "opposite": dict(
-        COMMON, input_n=Size(N, 0.3, 10, 4), cascode_n=Size(N, 1, 2), cascode_p=Size(P, 1, 1, 1, 4),
-        divider=Size(N, 0.15, 10, 4), sense_n=Size(P, 0.15, 10, 8), load_n=Size(N, 0.15, 10),
-        sense_p=Size(N, 0.15, 10), load_p=Size(P, 0.15, 10, 8)),
+        COMMON, input_n=Size(N, 0.3, 10, 6), cascode_n=Size(N, 0.3, 10), cascode_p=Size(P, 0.3, 1, 1, 16),
+        divider=Size(N, 0.15, 10, 4), sense_n=Size(P, 0.15, 10, 12), load_n=Size(N, 1, 1, 60),
+        sense_p=Size(N, 0.15, 1, 240), load_p=Size(P, 1, 10)),
 }
-IREF = {"differential": 4.2e-9, "same": 5.5e-9, "opposite": 4e-9}
+IREF = {"differential": 4.2e-9, "same": 5.5e-9, "opposite": 3e-9}
 
 
 def start(form):
