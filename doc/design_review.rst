@@ -55,9 +55,12 @@ simulated, and their figures are estimates.
        compares the fit's gm/ID and gmb/ID with ngspice near IC 0.01, 0.3 and
        3 at Vbs of 0 and 0.25 V, at all 15 corners. In ``make fit`` at commit
        8514f4c all were within 10% (worst 4.1%, ``pmos_w0.15_l1`` at ss,
-       0 C). Every fit records the range of IC, Vgs, Vds, Vbs, W and L that
-       it was fitted over, for the sizer to refuse a device outside it. The
-       sizing check is not built yet. Row ``joltune:review:r1_all_region_fit``.
+       0 C). ``joltune size ota`` sizes with the all-region fits and refuses,
+       naming the device and corner, a geometry that was not fitted, a Vbs or
+       Vds outside the fitted range, or an IC above 10
+       (``test_a_device_outside_the_fitted_geometries_is_refused``,
+       ``test_a_body_bias_outside_the_fit_is_refused`` in
+       ``tests/test_size.py``).
    * - R2
      - With a sizing made at ss, 0 C, Mn4 gets a Vds of 204 less 237.5 mV at
        ff, 80 C, 0.475 V, because Vsg5 at 1 nA spans 204 to 412 mV against a
@@ -65,7 +68,12 @@ simulated, and their figures are estimates.
      - critical
      - The booster loads are biased from replicas, and the sizer checks the
        node windows at all 45 corners.
-     - Not built yet. Row ``joltune:review:r2_node_windows``.
+     - The loads are replica-biased in every form. ``joltune size ota``
+       checks every stacked device's Vds against its Vds,sat at all 45 corners,
+       ``test_nodes_inside_their_windows_at_the_extremes`` holds X, Y and
+       ``out`` at ff, 80 C, 0.475 V and ss, 0 C, 0.475 V, and the op bench
+       prints ``vds_margin_mv``. The mirror gate A stays below its window at
+       most corners (B1). Row ``joltune:review:r2_node_windows``.
    * - R3
      - The regulated-cascode paper's 1 nA booster needs Mn6 as about 91
        devices of 0.15/10 um, whose 1.4 pF puts the pole of Y at 7.7 kHz with
@@ -73,7 +81,13 @@ simulated, and their figures are estimates.
      - major
      - I6 of 2.3 nA or more puts that pole 4 times above GBW, with
        compensation where damping falls below 0.5.
-     - Not built yet. Row ``joltune:review:r3_booster_damping``.
+     - The sizer predicts each booster's unity-gain frequency, its cascode
+       node's pole and its damping, with the gate capacitance of the cascode
+       and of any compensation, and the same form puts a pmos gate on gn
+       against a ringing nmos loop. The ac bench fails a gain that comes back
+       above 0 dB (``test_a_gain_that_comes_back_above_0_db_fails``). The
+       boost and step benches are not built. Rows
+       ``joltune:review:r3_booster_damping`` and ``joltune:size:ota_booster_*``.
    * - R4
      - At L = 10 um a 0.15 um device carries 0.38 to 7.1 times the current per
        width of a 1 um one, so a 1 um fit sets gates up to 58 mV wrong.
@@ -95,8 +109,11 @@ simulated, and their figures are estimates.
      - major
      - Robust targets bring the total near 20 nA, and every layout or sizing
        fault has ``build = "make ota"``.
-     - Partly built. The four structure-check faults of ``signoff run
-       signoff/ota.toml`` redraw with ``make -B gds``. Row
+     - The four structure-check faults redraw with ``make -B gds``. The bias
+       mirror fault ``tests/faults/bias_mirror_w4.patch`` makes the netlist
+       again from the patched sizes with the committed codes and must fail
+       ``spec:supply_current/schematic``; ``signoff run`` catches it. The
+       layout faults wait for the OTA layout. Row
        ``joltune:review:r5_fault_build``.
    * - R6
      - At ff, 80 C an nmos reset switch of W = 0.15 um leaks 1.3 to 4.0 nA,
@@ -139,14 +156,22 @@ simulated, and their figures are estimates.
      - minor
      - The benches add the kit's isolbox per well (sizes under C2), under row
        ``joltune:tool:isolated_well_junctions``.
-     - Not built yet. Row ``joltune:review:p2_isolbox_junctions``.
+     - The op and ac benches add the kit's isolbox inside the ``ota``
+       subcircuit for each isolated p-well and its ddnwpsub for each n-well, at
+       the sizer's estimate of each well
+       (``test_a_well_on_an_inner_net_goes_inside_the_subcircuit`` in
+       ``tests/test_bench.py``), under row
+       ``joltune:tool:isolated_well_junctions``.
    * - S1
      - Each corner passes with its own code, but a die keeps one, and an ss
        die on the 0 C code falls below 3 kHz GBW at 80 C.
      - critical
      - ``joltune trim`` picks one code per process that holds every binding
        row at all nine of its points.
-     - Not built yet. Row ``joltune:review:s1_static_trim_code``.
+     - ``joltune size ota`` writes one code per process, the same on its nine
+       lines of ``trim/ota_codes.csv``, chosen from the fits; every bench looks
+       it up (``tests/test_bench.py``). The choice by simulation,
+       ``joltune trim``, is not built. Row ``joltune:review:s1_static_trim_code``.
    * - S2
      - No limit reads the boost and start benches, and about 400 fF at Y
        leaves about 25 deg of booster phase margin.
@@ -191,34 +216,51 @@ kit's models. Their figures were not run again here.
      - major
      - Codes are first filtered by the node windows at all nine points, and
        the ratio spans at least 4.4 times.
-     - Not built yet. Row ``joltune:review:b1_trim_mirror_gate_window``.
+     - The sizer keeps only codes that hold every node window and binding row
+       at all nine points before it looks at current
+       (``test_the_least_current_code_that_breaks_a_window_is_not_picked``),
+       and the ratio spans 4.5 times. A cannot be held at most corners in any
+       form; the op bench prints ``vos_mv``. Row
+       ``joltune:review:b1_trim_mirror_gate_window``.
    * - B2
      - At a fixed 0.12 V drive the same-type sense current spreads 406 times
        (nmos) and 3400 times (pmos) over the corners.
      - major
      - That form gets a load that tracks every corner, and the study prints
        each form's spread.
-     - Not built yet. Row ``joltune:review:b2_same_type_booster_spread``.
+     - The booster study (``make booster-study``) prints each form's booster
+       current spread from the sizer's predictions in doc/ota_sizing.rst.
+       Row ``joltune:review:b2_same_type_booster_spread``.
    * - B3
      - A differential booster with a pmos pair at X near 0.12 V stays
        saturated only if its reference rises at least 11 mV from 0 to 80 C.
      - medium
      - The reference comes from a replica of the stack, and the study prints
        each form's headroom.
-     - Not built yet. Row ``joltune:review:b3_differential_booster_headroom``.
+     - The study prints each form's headroom at ff, 80 C, 0.475 V and ss,
+       0 C, 0.475 V. The differential form takes each pair's gate bias from a
+       replica of pair and tail fed from the reference mirror. Row
+       ``joltune:review:b3_differential_booster_headroom``.
    * - B4
      - At ff, 80 C an nmos of 0.3/10 um gives 29 dB at 2 nA and 22 dB at
        20 nA, so more current does not buy gain.
      - medium
      - Current above the 20 nA aim is spent only against leakage or to hold a
        node.
-     - Not built yet. Row ``joltune:review:b4_current_not_gain``.
+     - The sizer checks the current at every corner against a 45 nA aim. Row
+       ``joltune:review:b4_current_not_gain``.
    * - B5
      - The leakage rule counted only gates longer than 20 um, but a 10 by
        10 um nmos leaks 188 pA at ff, 80 C, 5% of a 3.8 nA node.
      - low
      - Every gate's leakage is counted at every corner.
-     - Not built yet. Row ``joltune:review:b5_gate_leakage_every_gate``.
+     - ``joltune size ota`` counts every gate's tunnelling and overlap current
+       and every drain junction against 5% of each net's bias current at every
+       corner (``test_a_net_at_5_1_percent_is_refused_and_at_4_9_accepted``,
+       ``test_a_short_wide_gate_is_counted_as_well_as_a_long_one``). Forward
+       junctions and wells are not counted. Rows
+       ``joltune:review:b5_gate_leakage_every_gate`` and
+       ``joltune:size:leakage_not_counted``.
 
 Review of the timer
 ===================

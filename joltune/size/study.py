@@ -116,7 +116,7 @@ def comparison(results, made):
         else:
             rows.append([form, f"0 of {len(simulated)}", "failed", "", "", "", "", str(failed)])
     return table(f"The three booster forms over the {len(next(iter(results.values()))['simulated'])} corners. "
-                 f"{made}", ["form", "gain >= row", "least gain (dB)", "least GBW (kHz)", "least PM (deg)",
+                 f"{made}", ["form", "gain >= row", "least gain of a run (dB)", "least GBW (kHz)", "least PM (deg)",
                              "largest idd (nA)", "least Vds margin (mV)", "failed runs"], rows)
 
 
@@ -128,20 +128,24 @@ def worst_corners(form, result, made):
     for name in order:
         entry = simulated[name]
         boosters = predicted[name].get("boosters", {})
-        speed = "/".join(f"{b['unity_hz'] / 1e3:.2g}" for b in boosters.values()) or "-"
+        speed = "/".join(f"{b['unity_hz'] / 1e3:.3g}" for b in boosters.values()) or "-"
         damping = "/".join(f"{b['damping']:.2f}" for b in boosters.values()) or "-"
-        current = "/".join(f"{1e12 * b['current']:.3g}" for b in boosters.values()) or "-"
+        current = "/".join(f"{1e9 * b['current']:.3g}" for b in boosters.values()) or "-"
         if figures_of(entry):
             rows.append([name, number(entry["gain_db"]), number(entry["gbw_khz"], 2), number(entry["pm_deg"]),
                          number(entry["idd_na"]), number(entry["vds_margin_mv"], 0), current, speed, damping])
         else:
-            reason = next(v for k, v in entry.items() if k.endswith("_failed"))
             rows.append([name, "failed", "", "", "", "", current, speed, damping])
-            rows[-1][2] = reason[:60]
-    return table(f"The {WORST} corners of least gain of the {form} form, simulated, with the sizer's booster "
-                 f"current, unity-gain frequency and damping (n/p). {made}",
-                 ["corner", "gain (dB)", "GBW (kHz)", "PM (deg)", "idd (nA)", "Vds margin (mV)",
-                  "booster (pA)", "booster UGF (kHz)", "damping"], rows)
+    lines = table(f"The {WORST} corners of least gain of the {form} form, simulated, with the sizer's booster "
+                  f"current, unity-gain frequency and damping (n/p). {made}",
+                  ["corner", "gain (dB)", "GBW (kHz)", "PM (deg)", "idd (nA)", "Vds margin (mV)",
+                   "booster (nA)", "booster UGF (kHz)", "damping"], rows)
+    failures = [(name, next(v for k, v in entry.items() if k.endswith("_failed")))
+                for name, entry in simulated.items() if not figures_of(entry)]
+    if failures:
+        lines += paragraph(f"The benches failed at {len(failures)} corners:")
+        lines += [f"- {name}: {reason.split('; see ')[0]}" for name, reason in failures] + [""]
+    return lines
 
 
 def headroom(form, result, made):
@@ -171,7 +175,7 @@ def spread(form, result):
     parts = []
     for side, values in currents.items():
         if values:
-            parts.append(f"the {side} booster carries {1e12 * min(values):.3g} to {1e12 * max(values):.3g} pA, "
+            parts.append(f"the {side} booster carries {1e9 * min(values):.3g} to {1e9 * max(values):.3g} nA, "
                          f"{max(values) / min(values):.0f} times")
     return f"Over the corners, as the sizer predicts, " + " and ".join(parts) + "."
 

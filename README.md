@@ -2,7 +2,7 @@
 
 joltune sizes, draws and trims ultra-low-voltage analog blocks on IHP SG13G2 at a 0.5 V rail. Its first block is a complementary body-driven OTA with a gain-boosted cascode output, after Fig. 4c of "On the Feasibility of Cascode and Regulated Cascode Amplifier Stages in ULV Circuits Exploiting MOS Transistors in Deep Subthreshold Operation". Its second is a nanowatt relaxation wake-up timer.
 
-This release fits the kit's low-voltage devices at every corner, and draws the OTA's body-driven input devices as two layout cells and takes them through sign-off. The sizer, the benches, the trim and the timer are not built yet. Everything that is not built or not met is a row of `signoff/pending`.
+This release fits the kit's low-voltage devices at every corner, sizes the OTA at schematic level with the op and ac benches of its sign-off, and draws the OTA's body-driven input devices as two layout cells and takes them through sign-off. The OTA layout, the trim by simulation, the remaining benches and the timer are not built yet. Everything that is not built or not met is a row of `signoff/pending`.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` sets up a virtual environment in `.venv/` with the packages of `requirements.txt`, draws every cell into `build/gds/` and its schematic into `build/cells/`, runs joltune's structure check on the GDS, and fits the device models into `build/fit/`. `make test` runs the unit tests in the same environment, and sets it up first where `make` has not. `make cells` copies the generated schematics into `cells/`, where they are committed. `make signoff` runs the sign-off.
+`make` sets up a virtual environment in `.venv/` with the packages of `requirements.txt`, draws every cell into `build/gds/` and its schematic into `build/cells/`, runs joltune's structure check on the GDS, fits the device models into `build/fit/`, and sizes the OTA into `build/size/` with its code table in `build/trim/`. `make test` runs the unit tests in the same environment, and sets it up first where `make` has not. `make cells` copies the generated schematics into `cells/` and the code table into `trim/`, where they are committed; the sign-off compares them with the ones just built. `make signoff` runs the sign-off.
 
 The set-up needs Python 3.11 or newer with its `venv` module, and network access to PyPI the first time. Set `SYSTEM_PYTHON` to use another interpreter, or `VENV` to put the environment elsewhere. The commands below run in it, as `.venv/bin/python -m joltune ...`. The kit is taken from `PDK_ROOT`, and `PDK` is set to `ihp-sg13g2` by the Makefile whatever the shell holds. `make fit PDK=NAME` fits the models of the kit NAME under `PDK_ROOT` instead, and fails where there is none. ngspice, Magic, Netgen and KLayout are used where they lie on the machine.
 
@@ -26,6 +26,24 @@ The specification lies in `signoff/ota.limits.toml` and `signoff/timer.limits.to
 `.venv/bin/python -m joltune fit` (or `make fit`) sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at W of 0.15, 0.3 and 1 um and L of 1, 2, 5 and 10 um, at each of the 15 corners of `cornerMOSlv` (tt, ss, ff, sf, fs at 0, 27 and 80 C). Each corner is one ngspice run in its own folder under `build/fit/runs/`, with one thread, and the runs share a process pool as wide as `nproc`. Two models are fitted per device and corner, eq. 2 of the regulated-cascode paper for the device study and an all-region charge-based EKV model for the sizer, and written to `build/fit/CORNER.json`. Options: `--corner ss_80c` (repeatable), `--out`, `--workers` and `--kit`.
 
 Each fit is checked against ngspice's own operating-point values: the eq. 2 current within 10% over the weak-inversion points it was fitted on, eq. 9 against gm/gds at IC 0.01 within 3 dB, the all-region gm/ID and gmb/ID within 10% near IC 0.01, 0.3 and 3, and the gate voltage of the W = 0.15 um devices within 5 mV at equal current. `joltune fit` prints the worst figure of each corner and every miss, and each miss is a `joltune:model:...` row of `signoff/pending`. Each fit file records the hash of the sources that made it and the ngspice version, and a fit made by other sources, or a file that is garbled or holds a value that is not a finite number, is refused by `joltune study` and the tests. `make study` writes `doc/device_model.rst` and its figures from the fits.
+
+## OTA
+
+The OTA is the complementary body-driven amplifier with a gain-boosted cascode output of Fig. 4c of the regulated-cascode paper. Each cascode (Mn4, Mp4) has its body on its source and is held by a booster that senses its source (X, Y) against a target, VDD/4 or 3 VDD/4, from a divider of four equal nmos diodes, each with its body on its own source. The diode side of the mirror has boosters of its own, so that its cascode gates do not carry the output side's error into the mirror. `iref` flows into a diode of unit pmos whose width the three trim pins set, and the input pmos Mp1 and Mp3, one unit each, mirror it.
+
+| port | direction | description |
+|---|---|---|
+| `inp`, `inn` | input | body-driven inputs, common mode VDD/2 |
+| `out` | output | single-ended output, 1 pF load |
+| `iref` | input | reference current sink |
+| `trim0`, `trim1`, `trim2` | input | static trim code: a pin tied to `vdd` adds 1, 2 or 4 units to the reference diode, so a higher code gives less current |
+| `vdd`, `vss` | supply | 0.5 V rail and ground |
+
+`.venv/bin/python -m joltune size ota` reads `signoff/ota.limits.toml` and the fits, takes the sizes of the booster form (`--form same`, `opposite` or `differential`; the default is the form that the booster study chose) from `joltune/size/forms.py`, and picks for each process the trim code that holds every stacked device's Vds above its Vds,sat and the binding rows at all nine of its points, then the fewest other misses, then the least current. At every corner it predicts the node voltages, the gain (eq. 25 and 26, with the cascodes' gate overlap and drain junctions on `out`), GBW (eq. 16), each booster's current, unity-gain frequency, cascode node pole and damping with the gate capacitance in weak inversion, the mirror gate A's place in its window with the systematic offset where it leaves it, and the leakage into every net against 5% of its bias current (every gate's tunnelling at its Vgs and overlap current at its Vdg, and every drain junction). It refuses a geometry, Vbs, Vds or IC outside the fits and names the device and corner. It writes `build/size/ota.json`, the netlist `build/size/ota.spice` (generated by `joltune/size/circuit.py`; a channel longer than 10 um is instances in series) and the code table, prints every corner and each kind of miss, and each miss is a `joltune:size:ota_...` row of `signoff/pending`.
+
+The op and ac benches (`benches/ota_op.sp`, `benches/ota_ac.sp`, run by `.venv/bin/python -m joltune bench op|ac` as sign-off `command` benches) look up the code of their corner in `trim/ota_codes.csv` by process, temperature and VDD, and fail where there is none. They add the kit's isolbox for every isolated p-well and its ddnwpsub for every n-well inside the `ota` subcircuit, at the sizer's estimate of each well, and start the operating point from the sizer's predicted node voltages. The op bench runs the amplifier as a unity-gain buffer at VDD/2 and prints `idd_na`, `vout_mv`, `vos_mv`, `va_mv`, `vx_mv`, `vy_mv` and `vds_margin_mv`. The ac bench opens the loop at AC with a 1e12 H inductor behind a unity voltage follower and prints `gain_db` at 1 mHz, `gbw_khz` and `pm_deg`; it fails where the gain does not fall through 0 dB exactly once.
+
+`make booster-study` sizes the three booster forms, runs both benches on each at all 45 corners, and writes `doc/ota_sizing.rst`.
 
 ## Cells
 
