@@ -231,6 +231,28 @@ def write(results, doc, commit, attempts=()):
                   f", while the form chosen is {CHOSEN}; the choice is to be revisited."))
     lines += paragraph(verdict)
     for form in ranked:
+        if form == CHOSEN:
+            continue
+        simulated = results[form]["simulated"]
+        failed = sum(not figures_of(e) for e in simulated.values())
+        good = [e["gain_db"] for e in simulated.values() if figures_of(e)]
+        lines += paragraph(
+            f"The {form} form reaches the gain row at {sum(g >= chosen['sizing']['rows']['dc_gain'] for g in good)} "
+            f"of {len(simulated)} corners, with {min(good):.1f} dB at least where a bench gave a figure"
+            + (f", and its ac bench fails at {failed} corners, where the gain comes back above 0 dB after unity "
+               f"where a booster loop rings" if failed else "") + ".")
+    misses = {}
+    for name, entry in chosen["simulated"].items():
+        if figures_of(entry) and entry["gain_db"] < chosen["sizing"]["rows"]["dc_gain"]:
+            misses[name] = entry["gain_db"]
+    if misses:
+        codes = chosen["sizing"]["codes"]
+        lines += paragraph(
+            f"With the codes that the sizer predicts, the {CHOSEN} form misses the gain row at "
+            + ", ".join(f"{name} ({value:.1f} dB, code {codes[name.split('_')[0]]})" for name, value in misses.items())
+            + ". The attempts below were simulated with codes chosen by simulation; choosing the codes so is "
+            "the work of joltune trim, which is not built.")
+    for form in ranked:
         result = results[form]
         lines += heading(f"The {form} form", "-")
         lines += paragraph(spread(form, result))
@@ -243,6 +265,10 @@ def write(results, doc, commit, attempts=()):
                            [[kind, count, corner, text] for kind, (count, corner, text) in misses.items()])
     if attempts:
         lines += heading("Attempts")
+        lines += paragraph(
+            "Each attempt was a scratch simulation made during the study, with the op and ac decks but without "
+            "the well junctions that the benches add, at the corners it names and with codes chosen by "
+            "simulation. They were not kept; the last of each form is the sizing in use.")
         for form, rows in attempts:
             lines += table(f"Attempts at the {form} form", ["attempt", "change", "figure reached"], rows)
     while lines[-1] == "":
