@@ -24,7 +24,6 @@ NOT_BUILT = {
     "joltune:view:ota_verilog_a": "views/ota.va",
     "joltune:view:ota_datasheet": "doc/ota_datasheet.rst",
     "joltune:fault:short_output_cascode": "tests/faults/short_output_cascode.patch",
-    "joltune:fault:bias_mirror_w4": "tests/faults/bias_mirror_w4.patch",
     "joltune:fault:cascode_l_past_tolerance": "tests/faults/cascode_l_past_tolerance.patch",
     "joltune:study:crossings": "doc/crossings.rst",
     "joltune:sim:pool": "joltune/spice.py",
