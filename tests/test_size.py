@@ -211,3 +211,8 @@ def test_a_mirror_leg_of_another_width_is_refused():
     ota.mirror_units(dict(sizes, leg=Size("pmos", 1, 10, 1, 4)))
     with pytest.raises(SizeError, match="leg"):
         ota.mirror_units(dict(sizes, leg=Size("pmos", 0.3, 10)))
+
+
+def test_mim_capacitance_of_the_kit_is_the_one_the_sizer_uses():
+    from joltune.size.devices import mim_capacitance
+    assert mim_capacitance() == pytest.approx(ota.MIM)

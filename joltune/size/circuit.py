@@ -1,4 +1,4 @@
-from .netlist import FORMS, PORTS, TRIM_WEIGHTS, instances
+from .netlist import FORMS, PORTS, TRIM_WEIGHTS, capacitor, instances
 
 # the amplifier: (name, drain, gate, source, body, size key)
 CORE = [
@@ -68,6 +68,16 @@ BOOSTERS = {
 }
 
 
+# MIM capacitors of each form: (name, top plate, bottom plate, size key)
+CAPACITORS = {
+    # without these the booster loops cross above the poles of the sensed node and of the pair's mirror and
+    # ring at sf and ss, 0 C; a MOS gate in their place leaks enough into gn and gp to cost 1.6 dB of gain
+    # at ff, 80 C, 0.475 V
+    "differential": [("ccn", "gn", "vss", "comp_n"), ("ccnl", "gnl", "vss", "comp_n"),
+                     ("ccp", "gp", "vss", "comp_p"), ("ccpl", "gpl", "vss", "comp_p")],
+}
+
+
 def reference_devices(sizes):
     """The reference diode and its trim groups as device entries, with every switch on."""
     found = [(f"mpr{copy}", "iref", "iref", "vdd", "vdd", "input_p") for copy in range(sizes["reference_base"])]
@@ -102,6 +112,8 @@ def netlist(form, sizes, header=""):
     lines.append(f".subckt ota {' '.join(PORTS)}")
     for name, drain, gate, source, body, key in devices(form):
         lines += instances(name, drain, gate, source, body, sizes[key])
+    for name, plus, minus, key in CAPACITORS.get(form, []):
+        lines.append(capacitor(name, plus, minus, sizes[key]))
     lines += reference(sizes)
     lines.append(".ends ota")
     return "\n".join(lines) + "\n"

@@ -34,6 +34,15 @@ def overlap_length(kit=KIT):
     return float(match.group(1)) * 1e6
 
 
+def mim_capacitance(kit=KIT):
+    """(F/um2, F/um) of the kit's MIM capacitor at its typical corner."""
+    area = re.search(r"cap_carea\s*=\s*([0-9.eE+-]+)", (models(kit) / "cornerCAP.lib").read_text())
+    edge = re.search(r"CJSW=([0-9.eE+-]+)", (models(kit) / "capacitors_mod.lib").read_text())
+    if not area or not edge:
+        raise SizeError(f"the kit {kit} gives no MIM capacitance")
+    return float(area.group(1)), float(edge.group(1))
+
+
 class Devices:
     """The all-region fits of one corner, for devices of any fitted W and L in series and parallel."""
 

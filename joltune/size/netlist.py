@@ -24,6 +24,22 @@ class Size:
         return self.w * self.length * self.parallel
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    """One MIM capacitor of the kit (cap_cmim), W and L of its plate in um."""
+    w: float
+    l: float
+    type: str = "cmim"
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+
+def capacitor(name, plus, minus, size):
+    return f"x{name} {plus} {minus} cap_cmim w={size.w:g}u l={size.l:g}u"
+
+
 def instances(name, drain, gate, source, body, size):
     """Instance lines of one device; a long channel is repeated instances in series."""
     lines = []

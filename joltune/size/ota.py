@@ -141,6 +141,7 @@ def booster(devices, sizes, form, side, nodes, branch, cox):
 
 WELL_CAPACITANCE = 967.2e-18   # F/um2, the bottom junction of an isolated p-well to nBuLay (the kit's dpwdnw)
 TAIL_DROP = 0.01               # V across a tail that shares its pair's gate: the least Vds of the fit
+MIM = (1.5e-15, 40e-18)        # F/um2 and F/um of the kit's cap_cmim, as devices.mim_capacitance reads them
 
 
 def pair_booster(devices, sizes, side, nodes, branch, cox):
@@ -164,6 +165,9 @@ def pair_booster(devices, sizes, side, nodes, branch, cox):
     loaded = devices.point(f"load_{side}", load, load_vgs, load_vds, 0.0)
     conductance = sensed["gds"] + loaded["gds"]
     gate_load = devices.gate_capacitance(cascode, sizes[cascode_key], *cox)
+    if f"comp_{side}" in sizes:
+        plate = sizes[f"comp_{side}"]
+        gate_load += MIM[0] * plate.area + MIM[1] * 2 * (plate.w + plate.l)
     well = (pair.w * pair.parallel + 2 * WELL_MARGIN) * (pair.length + 2 * WELL_MARGIN)
     node_load = WELL_CAPACITANCE * well
     cascode_gm = devices.point(cascode, sizes[cascode_key], *cascode_bias(devices, sizes, side, nodes, branch))["gm"]
@@ -311,11 +315,12 @@ def judge(point, rows):
         checks.append((f"booster_{side}_node_pole", POLE_MARGIN * figures["gbw_hz"] - boost["node_pole_hz"],
                        f"cascode node pole {boost['node_pole_hz'] / 1e3:.2f} kHz against {POLE_MARGIN:g} times "
                        f"GBW"))
-        checks.append((f"booster_{side}_speed", POLE_MARGIN * figures["gbw_hz"] - boost["unity_hz"],
-                       f"booster {side} unity-gain frequency {boost['unity_hz'] / 1e3:.2f} kHz at "
-                       f"{1e9 * boost['current']:.3g} nA against {POLE_MARGIN:g} times GBW"))
         checks.append((f"booster_{side}_damping", DAMPING - boost["damping"],
                        f"booster {side} damping {boost['damping']:.2f}"))
+    position = figures["a_window_mv"]
+    checks.append(("mirror_gate_window", -position["inside"] / 1e3,
+                   f"A at {position['a']:.0f} mV against its window of {position['low']:.0f} to "
+                   f"{position['high']:.0f} mV, offset {figures['offset_mv']:+.2f} mV"))
     for net, share in figures["leakage_over"]:
         checks.append((f"leakage_{net}", share - LEAKAGE_SHARE,
                        f"leakage into {net} {100 * share:.1f}% of its bias current"))

@@ -192,9 +192,12 @@ def heading(title, mark="="):
 def sizes_table(form, result, made):
     rows = []
     for key, size in result["sizing"]["sizes"].items():
-        if isinstance(size, dict):
+        if isinstance(size, dict) and "series" in size:
             rows.append([key, size["type"], f"{size['w']:g}", f"{size['l']:g}", size["series"], size["parallel"],
                          f"{size['w'] * size['l'] * size['series'] * size['parallel']:.2f}"])
+        elif isinstance(size, dict):
+            rows.append([key, f"MIM ({size['type']})", f"{size['w']:g}", f"{size['l']:g}", "", "",
+                         f"{size['w'] * size['l']:.2f}"])
         else:
             rows.append([key, "", "", "", size, "", ""])
     return table(f"Sizes of the {form} form. W and L are those of each instance. {made}",
