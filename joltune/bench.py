@@ -204,6 +204,13 @@ def nodesets(sizing, name):
     return "\n".join(f".nodeset v(xdut.{net})={predicted[net] / 1e3:.6g}" for net in NODESET if net in predicted)
 
 
+def outer_nodesets(kind, vdd):
+    """out, and for the open loop inn and the loop's node, start at the common mode: from zero the open-loop
+    bench can land in the amplifier's second state, with out, a and y at vdd and x at 0."""
+    nets = ("out",) if kind == "op" else ("out", "inn", "loop")
+    return [f".nodeset v({net})={vdd / 2:.6g}" for net in nets]
+
+
 def probes(stack, ports):
     """Control lines that print Vds and the source-end instance's values of each stacked device."""
     lines = []
@@ -345,7 +352,8 @@ def run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=None):
     netlist = with_junctions(point["netlist"], junctions(design), point["dir"])
     values = {"header": point["header"].resolve(), "netlist": netlist.resolve(),
               "iref": f"{design['iref_na']:.6g}n", "trim": " ".join(ports[pin] for pin in ("trim0", "trim1", "trim2")),
-              "probes": probes(design["stack"], ports), "nodesets": nodesets(design, point["corner"])}
+              "probes": probes(design["stack"], ports),
+              "nodesets": "\n".join([nodesets(design, point["corner"]), *outer_nodesets(kind, point["vdd"])])}
     # the fits are read first, so that a missing one fails before the run
     fitted = load_fits(fits, point) if kind == "op" else None
     log = simulate(deck(kind, values), point["dir"], f"ota_{kind}")

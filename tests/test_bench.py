@@ -454,3 +454,8 @@ def test_a_gain_that_comes_back_above_0_db_fails():
 def test_open_loop_without_a_margin_fails(change, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.open_loop(*change(*single_pole()))
+
+
+def test_the_outer_nets_start_at_the_common_mode():
+    assert bench.outer_nodesets("op", 0.5) == [".nodeset v(out)=0.25"]
+    assert bench.outer_nodesets("ac", 0.475) == [f".nodeset v({net})=0.2375" for net in ("out", "inn", "loop")]

@@ -1,5 +1,6 @@
 # The attempts of the booster study at each form, each a scratch simulation made during the study with a
-# harness of the op and ac decks that held no well junctions, at the corners named, and not kept:
+# harness of the op and ac decks, at the corners named, and not kept; the differential form's from d4 on
+# with the benches' well junctions, the others without them:
 # (form, [(attempt, what was changed, figure reached)]). The sizes that each form ended with are in forms.py.
 ATTEMPTS = (
     ("same", [
@@ -29,9 +30,17 @@ ATTEMPTS = (
         ("0", "the entry as first written", "the output railed at ss, 0 C, 0.475 V (-104.8 dB)"),
         ("1", "each tail on its pair's gate, a replica of pair and tail under one diode",
          "0 of 9 key corners at 70 dB, least 47.7 dB at ff, 80 C"),
-        ("16", "input nmos 1/40 um", "all 6 hot and cold corners at 70 dB, least 70.2 dB at ff, 80 C"),
-        ("21, in use", "mn4 seven 1/1 um, pair two 1/160 um",
-         "all 45 corners at 70 dB, least 70.3 dB at ff, 80 C, 0.475 V, without well junctions"),
-        ("22", "input nmos 0.3/40 um", "44 of 45 corners, 68.4 dB, mn1 saturated everywhere"),
+        ("21", "mn4 seven 1/1 um, pair two 1/160 um",
+         "all 45 corners at 70 dB, least 70.3 dB, without well junctions; with them the loops ring and 23 of "
+         "45 corners miss 60 deg of phase margin"),
+        ("d4", "pair 0.15/40 um, with well junctions", "least 69.4 dB at 12 key corners, 15 dB of peaking"),
+        ("e1", "as d4 with MIM of 10 x 10 um on gn and gnl and 7 x 7 um on gp and gpl",
+         "no peaking, booster loop phase margin 81 deg, least 69.4 dB"),
+        ("k5", "load_n 1/20 um, cascode_p 1/1 um, divider 0.3/40 um, iref 3.8 nA",
+         "all 45 corners at 70 dB, least 70.3 dB, PM at least 70 deg"),
+        ("w1", "MOS gates in place of the MIM", "69.4 dB at ff, 80 C, 0.475 V and 0.74 dB of peaking"),
+        ("w0, in use", "as k5 with MIM of 3 x 3 and 2 x 2 um and the tail four 1/5 um in parallel",
+         "all 45 corners at 70 dB, least 71.0 dB at ff, 80 C, 0.475 V, PM at least 71.6 deg, at most 39.5 nA, "
+         "booster loop phase margin at least 72 deg, with well junctions"),
     ]),
 )

@@ -204,6 +204,19 @@ def sizes_table(form, result, made):
                  ["device", "type", "W (um)", "L (um)", "series", "parallel", "gate (um2)"], rows)
 
 
+FORM_TEXT = {
+    "same": "An nmos senses X from vss and a pmos senses Y from vdd, each load mirrored from a replica of its "
+            "sense device held at the target, with a pmos gate from gn to vdd against a ringing nmos loop.",
+    "opposite": "A pmos senses X from vdd and an nmos senses Y from vss, each load mirrored from a replica of "
+                "its sense device held at the target.",
+    "differential": "Each booster is a body-driven pair, one body on the node and one on its target, with a "
+                    "mirror load and a tail that shares the pair's gate; a replica of pair and tail, fed from a "
+                    "unit of the reference mirror, sets that gate, so the booster current follows the trim code "
+                    "and hardly the temperature or VDD. A MIM capacitor of the kit on each cascode gate keeps the booster loops "
+                    "below the poles of the sensed node and of the pair's mirror.",
+}
+
+
 def write(results, doc, commit, attempts=()):
     """doc/ota_sizing.rst from the study's results."""
     from .forms import CHOSEN
@@ -215,11 +228,11 @@ def write(results, doc, commit, attempts=()):
         f"The OTA is the complementary body-driven amplifier with a gain-boosted cascode output of Fig. 4c of "
         f"\"On the Feasibility of Cascode and Regulated Cascode Amplifier Stages in ULV Circuits Exploiting MOS "
         f"Transistors in Deep Subthreshold Operation\" (section IV.C), here with the {CHOSEN} booster form. "
-        f"Each cascode's body is tied to its source, each booster's load is biased from a replica of its sense "
-        f"device held at the target of its node, and the targets VDD/4 and 3 VDD/4 come from a divider of four "
-        f"equal nmos diodes. The diode side has boosters of its own, so that its cascode gates do not carry "
-        f"the output side's error into the mirror. The bias pmos carry iref = "
-        f"{chosen['sizing']['iref_na']:g} nA through a diode of trimmed width.")
+        f"Each cascode's body is tied to its source. {FORM_TEXT[CHOSEN]} The targets VDD/4 and 3 VDD/4 come "
+        f"from a divider of four equal nmos diodes, each with its body on its own source. The diode side has "
+        f"boosters of its own, so that its cascode gates do not carry the output side's error into the "
+        f"mirror. The bias pmos carry iref = {chosen['sizing']['iref_na']:g} nA through a diode of trimmed "
+        f"width.")
     lines += sizes_table(CHOSEN, chosen, made)
     lines += heading("Booster study")
     lines += paragraph(
@@ -243,7 +256,7 @@ def write(results, doc, commit, attempts=()):
             f"The {form} form reaches the gain row at {sum(g >= chosen['sizing']['rows']['dc_gain'] for g in good)} "
             f"of {len(simulated)} corners, with {min(good):.1f} dB at least where a bench gave a figure"
             + (f", and its ac bench fails at {failed} corners, where the gain comes back above 0 dB after unity "
-               f"where a booster loop rings" if failed else "") + ".")
+               f"because a booster loop rings" if failed else "") + ".")
     misses = {}
     for name, entry in chosen["simulated"].items():
         if figures_of(entry) and entry["gain_db"] < chosen["sizing"]["rows"]["dc_gain"]:
@@ -269,9 +282,10 @@ def write(results, doc, commit, attempts=()):
     if attempts:
         lines += heading("Attempts")
         lines += paragraph(
-            "Each attempt was a scratch simulation made during the study, with the op and ac decks but without "
-            "the well junctions that the benches add, at the corners it names and with codes chosen by "
-            "simulation. They were not kept; the last of each form is the sizing in use.")
+            "Each attempt was a scratch simulation made during the study with the op and ac decks, at the "
+            "corners it names and with codes chosen by simulation. The differential form's from d4 on held the "
+            "well junctions that the benches add; the others did not. They were not kept; the one marked in use "
+            "is the sizing of joltune/size/forms.py.")
         for form, rows in attempts:
             lines += table(f"Attempts at the {form} form", ["attempt", "change", "figure reached"], rows)
     while lines[-1] == "":

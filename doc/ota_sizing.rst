@@ -1,0 +1,252 @@
+==========
+OTA sizing
+==========
+
+The OTA is the complementary body-driven amplifier with a gain-boosted cascode
+output of Fig. 4c of "On the Feasibility of Cascode and Regulated Cascode
+Amplifier Stages in ULV Circuits Exploiting MOS Transistors in Deep
+Subthreshold Operation" (section IV.C), here with the differential booster
+form. Each cascode's body is tied to its source, each booster's load is biased
+from a replica of its sense device held at the target of its node, and the
+targets VDD/4 and 3 VDD/4 come from a divider of four equal nmos diodes. The
+diode side has boosters of its own, so that its cascode gates do not carry the
+output side's error into the mirror. The bias pmos carry iref = 3.8 nA through
+a diode of trimmed width.
+
+.. table:: Sizes of the differential form. W and L are those of each instance. Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ==============  ==========  ======  ======  ======  ========  ==========
+   device          type        W (um)  L (um)  series  parallel  gate (um2)
+   ==============  ==========  ======  ======  ======  ========  ==========
+   input_p         pmos        1       10      1       1         10.00
+   leg             pmos        1       10      1       1         10.00
+   switch          nmos        0.3     1       1       1         0.30
+   reference_base                              2
+   reference_step                              1
+   input_n         nmos        1       10      4       1         40.00
+   cascode_n       nmos        1       1       7       1         7.00
+   cascode_p       pmos        1       1       1       1         1.00
+   divider         nmos        0.3     10      4       1         12.00
+   sense_n         nmos        0.15    10      4       1         6.00
+   load_n          pmos        1       10      2       1         20.00
+   tail_n          nmos        1       5       1       4         20.00
+   sense_p         pmos        1       10      1       1         10.00
+   load_p          nmos        0.3     10      8       1         24.00
+   tail_p          pmos        1       10      1       1         10.00
+   bias_n          pmos        1       10      1       1         10.00
+   bias_p          pmos        1       10      1       1         10.00
+   mirror_n        nmos        0.3     10      4       1         12.00
+   comp_n          MIM (cmim)  3       3                         9.00
+   comp_p          MIM (cmim)  2       2                         4.00
+   ==============  ==========  ======  ======  ======  ========  ==========
+
+Booster study
+=============
+
+``joltune booster-study`` sizes each form with ``joltune size ota --form
+FORM``, which picks one trim code per process, and runs the op and ac benches
+of the sign-off at every corner of the limits, with the header that the
+sign-off gives a bench. Booster loop phase margins are not simulated here: the
+boost bench is not built, and the sizer's predicted damping stands in.
+
+.. table:: The three booster forms over the 45 corners. Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
+   form          gain >= row  least gain of a run (dB)  least GBW (kHz)  least PM (deg)  largest idd (nA)  least Vds margin (mV)  failed runs
+   ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
+   differential  45 of 45     71.0 (ff_80c_475mv)       6.27             71.6            39.5              -253                   0
+   same          44 of 45     69.7 (ss_0c_475mv)        6.24             76.8            39.8              -243                   0
+   opposite      37 of 45     63.1 (ff_80c_475mv)       6.33             73.6            43.8              -194                   3
+   ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
+
+The differential form ranks first by corners at the gain row and then by least
+gain, and it is the form chosen.
+
+The same form reaches the gain row at 44 of 45 corners, with 69.7 dB at least
+where a bench gave a figure.
+
+The opposite form reaches the gain row at 37 of 45 corners, with 63.1 dB at
+least where a bench gave a figure, and its ac bench fails at 3 corners, where
+the gain comes back above 0 dB after unity where a booster loop rings.
+
+The differential form
+---------------------
+
+Over the corners, as the sizer predicts, the n booster carries 1.26 to 1.91 nA,
+2 times and the p booster carries 1.26 to 1.91 nA, 2 times.
+
+.. table:: The 9 corners of least gain of the differential form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ============  =========  =========  ========  ========  ===============  ============  =================  =========
+   corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)  booster UGF (kHz)  damping
+   ============  =========  =========  ========  ========  ===============  ============  =================  =========
+   ff_80c_475mv  71.0       8.66       73.7      36.3      -205             1.91/1.91     13.2/86.3          2.39/1.49
+   ss_80c_475mv  71.1       6.83       73.3      22.1      -81              1.27/1.27     9.13/57            2.38/1.52
+   fs_80c_475mv  72.6       6.27       74.3      24.9      -190             1.27/1.27     9.3/57.3           2.37/1.52
+   ss_27c_475mv  72.6       8.13       78.2      22.6      -14              1.26/1.26     9.94/62.5          2.61/1.66
+   ss_0c_475mv   72.8       8.99       78.8      23.2      15               1.26/1.26     10.4/66.5          2.76/1.75
+   ff_80c_500mv  74.0       9.35       73.4      37.8      -229             1.91/1.91     13.3/86.8          2.47/1.54
+   sf_80c_475mv  74.2       9.41       72.1      31.0      -85              1.9/1.9       12.8/85.5          2.41/1.49
+   tt_80c_475mv  75.2       6.54       73.5      23.5      -151             1.27/1.27     9.2/57.6           2.39/1.52
+   ff_80c_525mv  76.4       10.08      73.2      39.5      -253             1.91/1.91     13.3/87.2          2.54/1.59
+   ============  =========  =========  ========  ========  ===============  ============  =================  =========
+
+.. table:: Headroom of the differential form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ============  ===  ===  ===  ===  ====  ====  =========  =========
+   corner        mn3  mn4  mp4  mp3  mn2   mp2   booster n  booster p
+   ============  ===  ===  ===  ===  ====  ====  =========  =========
+   ff_80c_475mv  +24  +32  +29  +23  -132  +189  +102/+173  +165/+112
+   ss_0c_475mv   +46  +51  +49  +44  +24   +76   +298/+21   +363/-44
+   ============  ===  ===  ===  ===  ====  ====  =========  =========
+
+.. table:: The sizer's misses of the differential form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ==================  =======  ============  ================================================================
+   target              corners  worst at      figure
+   ==================  =======  ============  ================================================================
+   mirror_gate_window  39       ff_80c_525mv  A at 80 mV against its window of 224 to 304 mV, offset -15.39 mV
+   booster_p_headroom  7        ss_0c_475mv   booster p load device -44 mV from Vds,sat
+   gain                3        ss_0c_475mv   gain 60.1 dB
+   ==================  =======  ============  ================================================================
+
+The same form
+-------------
+
+Over the corners, as the sizer predicts, the n booster carries 0.00767 to 1.79
+nA, 234 times and the p booster carries 0.00258 to 2.54 nA, 985 times.
+
+.. table:: The 9 corners of least gain of the same form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
+   corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)     booster UGF (kHz)  damping
+   ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
+   ss_0c_475mv   69.7       7.76       84.8      16.9      21               0.00767/0.00258  1.17/1.89          8.59/25.19
+   ff_80c_475mv  72.1       10.67      78.7      33.9      -92              1.42/1.83        110/938            0.96/1.19
+   ff_80c_500mv  74.7       11.24      77.6      36.7      -105             1.6/2.15         121/1.1e+03        0.94/1.14
+   ff_80c_525mv  76.9       11.67      76.8      39.8      -125             1.79/2.54        132/1.29e+03       0.93/1.09
+   ss_0c_500mv   77.1       8.57       84.3      17.9      30               0.00956/0.0032   1.46/2.35          7.97/23.44
+   sf_80c_475mv  78.6       8.09       83.5      21.8      -23              0.254/0.914      25.4/474           1.69/1.41
+   tt_80c_475mv  80.5       10.39      82.9      26.3      -33              0.474/0.455      44.4/238           1.48/2.35
+   sf_80c_500mv  80.5       8.69       83.4      23.3      -28              0.296/1.08       29.2/558           1.63/1.35
+   sf_0c_475mv   80.6       10.20      84.1      20.4      16               0.019/0.0355     2.9/25.5           6.13/7.75
+   ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
+
+.. table:: Headroom of the same form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ============  ===  ===  ===  ===  ===  ====  =========  =========
+   corner        mn3  mn4  mp4  mp3  mn2  mp2   booster n  booster p
+   ============  ===  ===  ===  ===  ===  ====  =========  =========
+   ff_80c_475mv  +0   +36  +30  +21  -71  +129  +90/+177   +162/+117
+   ss_0c_475mv   +33  +55  +49  +43  +87  +18   +291/+44   +355/-19
+   ============  ===  ===  ===  ===  ===  ====  =========  =========
+
+.. table:: The sizer's misses of the same form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ==================  =======  ============  ================================================================
+   target              corners  worst at      figure
+   ==================  =======  ============  ================================================================
+   mirror_gate_window  21       fs_80c_525mv  A at 127 mV against its window of 222 to 304 mV, offset -2.05 mV
+   booster_p_headroom  2        ss_0c_475mv   booster p load device -19 mV from Vds,sat
+   leakage_xt          17       ff_80c_500mv  leakage into xt 8.0% of its bias current
+   leakage_yt          12       sf_0c_475mv   leakage into yt 7.7% of its bias current
+   leakage_mid         6        ff_80c_500mv  leakage into mid 6.1% of its bias current
+   leakage_bln         2        sf_0c_475mv   leakage into bln 5.9% of its bias current
+   ==================  =======  ============  ================================================================
+
+The opposite form
+-----------------
+
+Over the corners, as the sizer predicts, the n booster carries 0.0127 to 1.7
+nA, 133 times and the p booster carries 0.267 to 6.27 nA, 23 times.
+
+.. table:: The 9 corners of least gain of the opposite form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ============  =========  =========  ========  ========  ===============  ============  =================  =========
+   corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)  booster UGF (kHz)  damping
+   ============  =========  =========  ========  ========  ===============  ============  =================  =========
+   ss_0c_475mv   failed                                                     0.0127/0.267  8.49/52.9          4.21/1.15
+   ss_0c_500mv   failed                                                     0.0242/0.422  15.7/75.1          3.20/1.00
+   ss_27c_475mv  failed                                                     0.0257/0.428  15/70.7            2.90/0.91
+   ff_80c_475mv  63.1       6.35       73.8      35.1      -125             1.11/4.8      258/284            0.61/0.39
+   fs_80c_475mv  64.0       6.51       78.1      25.8      -60              0.168/3.32    66/221             1.19/0.44
+   ff_80c_500mv  64.7       6.33       73.6      39.3      -159             1.39/5.51     297/307            0.59/0.39
+   ff_80c_525mv  66.1       6.66       73.7      43.8      -194             1.7/6.27      337/331            0.57/0.39
+   fs_80c_500mv  67.3       7.00       77.8      28.9      -70              0.243/3.89    88.2/244           1.06/0.44
+   fs_80c_525mv  70.2       7.50       77.3      32.2      -80              0.342/4.52    114/268            0.97/0.43
+   ============  =========  =========  ========  ========  ===============  ============  =================  =========
+
+The benches failed at 3 corners:
+
+- ss_0c_475mv: the gain crosses 0 dB at 9.12 kHz and comes back above it at 30.2 kHz: a loop rings
+- ss_0c_500mv: the gain crosses 0 dB at 9.55 kHz and comes back above it at 38 kHz: a loop rings
+- ss_27c_475mv: the gain crosses 0 dB at 7.94 kHz and comes back above it at 33.1 kHz: a loop rings
+
+.. table:: Headroom of the opposite form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ============  ===  ===  ===  ===  ====  ====  =========  =========
+   corner        mn3  mn4  mp4  mp3  mn2   mp2   booster n  booster p
+   ============  ===  ===  ===  ===  ====  ====  =========  =========
+   ff_80c_475mv  +2   +33  +30  +24  -91   +137  +146/+99   +91/+89
+   ss_0c_475mv   +24  +51  +49  +43  +107  -7    +35/+299   -15/+336
+   ============  ===  ===  ===  ===  ====  ====  =========  =========
+
+.. table:: The sizer's misses of the opposite form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit f9b37f0.
+
+   ==================  =======  ============  ================================================================
+   target              corners  worst at      figure
+   ==================  =======  ============  ================================================================
+   leakage_yt          45       ss_0c_525mv   leakage into yt 80.8% of its bias current
+   booster_p_damping   16       ff_80c_525mv  booster p damping 0.39
+   mirror_gate_window  19       ff_80c_525mv  A at 135 mV against its window of 242 to 305 mV, offset -1.14 mV
+   gain                15       ff_80c_475mv  gain 61.0 dB
+   booster_p_headroom  8        fs_0c_475mv   booster p sense device -36 mV from Vds,sat
+   leakage_xt          11       sf_0c_525mv   leakage into xt 31.4% of its bias current
+   leakage_y           3        ff_80c_525mv  leakage into y 6.8% of its bias current
+   leakage_yl          3        ff_80c_525mv  leakage into yl 6.8% of its bias current
+   ==================  =======  ============  ================================================================
+
+Attempts
+========
+
+Each attempt was a scratch simulation made during the study, with the op and ac
+decks but without the well junctions that the benches add, at the corners it
+names and with codes chosen by simulation. They were not kept; the last of each
+form is the sizing in use.
+
+.. table:: Attempts at the same form
+
+   ==========  ================================================================================  ================================================================================================
+   attempt     change                                                                            figure reached
+   ==========  ================================================================================  ================================================================================================
+   1           pmos sense 1/2 um, pmos load stack 0.15/400 um                                    41 of 45 corners at 70 dB, least 59.9 dB at ff, 80 C, 0.475 V
+   2           input nmos 0.3/200 um, mp4 eight 1/1 um, mn4 1/10 um                              58.6 dB at ff, 80 C at the 15 extreme corners, PM 46 deg
+   5           mp4 four 1/1 um, mn4 0.3/5 um, load 0.3/100 um, iref 5.5 nA                       all 15 extreme corners at 70 dB, least 70.5 dB at ss, 0 C
+   6           as 5 with one code per process                                                    all 45 corners at 70 dB, least 71.1 dB at ff, 80 C, 0.475 V
+   10          an nmos gate of 6 x 1/1 um on gn against the ringing nmos loop at ss and sf, 0 C  44 of 45 corners, 69.8 dB at ff, 80 C: its tunnelling outweighs the booster's output conductance
+   11, in use  a pmos gate of 4 x 0.3/10 um from gn to vdd, mp4 two 1/1 um, divider 0.3/320 um   all 45 corners at 70 dB, least 72.1 dB at ff, 80 C, 0.475 V, PM at least 77 deg, at most 39.7 nA
+   ==========  ================================================================================  ================================================================================================
+
+.. table:: Attempts at the opposite form
+
+   =============  =============================================================================  =======================================================================================
+   attempt        change                                                                         figure reached
+   =============  =============================================================================  =======================================================================================
+   1              mp4 four 1/1 um, nmos sense 0.15/240 um, iref 4 nA, code 0                     6 of 9 key corners at 70 dB, least 53.9 dB at ff, 80 C; the nmos sense device in triode
+   4              mn4 0.3/10 um, mp4 sixteen 1/1 um, nmos sense 0.15/240 um in 1 um instances    5 of 9 key corners, 58.1 dB: 59 pS on the pmos side at ff, 80 C
+   6              mp4 eight 0.3/1 um                                                             63.8 dB at ff, 80 C, 0.475 V
+   9              all 45 corners, code 0 and code 2                                              38 of 45 corners both times, least 61.3 dB at fs, 80 C
+   final, in use  input nmos 0.3/60 um, mp4 sixteen 0.3/1 um, nmos load sixty 1/1 um, iref 3 nA  40 of 45 corners, least 63.1 dB at ff, 80 C, 0.475 V: mp4's gate tunnelling on out
+   =============  =============================================================================  =======================================================================================
+
+.. table:: Attempts at the differential form
+
+   ==========  ========================================================================  ===================================================================================
+   attempt     change                                                                    figure reached
+   ==========  ========================================================================  ===================================================================================
+   0           the entry as first written                                                the output railed at ss, 0 C, 0.475 V (-104.8 dB)
+   1           each tail on its pair's gate, a replica of pair and tail under one diode  0 of 9 key corners at 70 dB, least 47.7 dB at ff, 80 C
+   16          input nmos 1/40 um                                                        all 6 hot and cold corners at 70 dB, least 70.2 dB at ff, 80 C
+   21, in use  mn4 seven 1/1 um, pair two 1/160 um                                       all 45 corners at 70 dB, least 70.3 dB at ff, 80 C, 0.475 V, without well junctions
+   22          input nmos 0.3/40 um                                                      44 of 45 corners, 68.4 dB, mn1 saturated everywhere
+   ==========  ========================================================================  ===================================================================================

@@ -29,7 +29,7 @@ Each fit is checked against ngspice's own operating-point values: the eq. 2 curr
 
 ## OTA
 
-The OTA is the complementary body-driven amplifier with a gain-boosted cascode output of Fig. 4c of the regulated-cascode paper. Each cascode (Mn4, Mp4) has its body on its source and is held by a booster that senses its source (X, Y) against a target, VDD/4 or 3 VDD/4, from a divider of four equal nmos diodes, each with its body on its own source. The diode side of the mirror has boosters of its own, so that its cascode gates do not carry the output side's error into the mirror. `iref` flows into a diode of unit pmos whose width the three trim pins set, and the input pmos Mp1 and Mp3, one unit each, mirror it.
+The OTA is the complementary body-driven amplifier with a gain-boosted cascode output of Fig. 4c of the regulated-cascode paper. Each cascode (Mn4, Mp4) has its body on its source and is held by a booster that senses its source (X, Y) against a target, VDD/4 or 3 VDD/4, from a divider of four equal nmos diodes, each with its body on its own source. In the form that the booster study chose, each booster is a body-driven pair with a mirror load, whose tail current comes from a unit of the reference mirror through a replica of pair and tail, and a MIM capacitor of the kit on each cascode gate keeps the booster loops stable. The diode side of the mirror has boosters of its own, so that its cascode gates do not carry the output side's error into the mirror. `iref` flows into a diode of unit pmos whose width the three trim pins set, and the input pmos Mp1 and Mp3, one unit each, mirror it.
 
 | port | direction | description |
 |---|---|---|
