@@ -36,7 +36,9 @@ LEAST_SATURATION = 3.0    # Vds,sat in UT
 START_PHASE = 90.0        # deg at 1 mHz, beyond which out does not follow inp
 
 # ngspice goes on after most of these with exit status 0
-FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*\baborted\b|.*singular matrix|.*timestep too small"
+# a singular matrix that gmin stepping then gets past is only a warning; one that stops the operating point
+# ends in "could not be simulated" or "aborted", which fail
+FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*\baborted\b|(?!warning:).*singular matrix|.*timestep too small"
                      r"|.*no such (vector|command)|.*could not find|.*unknown (model|subckt|parameter)"
                      r"|.*\bfailed!|.*undefined parameter|.*unable to open|too (few|many) parameters"
                      r"|.*is not a valid .* line, ignored)", re.IGNORECASE)
