@@ -6,14 +6,18 @@ The OTA is the complementary body-driven amplifier with a gain-boosted cascode
 output of Fig. 4c of "On the Feasibility of Cascode and Regulated Cascode
 Amplifier Stages in ULV Circuits Exploiting MOS Transistors in Deep
 Subthreshold Operation" (section IV.C), here with the differential booster
-form. Each cascode's body is tied to its source, each booster's load is biased
-from a replica of its sense device held at the target of its node, and the
-targets VDD/4 and 3 VDD/4 come from a divider of four equal nmos diodes. The
-diode side has boosters of its own, so that its cascode gates do not carry the
-output side's error into the mirror. The bias pmos carry iref = 3.8 nA through
-a diode of trimmed width.
+form. Each cascode's body is tied to its source. Each booster is a body-driven
+pair, one body on the node and one on its target, with a mirror load and a tail
+that shares the pair's gate; a replica of pair and tail, fed from a unit of the
+reference mirror, sets that gate, so the booster current follows the trim code
+and hardly the temperature or VDD. A MIM capacitor of the kit on each cascode
+gate keeps the booster loops below the poles of the sensed node and of the
+pair's mirror. The targets VDD/4 and 3 VDD/4 come from a divider of four equal
+nmos diodes, each with its body on its own source. The diode side has boosters
+of its own, so that its cascode gates do not carry the output side's error into
+the mirror. The bias pmos carry iref = 3.8 nA through a diode of trimmed width.
 
-.. table:: Sizes of the differential form. W and L are those of each instance. Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: Sizes of the differential form. W and L are those of each instance. Written by ``joltune booster-study`` at commit 0592bd3.
 
    ==============  ==========  ======  ======  ======  ========  ==========
    device          type        W (um)  L (um)  series  parallel  gate (um2)
@@ -49,7 +53,7 @@ of the sign-off at every corner of the limits, with the header that the
 sign-off gives a bench. Booster loop phase margins are not simulated here: the
 boost bench is not built, and the sizer's predicted damping stands in.
 
-.. table:: The three booster forms over the 45 corners. Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: The three booster forms over the 45 corners. Written by ``joltune booster-study`` at commit 0592bd3.
 
    ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
    form          gain >= row  least gain of a run (dB)  least GBW (kHz)  least PM (deg)  largest idd (nA)  least Vds margin (mV)  failed runs
@@ -67,7 +71,7 @@ where a bench gave a figure.
 
 The opposite form reaches the gain row at 37 of 45 corners, with 63.1 dB at
 least where a bench gave a figure, and its ac bench fails at 3 corners, where
-the gain comes back above 0 dB after unity where a booster loop rings.
+the gain comes back above 0 dB after unity because a booster loop rings.
 
 The differential form
 ---------------------
@@ -75,23 +79,23 @@ The differential form
 Over the corners, as the sizer predicts, the n booster carries 1.26 to 1.91 nA,
 2 times and the p booster carries 1.26 to 1.91 nA, 2 times.
 
-.. table:: The 9 corners of least gain of the differential form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: The 9 corners of least gain of the differential form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 0592bd3.
 
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
    corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)  booster UGF (kHz)  damping
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
    ff_80c_475mv  71.0       8.66       73.7      36.3      -205             1.91/1.91     13.2/86.3          2.39/1.49
    ss_80c_475mv  71.1       6.83       73.3      22.1      -81              1.27/1.27     9.13/57            2.38/1.52
+   ss_0c_475mv   72.1       8.97       78.9      23.2      15               1.26/1.26     10.4/66.5          2.76/1.75
    fs_80c_475mv  72.6       6.27       74.3      24.9      -190             1.27/1.27     9.3/57.3           2.37/1.52
    ss_27c_475mv  72.6       8.13       78.2      22.6      -14              1.26/1.26     9.94/62.5          2.61/1.66
-   ss_0c_475mv   72.8       8.99       78.8      23.2      15               1.26/1.26     10.4/66.5          2.76/1.75
    ff_80c_500mv  74.0       9.35       73.4      37.8      -229             1.91/1.91     13.3/86.8          2.47/1.54
    sf_80c_475mv  74.2       9.41       72.1      31.0      -85              1.9/1.9       12.8/85.5          2.41/1.49
    tt_80c_475mv  75.2       6.54       73.5      23.5      -151             1.27/1.27     9.2/57.6           2.39/1.52
    ff_80c_525mv  76.4       10.08      73.2      39.5      -253             1.91/1.91     13.3/87.2          2.54/1.59
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
 
-.. table:: Headroom of the differential form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: Headroom of the differential form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 0592bd3.
 
    ============  ===  ===  ===  ===  ====  ====  =========  =========
    corner        mn3  mn4  mp4  mp3  mn2   mp2   booster n  booster p
@@ -100,7 +104,7 @@ Over the corners, as the sizer predicts, the n booster carries 1.26 to 1.91 nA,
    ss_0c_475mv   +46  +51  +49  +44  +24   +76   +298/+21   +363/-44
    ============  ===  ===  ===  ===  ====  ====  =========  =========
 
-.. table:: The sizer's misses of the differential form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: The sizer's misses of the differential form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 0592bd3.
 
    ==================  =======  ============  ================================================================
    target              corners  worst at      figure
@@ -116,7 +120,7 @@ The same form
 Over the corners, as the sizer predicts, the n booster carries 0.00767 to 1.79
 nA, 234 times and the p booster carries 0.00258 to 2.54 nA, 985 times.
 
-.. table:: The 9 corners of least gain of the same form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: The 9 corners of least gain of the same form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 0592bd3.
 
    ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
    corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)     booster UGF (kHz)  damping
@@ -132,7 +136,7 @@ nA, 234 times and the p booster carries 0.00258 to 2.54 nA, 985 times.
    sf_0c_475mv   80.6       10.20      84.1      20.4      16               0.019/0.0355     2.9/25.5           6.13/7.75
    ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
 
-.. table:: Headroom of the same form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: Headroom of the same form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 0592bd3.
 
    ============  ===  ===  ===  ===  ===  ====  =========  =========
    corner        mn3  mn4  mp4  mp3  mn2  mp2   booster n  booster p
@@ -141,7 +145,7 @@ nA, 234 times and the p booster carries 0.00258 to 2.54 nA, 985 times.
    ss_0c_475mv   +33  +55  +49  +43  +87  +18   +291/+44   +355/-19
    ============  ===  ===  ===  ===  ===  ====  =========  =========
 
-.. table:: The sizer's misses of the same form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: The sizer's misses of the same form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 0592bd3.
 
    ==================  =======  ============  ================================================================
    target              corners  worst at      figure
@@ -160,7 +164,7 @@ The opposite form
 Over the corners, as the sizer predicts, the n booster carries 0.0127 to 1.7
 nA, 133 times and the p booster carries 0.267 to 6.27 nA, 23 times.
 
-.. table:: The 9 corners of least gain of the opposite form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: The 9 corners of least gain of the opposite form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 0592bd3.
 
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
    corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)  booster UGF (kHz)  damping
@@ -182,7 +186,7 @@ The benches failed at 3 corners:
 - ss_0c_500mv: the gain crosses 0 dB at 9.55 kHz and comes back above it at 38 kHz: a loop rings
 - ss_27c_475mv: the gain crosses 0 dB at 7.94 kHz and comes back above it at 33.1 kHz: a loop rings
 
-.. table:: Headroom of the opposite form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: Headroom of the opposite form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 0592bd3.
 
    ============  ===  ===  ===  ===  ====  ====  =========  =========
    corner        mn3  mn4  mp4  mp3  mn2   mp2   booster n  booster p
@@ -191,7 +195,7 @@ The benches failed at 3 corners:
    ss_0c_475mv   +24  +51  +49  +43  +107  -7    +35/+299   -15/+336
    ============  ===  ===  ===  ===  ====  ====  =========  =========
 
-.. table:: The sizer's misses of the opposite form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit f9b37f0.
+.. table:: The sizer's misses of the opposite form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 0592bd3.
 
    ==================  =======  ============  ================================================================
    target              corners  worst at      figure
@@ -209,10 +213,11 @@ The benches failed at 3 corners:
 Attempts
 ========
 
-Each attempt was a scratch simulation made during the study, with the op and ac
-decks but without the well junctions that the benches add, at the corners it
-names and with codes chosen by simulation. They were not kept; the last of each
-form is the sizing in use.
+Each attempt was a scratch simulation made during the study with the op and ac
+decks, at the corners it names and with codes chosen by simulation. The
+differential form's from d4 on held the well junctions that the benches add;
+the others did not. They were not kept; the one marked in use is the sizing of
+joltune/size/forms.py.
 
 .. table:: Attempts at the same form
 
@@ -241,12 +246,15 @@ form is the sizing in use.
 
 .. table:: Attempts at the differential form
 
-   ==========  ========================================================================  ===================================================================================
-   attempt     change                                                                    figure reached
-   ==========  ========================================================================  ===================================================================================
-   0           the entry as first written                                                the output railed at ss, 0 C, 0.475 V (-104.8 dB)
-   1           each tail on its pair's gate, a replica of pair and tail under one diode  0 of 9 key corners at 70 dB, least 47.7 dB at ff, 80 C
-   16          input nmos 1/40 um                                                        all 6 hot and cold corners at 70 dB, least 70.2 dB at ff, 80 C
-   21, in use  mn4 seven 1/1 um, pair two 1/160 um                                       all 45 corners at 70 dB, least 70.3 dB at ff, 80 C, 0.475 V, without well junctions
-   22          input nmos 0.3/40 um                                                      44 of 45 corners, 68.4 dB, mn1 saturated everywhere
-   ==========  ========================================================================  ===================================================================================
+   ==========  =========================================================================  ==================================================================================================================================================================
+   attempt     change                                                                     figure reached
+   ==========  =========================================================================  ==================================================================================================================================================================
+   0           the entry as first written                                                 the output railed at ss, 0 C, 0.475 V (-104.8 dB)
+   1           each tail on its pair's gate, a replica of pair and tail under one diode   0 of 9 key corners at 70 dB, least 47.7 dB at ff, 80 C
+   21          mn4 seven 1/1 um, pair two 1/160 um                                        all 45 corners at 70 dB, least 70.3 dB, without well junctions; with them the loops ring and 23 of 45 corners miss 60 deg of phase margin
+   d4          pair 0.15/40 um, with well junctions                                       least 69.4 dB at 12 key corners, 15 dB of peaking
+   e1          as d4 with MIM of 10 x 10 um on gn and gnl and 7 x 7 um on gp and gpl      no peaking, booster loop phase margin 81 deg, least 69.4 dB
+   k5          load_n 1/20 um, cascode_p 1/1 um, divider 0.3/40 um, iref 3.8 nA           all 45 corners at 70 dB, least 70.3 dB, PM at least 70 deg
+   w1          MOS gates in place of the MIM                                              69.4 dB at ff, 80 C, 0.475 V and 0.74 dB of peaking
+   w0, in use  as k5 with MIM of 3 x 3 and 2 x 2 um and the tail four 1/5 um in parallel  all 45 corners at 70 dB, least 71.0 dB at ff, 80 C, 0.475 V, PM at least 71.6 deg, at most 39.5 nA, booster loop phase margin at least 72 deg, with well junctions
+   ==========  =========================================================================  ==================================================================================================================================================================
