@@ -216,3 +216,34 @@ def test_a_mirror_leg_of_another_width_is_refused():
 def test_mim_capacitance_of_the_kit_is_the_one_the_sizer_uses():
     from joltune.size.devices import mim_capacitance
     assert mim_capacitance() == pytest.approx(ota.MIM)
+
+
+# the sizer's predictions against the sign-off benches, a second method for each kind of figure
+
+@pytest.fixture(scope="module")
+def simulated(fits, tmp_path_factory):
+    from pathlib import Path
+    from joltune.size import study
+    from conftest import FITS
+    folder = tmp_path_factory.mktemp("size")
+    ota.run(forms.CHOSEN, FITS, LIMITS, folder)
+    corners, _ = limits.read(LIMITS)
+    sizing = __import__("json").loads((folder / "ota.json").read_text())
+    found = {}
+    for name in ("tt_27c_500mv", "ff_80c_525mv"):
+        found[name] = (sizing["corners"][name]["figures"], study.simulate((folder, corner(corners, name), Path(FITS))))
+    return found
+
+
+def test_gbw_gain_and_current_predicted_at_the_typical_corner(simulated):
+    predicted, bench = simulated["tt_27c_500mv"]
+    assert predicted["gbw_hz"] / 1e3 == pytest.approx(bench["gbw_khz"], rel=0.2)
+    assert predicted["gain_db"] == pytest.approx(bench["gain_db"], abs=3.0)
+    assert predicted["idd_na"] == pytest.approx(bench["idd_na"], rel=0.15)
+
+
+def test_offset_predicted_where_the_mirror_gate_leaves_its_window(simulated):
+    # ff, 80 C, 0.525 V: A lies far below its window, so out sits below the input
+    predicted, bench = simulated["ff_80c_525mv"]
+    assert predicted["offset_mv"] < 0 and bench["vos_mv"] < 0
+    assert 0.5 < predicted["offset_mv"] / bench["vos_mv"] < 2.0
