@@ -16,10 +16,17 @@ each end on the rail. The four isolated p-wells of ``ota_input_n`` measure
 0.62 um and a frame tied to ``vdd``. The n-wells of ``ota_input_p`` measure
 10.44 by 1.51 um. A p+ guard ring tied to ``vss`` surrounds each cell.
 
-In ``signoff run signoff/ota.toml`` the drc, lvs and pex items of both cells
-pass, and the four planted faults of the structure check (``guard_ring_deleted``,
-``dummy_deleted``, ``guard_ring_floating`` and ``contact_shrunk``) are caught. The run ends in SIGNOFF OPEN, because the OTA's
-rows are not built, and only SIGNOFF PASS is signed off. The structure check
+The OTA itself is sized at schematic level by ``joltune size ota`` with the
+differential booster form that the booster study chose (doc/ota_sizing.rst).
+In ``signoff run signoff/ota.toml`` at commit 0592bd3 the drc, lvs and pex
+items of both input cells pass, every binding row holds on the OTA's schematic
+at all 45 corners and in all 40 mismatch samples (least gain 71.0 dB at ff,
+80 C, 0.475 V, least GBW 6.27 kHz, least phase margin 71.6 deg, at most
+39.5 nA), and the four planted faults of the structure check
+(``guard_ring_deleted``, ``dummy_deleted``, ``guard_ring_floating`` and
+``contact_shrunk``) and the bias mirror fault are caught. The run ends in
+SIGNOFF OPEN, because the OTA has no layout, and only SIGNOFF PASS is signed
+off. The structure check
 of joltune reads the GDS and fails on an open or missing guard ring, a ring not
 tied to ``vss``, a missing dummy, a shared or open isolated well, a cut that is
 not its rule's square, or input centroids that differ. Each case below whose
