@@ -36,9 +36,7 @@ LEAST_SATURATION = 3.0    # Vds,sat in UT
 START_PHASE = 90.0        # deg at 1 mHz, beyond which out does not follow inp
 
 # ngspice goes on after most of these with exit status 0
-# a singular matrix that gmin stepping then gets past is only a warning; one that stops the operating point
-# ends in "could not be simulated" or "aborted", which fail
-FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*\baborted\b|(?!warning:).*singular matrix|.*timestep too small"
+FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*\baborted\b|.*singular matrix|.*timestep too small"
                      r"|.*no such (vector|command)|.*could not find|.*unknown (model|subckt|parameter)"
                      r"|.*\bfailed!|.*undefined parameter|.*unable to open|too (few|many) parameters"
                      r"|.*is not a valid .* line, ignored)", re.IGNORECASE)
@@ -196,14 +194,12 @@ def with_junctions(netlist, lines, folder):
     return path
 
 
-NODESET = ("a", "x", "xl", "y", "yl", "gn", "gp", "gnl", "gpl", "xt", "yt", "mid", "bln", "blp")
-
-
 def nodesets(sizing, name):
     """The sizer's predicted voltages of the inner nets at this corner, as starting points of the
     operating point: the boosters' nets carry pA at some corners and converge poorly from zero."""
     predicted = sizing.get("corners", {}).get(name, {}).get("nodes_mv", {})
-    return "\n".join(f".nodeset v(xdut.{net})={predicted[net] / 1e3:.6g}" for net in NODESET if net in predicted)
+    nets = [net for net in predicted if net not in PORTS]
+    return "\n".join(f".nodeset v(xdut.{net})={predicted[net] / 1e3:.6g}" for net in nets)
 
 
 def outer_nodesets(kind, vdd):

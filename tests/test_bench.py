@@ -459,14 +459,3 @@ def test_open_loop_without_a_margin_fails(change, message):
 def test_the_outer_nets_start_at_the_common_mode():
     assert bench.outer_nodesets("op", 0.5) == [".nodeset v(out)=0.25"]
     assert bench.outer_nodesets("ac", 0.475) == [f".nodeset v({net})=0.2375" for net in ("out", "inn", "loop")]
-
-
-@pytest.mark.parametrize("line, fails", [
-    ("Warning: singular matrix:  check node xdut.mp5la_n1", False),
-    ("Error: singular matrix:  check node xdut.mp5la_n1", True),
-    ("singular matrix:  check node xdut.mp5la_n1", True),
-    ("Error: The operating point could not be simulated successfully.", True),
-    ("op simulation(s) aborted", True),
-])
-def test_a_singular_matrix_fails_only_where_it_stops_the_run(line, fails):
-    assert bool(bench.FAILURE.match(line)) is fails
