@@ -9,6 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.lines import Line2D
 
+from ..rst import WIDTH, heading, paragraph, table
 from . import check, fit, summary, sweep
 from .device import crossover, intrinsic_gain, saturation_voltage, thermal_voltage, vdd_min
 
@@ -21,7 +22,6 @@ STYLES = {0: ":", 27: "-", 80: "--"}
 MARKERS = {0: "v", 27: "o", 80: "^"}
 FIGURE_SIZE = (6, 3.5)
 DPI = 100
-WIDTH = 79
 GAIN_VDS = 0.1          # bias of the A0 column, V
 TYPICAL = "tt_27c"
 LEAKAGE_VDS = 0.2       # Vsd of the leakage conductance comparison, V
@@ -61,26 +61,6 @@ def db(value):
 
 # rst pieces
 
-def table(caption, header, rows):
-    cells = [list(header)] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-
-    body = [rule, line(cells[0]), rule, *(line(row) for row in cells[1:]), rule]
-    return [f".. table:: {caption}", "", *("   " + text for text in body), ""]
-
-
-def heading(title, mark="="):
-    return [title, mark * len(title), ""]
-
-
-def paragraph(text):
-    return [textwrap.fill(text, WIDTH, break_on_hyphens=False, break_long_words=False), ""]
-
-
 def figure(name, caption):
     text = textwrap.fill(caption, WIDTH, initial_indent="   ", subsequent_indent="   ", break_on_hyphens=False,
                          break_long_words=False)
@@ -113,6 +93,12 @@ def model_text(results):
         f"steps at Vbs = 0, and against Vbs from {vbs[0]:g} to {vbs[1]:g} V in {1e3 * vbs[2]:g} mV steps "
         f"at Vds = {sweep.VDS_BODY:g} V. The pmos sees the same magnitudes, so for the pmos Vgs, Vds and "
         f"Vbs on this page stand for Vsg, Vsd and Vsb.")
+    lines += paragraph(
+        "The same run measures leakage for the OTA sizer: the gate current of a W = 10 um gate at L = 10 and "
+        "1 um against the gate-to-channel voltage, and with the channel off against the drain-to-gate "
+        "voltage, each split into a part per gate area and a part per gate width, and the reverse current of "
+        "the drain and source diffusion per area, per perimeter and per edge along the gate, from 0 to "
+        "0.55 V. The split holds for L of 1 to 10 um. Forward-biased junctions and the wells are not measured.")
     lines += heading("Subthreshold model", "-")
     lines += paragraph("Eq. 2 gives the weak-inversion current")
     lines += [".. math::", "",

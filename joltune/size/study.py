@@ -4,6 +4,7 @@ import os
 from pathlib import Path
 
 from .. import bench, spice
+from ..rst import heading, paragraph, table
 from ..kit import KIT, kit_root
 from . import limits, ota
 from .netlist import FORMS
@@ -75,18 +76,6 @@ def rank(results):
         row = results[form]["sizing"]["rows"]["dc_gain"]
         return (-sum(g >= row for g in gains), -min(gains))
     return sorted(results, key=key)
-
-
-def table(caption, header, rows):
-    cells = [list(header)] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-
-    return [f".. table:: {caption}", "", "   " + rule, "   " + line(cells[0]), "   " + rule,
-            *("   " + line(row) for row in cells[1:]), "   " + rule, ""]
 
 
 def number(value, digits=1):
@@ -178,15 +167,6 @@ def spread(form, result):
             parts.append(f"the {side} booster carries {1e9 * min(values):.3g} to {1e9 * max(values):.3g} nA, "
                          f"{max(values) / min(values):.0f} times")
     return f"Over the corners, as the sizer predicts, " + " and ".join(parts) + "."
-
-
-def paragraph(text, width=79):
-    import textwrap
-    return [textwrap.fill(text, width, break_on_hyphens=False, break_long_words=False), ""]
-
-
-def heading(title, mark="="):
-    return [title, mark * len(title), ""]
 
 
 def sizes_table(form, result, made):
