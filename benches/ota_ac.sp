@@ -18,6 +18,9 @@ lloop loop inn 1e12
 cloop inn 0 1
 
 
+* the kit's junction currents are fA; ngspice's default gmin of 1 pS across each well diode would outweigh them
+.option gmin=1e-15
+
 * starting points of the operating point
 $nodesets
 

@@ -13,6 +13,9 @@ xdut inp out out iref $trim vdd vss ota
 cload out 0 1p
 
 
+* the kit's junction currents are fA; ngspice's default gmin of 1 pS across each well diode would outweigh them
+.option gmin=1e-15
+
 * starting points of the operating point
 $nodesets
 

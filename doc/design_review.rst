@@ -476,3 +476,85 @@ not on silicon. It stays on row ``joltune:tool:ring_area_on_dummy``.
      - The datasheet states the input common-mode range that keeps this
        current below a stated value at ff, 80 C.
      - Not built yet. Row ``joltune:review:l4_bipolar_input_range``.
+
+Review of the OTA schematic
+===========================
+
+The OTA as built at schematic level (the differential booster form, the four
+diode divider for the targets, boosters of its own on the diode side, MIM
+capacitors on the cascode gates, the trimmed reference diode) was given to one
+reviewer with the specification and the change only. The reviewer ran the
+sizer, the op and ac benches at all 45 corners, ``signoff sim`` with 40
+mismatch samples at the extreme corners, a sweep of the trim codes, a loop
+probe broken at each cascode gate and start-up transients, in a scratch copy.
+The figures below are the reviewer's from those runs and were not run again
+here, except for O4, whose fix is in the benches. Layout, CMRR, the MIM's
+corners and booster loops under mismatch were not checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - In 40 mismatch samples the gain row fails at ff, 80 C, 0.475 V (12 of
+       40, least 65.4 dB), ss, 80 C, 0.475 V (15 of 40) and ss, 0 C, 0.475 V
+       (9 of 40), from the offset of X that the nmos pair booster leaves
+       (sigma 17 to 19 mV). The specification samples the typical corner
+       only, where the row holds.
+     - major
+     - A wider pair (0.3/40 um, two in parallel) brings sigma(X) to 6 mV but
+       costs 1 dB at ff, 80 C, so less leakage on ``out`` must come with it.
+     - Not mended. Row ``joltune:review:o1_mismatch_at_extremes``.
+   * - O2
+     - The sizer predicts 60.1 dB at ss, 0 C, 0.475 V where the ac bench gives
+       72.1 dB, so its codes for ss and fs are not the best by simulation
+       (ss code 3 gives 75.0 dB at least over its nine points).
+     - major
+     - Codes chosen from simulated figures, which is ``joltune trim``.
+     - Not built. Rows ``joltune:review:o2_codes_by_simulation`` and
+       ``joltune:trim:ota``.
+   * - O3
+     - The p booster's loop gain is 0.4 dB at ss, 0 C, 0.475 V: gp = 378 -
+       323 = 55 mV leaves its nmos load below saturation.
+     - medium
+     - A lower Vsg for Mp4 or a higher target for Y, with the ff, 80 C gain
+       checked again.
+     - Not mended. Rows ``joltune:review:o3_cold_p_booster`` and
+       ``joltune:size:ota_booster_p_headroom``.
+   * - O4
+     - ngspice's default gmin of 1 pS across each isolbox diode injects 8.3 pA
+       into xt at ss, 0 C, 0.475 V, 55% of the divider's 15 pA, where the
+       kit's junctions carry fA.
+     - medium
+     - ``.option gmin=1e-15`` in both bench decks.
+     - Mended: ``benches/ota_op.sp`` and ``benches/ota_ac.sp`` set it, and
+       ``signoff run signoff/ota.toml`` meets every row on the schematic with
+       it.
+   * - O5
+     - 40 samples of the op bench at tt, 27 C, 0.5 V give a 3-sigma offset of
+       13.2 mV against the 10 mV stretch row.
+     - low
+     - About 1.8 times the input devices' area, checked against the gain at
+       ff, 80 C.
+     - Not mended. Row ``joltune:review:o5_offset_3sigma``.
+   * - O6
+     - The diode side's boosters rail at 13 of 45 corners, where A leaves Mn2
+       about 1 mV, which gives the systematic offset of up to -10 mV at ff
+       and fs, 80 C.
+     - low
+     - A larger Vgs for Mn1, or a mirror whose gate does not stack two
+       saturation voltages.
+     - Not mended. Rows ``joltune:review:o6_diode_side_booster_railed`` and
+       ``joltune:size:ota_mirror_gate_window``.
+   * - O7
+     - At ff, 80 C, 0.475 V the n tail carries 1.42 units where its replica
+       carries 1.00, because the diode-connected replica pair runs at about
+       1.5 UT of Vds.
+     - low
+     - Hold the replica's drains near the pair's Vds.
+     - Not mended. Row ``joltune:review:o7_replica_tail_current``.
