@@ -18,11 +18,11 @@ each end on the rail. The four isolated p-wells of ``ota_input_n`` measure
 
 The OTA itself is sized at schematic level by ``joltune size ota`` with the
 differential booster form that the booster study chose (doc/ota_sizing.rst).
-In ``signoff run signoff/ota.toml`` at commit 0592bd3 the drc, lvs and pex
+In ``signoff run signoff/ota.toml`` at commit 512ac50 the drc, lvs and pex
 items of both input cells pass, every binding row holds on the OTA's schematic
 at all 45 corners and in all 40 mismatch samples (least gain 71.0 dB at ff,
 80 C, 0.475 V, least GBW 6.27 kHz, least phase margin 71.6 deg, at most
-39.5 nA), and the four planted faults of the structure check
+39.4 nA), and the four planted faults of the structure check
 (``guard_ring_deleted``, ``dummy_deleted``, ``guard_ring_floating`` and
 ``contact_shrunk``) and the bias mirror fault are caught. The run ends in
 SIGNOFF OPEN, because the OTA has no layout, and only SIGNOFF PASS is signed
@@ -558,3 +558,60 @@ corners and booster loops under mismatch were not checked.
      - low
      - Hold the replica's drains near the pair's Vds.
      - Not mended. Row ``joltune:review:o7_replica_tail_current``.
+
+Review of the same booster form
+===============================
+
+Before the booster study settled on the differential form, the same form (an
+nmos sensing X from vss, a pmos sensing Y from vdd, loads from replicas, a pmos
+gate on gn) was given to another reviewer in the same way. Its findings are
+kept because they weighed in the choice. The figures are the reviewer's, from
+loop probes, current steps, start-up transients and code sweeps in a scratch
+copy at commit effc161, and were not run again here. No finding is mended in
+the same form, which is not the form in use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - ID
+     - Failing case
+     - Severity
+     - Bearing on the form in use
+   * - Q1
+     - Both pmos booster loops have about 30 deg of phase margin at ff, 80 C,
+       0.525 V and less than 45 deg at 13 of 45 corners, where the sizer
+       predicted a damping of 1.09, because it left Mp4's own gate and the
+       n-well out of the capacitance at Y.
+     - critical
+     - The differential form's loops have at least 72 deg in the review of
+       the OTA schematic (O-table above). The sizer's capacitance at X and Y
+       still leaves the cascode's gate and well out.
+   * - Q2
+     - ngspice's default gmin across the well diodes sets the divider's taps
+       at ss, 0 C, 0.475 V, where the divider carries 2.4 pA.
+     - major
+     - Mended in the benches (O4).
+   * - Q3
+     - The sizer's ss code fails; codes 3 to 7 hold all nine ss points.
+     - major
+     - The same holds for the differential form (O2).
+   * - Q4
+     - After a 10 us VDD ramp the amplifier has not settled at 5 ms at ss,
+       0 C, 0.475 V: the divider's wells couple its taps to vdd.
+     - major
+     - Not checked on the differential form beyond the review's start-up
+       runs at four corners; the start bench is not built.
+   * - Q5
+     - Leakage into gp is 5.3% of its bias current at ss, 0 C, which the
+       sizer does not flag.
+     - medium
+     - The differential form's booster carries nA at every corner.
+   * - Q6
+     - The diode-side nmos booster has no loop gain at fs, 80 C.
+     - medium
+     - The same mechanism rails the differential form's diode side (O6).
+   * - Q7
+     - 3-sigma offset 15.9 mV against the 10 mV stretch row.
+     - low
+     - 13.2 mV in the differential form (O5).

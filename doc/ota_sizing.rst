@@ -17,7 +17,7 @@ nmos diodes, each with its body on its own source. The diode side has boosters
 of its own, so that its cascode gates do not carry the output side's error into
 the mirror. The bias pmos carry iref = 3.8 nA through a diode of trimmed width.
 
-.. table:: Sizes of the differential form. W and L are those of each instance. Written by ``joltune booster-study`` at commit 0592bd3.
+.. table:: Sizes of the differential form. W and L are those of each instance. Written by ``joltune booster-study`` at commit 512ac50.
 
    ==============  ==========  ======  ======  ======  ========  ==========
    device          type        W (um)  L (um)  series  parallel  gate (um2)
@@ -53,66 +53,25 @@ of the sign-off at every corner of the limits, with the header that the
 sign-off gives a bench. Booster loop phase margins are not simulated here: the
 boost bench is not built, and the sizer's predicted damping stands in.
 
-.. table:: The three booster forms over the 45 corners. Written by ``joltune booster-study`` at commit 0592bd3.
+.. table:: The three booster forms over the 45 corners. Written by ``joltune booster-study`` at commit 512ac50.
 
    ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
    form          gain >= row  least gain of a run (dB)  least GBW (kHz)  least PM (deg)  largest idd (nA)  least Vds margin (mV)  failed runs
    ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
-   differential  45 of 45     71.0 (ff_80c_475mv)       6.27             71.6            39.5              -253                   0
-   same          44 of 45     69.7 (ss_0c_475mv)        6.24             76.8            39.8              -243                   0
-   opposite      37 of 45     63.1 (ff_80c_475mv)       6.33             73.6            43.8              -194                   3
+   same          45 of 45     72.1 (ff_80c_475mv)       6.28             76.8            39.8              -241                   0
+   differential  45 of 45     71.0 (ff_80c_475mv)       6.27             71.6            39.4              -253                   0
+   opposite      38 of 45     63.1 (ff_80c_475mv)       6.33             73.6            43.8              -194                   2
    ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
 
-The differential form ranks first by corners at the gain row and then by least
-gain, and it is the form chosen.
+The same form ranks first by corners at the gain row and then by least gain,
+while the form chosen is differential; the choice is to be revisited.
 
-The same form reaches the gain row at 44 of 45 corners, with 69.7 dB at least
+The same form reaches the gain row at 45 of 45 corners, with 72.1 dB at least
 where a bench gave a figure.
 
-The opposite form reaches the gain row at 37 of 45 corners, with 63.1 dB at
-least where a bench gave a figure, and its ac bench fails at 3 corners, where
+The opposite form reaches the gain row at 38 of 45 corners, with 63.1 dB at
+least where a bench gave a figure, and its ac bench fails at 2 corners, where
 the gain comes back above 0 dB after unity because a booster loop rings.
-
-The differential form
----------------------
-
-Over the corners, as the sizer predicts, the n booster carries 1.26 to 1.91 nA,
-2 times and the p booster carries 1.26 to 1.91 nA, 2 times.
-
-.. table:: The 9 corners of least gain of the differential form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 0592bd3.
-
-   ============  =========  =========  ========  ========  ===============  ============  =================  =========
-   corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)  booster UGF (kHz)  damping
-   ============  =========  =========  ========  ========  ===============  ============  =================  =========
-   ff_80c_475mv  71.0       8.66       73.7      36.3      -205             1.91/1.91     13.2/86.3          2.39/1.49
-   ss_80c_475mv  71.1       6.83       73.3      22.1      -81              1.27/1.27     9.13/57            2.38/1.52
-   ss_0c_475mv   72.1       8.97       78.9      23.2      15               1.26/1.26     10.4/66.5          2.76/1.75
-   fs_80c_475mv  72.6       6.27       74.3      24.9      -190             1.27/1.27     9.3/57.3           2.37/1.52
-   ss_27c_475mv  72.6       8.13       78.2      22.6      -14              1.26/1.26     9.94/62.5          2.61/1.66
-   ff_80c_500mv  74.0       9.35       73.4      37.8      -229             1.91/1.91     13.3/86.8          2.47/1.54
-   sf_80c_475mv  74.2       9.41       72.1      31.0      -85              1.9/1.9       12.8/85.5          2.41/1.49
-   tt_80c_475mv  75.2       6.54       73.5      23.5      -151             1.27/1.27     9.2/57.6           2.39/1.52
-   ff_80c_525mv  76.4       10.08      73.2      39.5      -253             1.91/1.91     13.3/87.2          2.54/1.59
-   ============  =========  =========  ========  ========  ===============  ============  =================  =========
-
-.. table:: Headroom of the differential form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 0592bd3.
-
-   ============  ===  ===  ===  ===  ====  ====  =========  =========
-   corner        mn3  mn4  mp4  mp3  mn2   mp2   booster n  booster p
-   ============  ===  ===  ===  ===  ====  ====  =========  =========
-   ff_80c_475mv  +24  +32  +29  +23  -132  +189  +102/+173  +165/+112
-   ss_0c_475mv   +46  +51  +49  +44  +24   +76   +298/+21   +363/-44
-   ============  ===  ===  ===  ===  ====  ====  =========  =========
-
-.. table:: The sizer's misses of the differential form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 0592bd3.
-
-   ==================  =======  ============  ================================================================
-   target              corners  worst at      figure
-   ==================  =======  ============  ================================================================
-   mirror_gate_window  39       ff_80c_525mv  A at 80 mV against its window of 224 to 304 mV, offset -15.39 mV
-   booster_p_headroom  7        ss_0c_475mv   booster p load device -44 mV from Vds,sat
-   gain                3        ss_0c_475mv   gain 60.1 dB
-   ==================  =======  ============  ================================================================
 
 The same form
 -------------
@@ -120,23 +79,23 @@ The same form
 Over the corners, as the sizer predicts, the n booster carries 0.00767 to 1.79
 nA, 234 times and the p booster carries 0.00258 to 2.54 nA, 985 times.
 
-.. table:: The 9 corners of least gain of the same form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 0592bd3.
+.. table:: The 9 corners of least gain of the same form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 512ac50.
 
    ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
    corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)     booster UGF (kHz)  damping
    ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
-   ss_0c_475mv   69.7       7.76       84.8      16.9      21               0.00767/0.00258  1.17/1.89          8.59/25.19
-   ff_80c_475mv  72.1       10.67      78.7      33.9      -92              1.42/1.83        110/938            0.96/1.19
-   ff_80c_500mv  74.7       11.24      77.6      36.7      -105             1.6/2.15         121/1.1e+03        0.94/1.14
-   ff_80c_525mv  76.9       11.67      76.8      39.8      -125             1.79/2.54        132/1.29e+03       0.93/1.09
-   ss_0c_500mv   77.1       8.57       84.3      17.9      30               0.00956/0.0032   1.46/2.35          7.97/23.44
-   sf_80c_475mv  78.6       8.09       83.5      21.8      -23              0.254/0.914      25.4/474           1.69/1.41
-   tt_80c_475mv  80.5       10.39      82.9      26.3      -33              0.474/0.455      44.4/238           1.48/2.35
-   sf_80c_500mv  80.5       8.69       83.4      23.3      -28              0.296/1.08       29.2/558           1.63/1.35
-   sf_0c_475mv   80.6       10.20      84.1      20.4      16               0.019/0.0355     2.9/25.5           6.13/7.75
+   ff_80c_475mv  72.1       10.68      78.7      33.8      -92              1.42/1.83        110/938            0.96/1.19
+   ff_80c_500mv  74.7       11.25      77.6      36.7      -104             1.6/2.15         121/1.1e+03        0.94/1.14
+   ff_80c_525mv  76.9       11.69      76.8      39.8      -124             1.79/2.54        132/1.29e+03       0.93/1.09
+   sf_80c_475mv  78.6       8.09       83.5      21.8      -22              0.254/0.914      25.4/474           1.69/1.41
+   ss_0c_475mv   79.5       8.09       84.2      17.0      12               0.00767/0.00258  1.17/1.89          8.59/25.19
+   sf_80c_500mv  80.4       8.68       83.3      23.3      -27              0.296/1.08       29.2/558           1.63/1.35
+   tt_80c_475mv  80.5       10.39      82.9      26.2      -33              0.474/0.455      44.4/238           1.48/2.35
+   fs_80c_475mv  81.4       6.28       79.5      18.9      -120             0.839/0.236      72.2/124           0.89/2.41
+   ff_27c_475mv  81.6       12.33      83.4      27.6      -26              0.518/0.279      60/178             1.47/3.17
    ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
 
-.. table:: Headroom of the same form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 0592bd3.
+.. table:: Headroom of the same form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 512ac50.
 
    ============  ===  ===  ===  ===  ===  ====  =========  =========
    corner        mn3  mn4  mp4  mp3  mn2  mp2   booster n  booster p
@@ -145,7 +104,7 @@ nA, 234 times and the p booster carries 0.00258 to 2.54 nA, 985 times.
    ss_0c_475mv   +33  +55  +49  +43  +87  +18   +291/+44   +355/-19
    ============  ===  ===  ===  ===  ===  ====  =========  =========
 
-.. table:: The sizer's misses of the same form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 0592bd3.
+.. table:: The sizer's misses of the same form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 512ac50.
 
    ==================  =======  ============  ================================================================
    target              corners  worst at      figure
@@ -158,35 +117,75 @@ nA, 234 times and the p booster carries 0.00258 to 2.54 nA, 985 times.
    leakage_bln         2        sf_0c_475mv   leakage into bln 5.9% of its bias current
    ==================  =======  ============  ================================================================
 
+The differential form
+---------------------
+
+Over the corners, as the sizer predicts, the n booster carries 1.26 to 1.91 nA,
+2 times and the p booster carries 1.26 to 1.91 nA, 2 times.
+
+.. table:: The 9 corners of least gain of the differential form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 512ac50.
+
+   ============  =========  =========  ========  ========  ===============  ============  =================  =========
+   corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)  booster UGF (kHz)  damping
+   ============  =========  =========  ========  ========  ===============  ============  =================  =========
+   ff_80c_475mv  71.0       8.66       73.7      36.3      -205             1.91/1.91     13.2/86.3          2.39/1.49
+   ss_80c_475mv  71.2       6.84       73.3      22.0      -80              1.27/1.27     9.13/57            2.38/1.52
+   fs_80c_475mv  72.6       6.27       74.3      24.9      -190             1.27/1.27     9.3/57.3           2.37/1.52
+   ss_27c_475mv  73.2       8.13       78.2      22.5      -10              1.26/1.26     9.94/62.5          2.61/1.66
+   ss_0c_475mv   73.3       8.97       78.8      23.1      20               1.26/1.26     10.4/66.5          2.76/1.75
+   ff_80c_500mv  74.0       9.35       73.4      37.8      -229             1.91/1.91     13.3/86.8          2.47/1.54
+   sf_80c_475mv  74.3       9.42       72.1      31.0      -84              1.9/1.9       12.8/85.5          2.41/1.49
+   tt_80c_475mv  75.3       6.54       73.5      23.4      -150             1.27/1.27     9.2/57.6           2.39/1.52
+   ff_80c_525mv  76.4       10.08      73.2      39.4      -253             1.91/1.91     13.3/87.2          2.54/1.59
+   ============  =========  =========  ========  ========  ===============  ============  =================  =========
+
+.. table:: Headroom of the differential form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 512ac50.
+
+   ============  ===  ===  ===  ===  ====  ====  =========  =========
+   corner        mn3  mn4  mp4  mp3  mn2   mp2   booster n  booster p
+   ============  ===  ===  ===  ===  ====  ====  =========  =========
+   ff_80c_475mv  +24  +32  +29  +23  -132  +189  +102/+173  +165/+112
+   ss_0c_475mv   +46  +51  +49  +44  +24   +76   +298/+21   +363/-44
+   ============  ===  ===  ===  ===  ====  ====  =========  =========
+
+.. table:: The sizer's misses of the differential form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 512ac50.
+
+   ==================  =======  ============  ================================================================
+   target              corners  worst at      figure
+   ==================  =======  ============  ================================================================
+   mirror_gate_window  39       ff_80c_525mv  A at 80 mV against its window of 224 to 304 mV, offset -15.39 mV
+   booster_p_headroom  7        ss_0c_475mv   booster p load device -44 mV from Vds,sat
+   gain                3        ss_0c_475mv   gain 60.1 dB
+   ==================  =======  ============  ================================================================
+
 The opposite form
 -----------------
 
 Over the corners, as the sizer predicts, the n booster carries 0.0127 to 1.7
 nA, 133 times and the p booster carries 0.267 to 6.27 nA, 23 times.
 
-.. table:: The 9 corners of least gain of the opposite form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 0592bd3.
+.. table:: The 9 corners of least gain of the opposite form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 512ac50.
 
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
    corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)  booster UGF (kHz)  damping
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
-   ss_0c_475mv   failed                                                     0.0127/0.267  8.49/52.9          4.21/1.15
-   ss_0c_500mv   failed                                                     0.0242/0.422  15.7/75.1          3.20/1.00
+   ss_0c_525mv   failed                                                     0.0447/0.627  27.6/100           2.48/0.90
    ss_27c_475mv  failed                                                     0.0257/0.428  15/70.7            2.90/0.91
-   ff_80c_475mv  63.1       6.35       73.8      35.1      -125             1.11/4.8      258/284            0.61/0.39
+   ff_80c_475mv  63.1       6.35       73.8      35.1      -124             1.11/4.8      258/284            0.61/0.39
    fs_80c_475mv  64.0       6.51       78.1      25.8      -60              0.168/3.32    66/221             1.19/0.44
-   ff_80c_500mv  64.7       6.33       73.6      39.3      -159             1.39/5.51     297/307            0.59/0.39
+   ff_80c_500mv  64.7       6.33       73.6      39.2      -159             1.39/5.51     297/307            0.59/0.39
    ff_80c_525mv  66.1       6.66       73.7      43.8      -194             1.7/6.27      337/331            0.57/0.39
-   fs_80c_500mv  67.3       7.00       77.8      28.9      -70              0.243/3.89    88.2/244           1.06/0.44
-   fs_80c_525mv  70.2       7.50       77.3      32.2      -80              0.342/4.52    114/268            0.97/0.43
+   fs_80c_500mv  67.3       7.00       77.8      28.8      -70              0.243/3.89    88.2/244           1.06/0.44
+   fs_80c_525mv  70.2       7.50       77.3      32.1      -80              0.342/4.52    114/268            0.97/0.43
+   fs_27c_475mv  70.3       7.67       79.4      23.2      -12              0.0699/2.58   37.7/204           1.84/0.53
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
 
-The benches failed at 3 corners:
+The benches failed at 2 corners:
 
-- ss_0c_475mv: the gain crosses 0 dB at 9.12 kHz and comes back above it at 30.2 kHz: a loop rings
-- ss_0c_500mv: the gain crosses 0 dB at 9.55 kHz and comes back above it at 38 kHz: a loop rings
-- ss_27c_475mv: the gain crosses 0 dB at 7.94 kHz and comes back above it at 33.1 kHz: a loop rings
+- ss_0c_525mv: the gain crosses 0 dB at 10 kHz and comes back above it at 43.7 kHz: a loop rings
+- ss_27c_475mv: the gain crosses 0 dB at 7.94 kHz and comes back above it at 34.7 kHz: a loop rings
 
-.. table:: Headroom of the opposite form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 0592bd3.
+.. table:: Headroom of the opposite form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 512ac50.
 
    ============  ===  ===  ===  ===  ====  ====  =========  =========
    corner        mn3  mn4  mp4  mp3  mn2   mp2   booster n  booster p
@@ -195,7 +194,7 @@ The benches failed at 3 corners:
    ss_0c_475mv   +24  +51  +49  +43  +107  -7    +35/+299   -15/+336
    ============  ===  ===  ===  ===  ====  ====  =========  =========
 
-.. table:: The sizer's misses of the opposite form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 0592bd3.
+.. table:: The sizer's misses of the opposite form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 512ac50.
 
    ==================  =======  ============  ================================================================
    target              corners  worst at      figure

@@ -68,13 +68,23 @@ WORST = 9
 EXTREMES = ("ff_80c_475mv", "ss_0c_475mv")
 
 
+def booster_speed(result):
+    """The least ratio of a booster's unity-gain frequency to GBW over the corners, as the sizer predicts."""
+    ratios = [boost["unity_hz"] / entry["figures"]["gbw_hz"] for entry in result["sizing"]["corners"].values()
+              if "boosters" in entry for boost in entry["boosters"].values()]
+    return min(ratios) if ratios else 0.0
+
+
 def rank(results):
-    """Forms ordered by corners at the gain row, then by least gain; a failed bench counts as a miss."""
+    """Forms ordered by corners at the gain row, then by failed runs, then by whether every booster is at
+    least as fast as the amplifier, since a booster slower than GBW leaves a slow settling tail, then by
+    least gain; a failed bench counts as a miss."""
     def key(form):
         figures = results[form]["simulated"].values()
         gains = [f.get("gain_db", -math.inf) for f in figures]
+        failed = sum(any(k.endswith("_failed") for k in f) for f in figures)
         row = results[form]["sizing"]["rows"]["dc_gain"]
-        return (-sum(g >= row for g in gains), -min(gains))
+        return (-sum(g >= row for g in gains), failed, -min(1.0, booster_speed(results[form])), -min(gains))
     return sorted(results, key=key)
 
 
@@ -222,7 +232,13 @@ def write(results, doc, commit, attempts=()):
         "boost bench is not built, and the sizer's predicted damping stands in.")
     lines += comparison(results, made)
     best = ranked[0]
-    verdict = (f"The {best} form ranks first by corners at the gain row and then by least gain"
+    speeds = ", ".join(f"{form} {booster_speed(results[form]):.2f}" for form in ranked)
+    lines += paragraph(
+        f"The least ratio of a booster's unity-gain frequency to GBW over the corners, as the sizer predicts "
+        f"it, is {speeds}. A booster slower than the amplifier leaves a slow tail in the settling, so the "
+        f"ranking takes it after the gain row and the failed runs, before the least gain.")
+    verdict = (f"The {best} form ranks first by corners at the gain row, failed runs, booster speed and "
+               f"least gain"
                + (f", and it is the form chosen." if best == CHOSEN else
                   f", while the form chosen is {CHOSEN}; the choice is to be revisited."))
     lines += paragraph(verdict)
