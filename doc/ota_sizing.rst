@@ -17,7 +17,7 @@ nmos diodes, each with its body on its own source. The diode side has boosters
 of its own, so that its cascode gates do not carry the output side's error into
 the mirror. The bias pmos carry iref = 3.8 nA through a diode of trimmed width.
 
-.. table:: Sizes of the differential form. W and L are those of each instance. Written by ``joltune booster-study`` at commit 512ac50.
+.. table:: Sizes of the differential form. W and L are those of each instance. Written by ``joltune booster-study`` at commit eaf050f.
 
    ==============  ==========  ======  ======  ======  ========  ==========
    device          type        W (um)  L (um)  series  parallel  gate (um2)
@@ -53,18 +53,23 @@ of the sign-off at every corner of the limits, with the header that the
 sign-off gives a bench. Booster loop phase margins are not simulated here: the
 boost bench is not built, and the sizer's predicted damping stands in.
 
-.. table:: The three booster forms over the 45 corners. Written by ``joltune booster-study`` at commit 512ac50.
+.. table:: The three booster forms over the 45 corners. Written by ``joltune booster-study`` at commit eaf050f.
 
    ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
    form          gain >= row  least gain of a run (dB)  least GBW (kHz)  least PM (deg)  largest idd (nA)  least Vds margin (mV)  failed runs
    ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
-   same          45 of 45     72.1 (ff_80c_475mv)       6.28             76.8            39.8              -241                   0
    differential  45 of 45     71.0 (ff_80c_475mv)       6.27             71.6            39.4              -253                   0
+   same          45 of 45     72.1 (ff_80c_475mv)       6.28             76.8            39.8              -241                   0
    opposite      38 of 45     63.1 (ff_80c_475mv)       6.33             73.6            43.8              -194                   2
    ============  ===========  ========================  ===============  ==============  ================  =====================  ===========
 
-The same form ranks first by corners at the gain row and then by least gain,
-while the form chosen is differential; the choice is to be revisited.
+The least ratio of a booster's unity-gain frequency to GBW over the corners, as
+the sizer predicts it, is differential 1.01, same 0.14, opposite 1.02. A
+booster slower than the amplifier leaves a slow tail in the settling, so the
+ranking takes it after the gain row and the failed runs, before the least gain.
+
+The differential form ranks first by corners at the gain row, failed runs,
+booster speed and least gain, and it is the form chosen.
 
 The same form reaches the gain row at 45 of 45 corners, with 72.1 dB at least
 where a bench gave a figure.
@@ -73,57 +78,13 @@ The opposite form reaches the gain row at 38 of 45 corners, with 63.1 dB at
 least where a bench gave a figure, and its ac bench fails at 2 corners, where
 the gain comes back above 0 dB after unity because a booster loop rings.
 
-The same form
--------------
-
-Over the corners, as the sizer predicts, the n booster carries 0.00767 to 1.79
-nA, 234 times and the p booster carries 0.00258 to 2.54 nA, 985 times.
-
-.. table:: The 9 corners of least gain of the same form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 512ac50.
-
-   ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
-   corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)     booster UGF (kHz)  damping
-   ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
-   ff_80c_475mv  72.1       10.68      78.7      33.8      -92              1.42/1.83        110/938            0.96/1.19
-   ff_80c_500mv  74.7       11.25      77.6      36.7      -104             1.6/2.15         121/1.1e+03        0.94/1.14
-   ff_80c_525mv  76.9       11.69      76.8      39.8      -124             1.79/2.54        132/1.29e+03       0.93/1.09
-   sf_80c_475mv  78.6       8.09       83.5      21.8      -22              0.254/0.914      25.4/474           1.69/1.41
-   ss_0c_475mv   79.5       8.09       84.2      17.0      12               0.00767/0.00258  1.17/1.89          8.59/25.19
-   sf_80c_500mv  80.4       8.68       83.3      23.3      -27              0.296/1.08       29.2/558           1.63/1.35
-   tt_80c_475mv  80.5       10.39      82.9      26.2      -33              0.474/0.455      44.4/238           1.48/2.35
-   fs_80c_475mv  81.4       6.28       79.5      18.9      -120             0.839/0.236      72.2/124           0.89/2.41
-   ff_27c_475mv  81.6       12.33      83.4      27.6      -26              0.518/0.279      60/178             1.47/3.17
-   ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
-
-.. table:: Headroom of the same form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 512ac50.
-
-   ============  ===  ===  ===  ===  ===  ====  =========  =========
-   corner        mn3  mn4  mp4  mp3  mn2  mp2   booster n  booster p
-   ============  ===  ===  ===  ===  ===  ====  =========  =========
-   ff_80c_475mv  +0   +36  +30  +21  -71  +129  +90/+177   +162/+117
-   ss_0c_475mv   +33  +55  +49  +43  +87  +18   +291/+44   +355/-19
-   ============  ===  ===  ===  ===  ===  ====  =========  =========
-
-.. table:: The sizer's misses of the same form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 512ac50.
-
-   ==================  =======  ============  ================================================================
-   target              corners  worst at      figure
-   ==================  =======  ============  ================================================================
-   mirror_gate_window  21       fs_80c_525mv  A at 127 mV against its window of 222 to 304 mV, offset -2.05 mV
-   booster_p_headroom  2        ss_0c_475mv   booster p load device -19 mV from Vds,sat
-   leakage_xt          17       ff_80c_500mv  leakage into xt 8.0% of its bias current
-   leakage_yt          12       sf_0c_475mv   leakage into yt 7.7% of its bias current
-   leakage_mid         6        ff_80c_500mv  leakage into mid 6.1% of its bias current
-   leakage_bln         2        sf_0c_475mv   leakage into bln 5.9% of its bias current
-   ==================  =======  ============  ================================================================
-
 The differential form
 ---------------------
 
 Over the corners, as the sizer predicts, the n booster carries 1.26 to 1.91 nA,
 2 times and the p booster carries 1.26 to 1.91 nA, 2 times.
 
-.. table:: The 9 corners of least gain of the differential form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 512ac50.
+.. table:: The 9 corners of least gain of the differential form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit eaf050f.
 
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
    corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)  booster UGF (kHz)  damping
@@ -139,7 +100,7 @@ Over the corners, as the sizer predicts, the n booster carries 1.26 to 1.91 nA,
    ff_80c_525mv  76.4       10.08      73.2      39.4      -253             1.91/1.91     13.3/87.2          2.54/1.59
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
 
-.. table:: Headroom of the differential form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 512ac50.
+.. table:: Headroom of the differential form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit eaf050f.
 
    ============  ===  ===  ===  ===  ====  ====  =========  =========
    corner        mn3  mn4  mp4  mp3  mn2   mp2   booster n  booster p
@@ -148,7 +109,7 @@ Over the corners, as the sizer predicts, the n booster carries 1.26 to 1.91 nA,
    ss_0c_475mv   +46  +51  +49  +44  +24   +76   +298/+21   +363/-44
    ============  ===  ===  ===  ===  ====  ====  =========  =========
 
-.. table:: The sizer's misses of the differential form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 512ac50.
+.. table:: The sizer's misses of the differential form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit eaf050f.
 
    ==================  =======  ============  ================================================================
    target              corners  worst at      figure
@@ -158,13 +119,57 @@ Over the corners, as the sizer predicts, the n booster carries 1.26 to 1.91 nA,
    gain                3        ss_0c_475mv   gain 60.1 dB
    ==================  =======  ============  ================================================================
 
+The same form
+-------------
+
+Over the corners, as the sizer predicts, the n booster carries 0.00767 to 1.79
+nA, 234 times and the p booster carries 0.00258 to 2.54 nA, 985 times.
+
+.. table:: The 9 corners of least gain of the same form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit eaf050f.
+
+   ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
+   corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)     booster UGF (kHz)  damping
+   ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
+   ff_80c_475mv  72.1       10.68      78.7      33.8      -92              1.42/1.83        110/938            0.96/1.19
+   ff_80c_500mv  74.7       11.25      77.6      36.7      -104             1.6/2.15         121/1.1e+03        0.94/1.14
+   ff_80c_525mv  76.9       11.69      76.8      39.8      -124             1.79/2.54        132/1.29e+03       0.93/1.09
+   sf_80c_475mv  78.6       8.09       83.5      21.8      -22              0.254/0.914      25.4/474           1.69/1.41
+   ss_0c_475mv   79.5       8.09       84.2      17.0      12               0.00767/0.00258  1.17/1.89          8.59/25.19
+   sf_80c_500mv  80.4       8.68       83.3      23.3      -27              0.296/1.08       29.2/558           1.63/1.35
+   tt_80c_475mv  80.5       10.39      82.9      26.2      -33              0.474/0.455      44.4/238           1.48/2.35
+   fs_80c_475mv  81.4       6.28       79.5      18.9      -120             0.839/0.236      72.2/124           0.89/2.41
+   ff_27c_475mv  81.6       12.33      83.4      27.6      -26              0.518/0.279      60/178             1.47/3.17
+   ============  =========  =========  ========  ========  ===============  ===============  =================  ==========
+
+.. table:: Headroom of the same form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit eaf050f.
+
+   ============  ===  ===  ===  ===  ===  ====  =========  =========
+   corner        mn3  mn4  mp4  mp3  mn2  mp2   booster n  booster p
+   ============  ===  ===  ===  ===  ===  ====  =========  =========
+   ff_80c_475mv  +0   +36  +30  +21  -71  +129  +90/+177   +162/+117
+   ss_0c_475mv   +33  +55  +49  +43  +87  +18   +291/+44   +355/-19
+   ============  ===  ===  ===  ===  ===  ====  =========  =========
+
+.. table:: The sizer's misses of the same form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit eaf050f.
+
+   ==================  =======  ============  ================================================================
+   target              corners  worst at      figure
+   ==================  =======  ============  ================================================================
+   mirror_gate_window  21       fs_80c_525mv  A at 127 mV against its window of 222 to 304 mV, offset -2.05 mV
+   booster_p_headroom  2        ss_0c_475mv   booster p load device -19 mV from Vds,sat
+   leakage_xt          17       ff_80c_500mv  leakage into xt 8.0% of its bias current
+   leakage_yt          12       sf_0c_475mv   leakage into yt 7.7% of its bias current
+   leakage_mid         6        ff_80c_500mv  leakage into mid 6.1% of its bias current
+   leakage_bln         2        sf_0c_475mv   leakage into bln 5.9% of its bias current
+   ==================  =======  ============  ================================================================
+
 The opposite form
 -----------------
 
 Over the corners, as the sizer predicts, the n booster carries 0.0127 to 1.7
 nA, 133 times and the p booster carries 0.267 to 6.27 nA, 23 times.
 
-.. table:: The 9 corners of least gain of the opposite form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit 512ac50.
+.. table:: The 9 corners of least gain of the opposite form, simulated, with the sizer's booster current, unity-gain frequency and damping (n/p). Written by ``joltune booster-study`` at commit eaf050f.
 
    ============  =========  =========  ========  ========  ===============  ============  =================  =========
    corner        gain (dB)  GBW (kHz)  PM (deg)  idd (nA)  Vds margin (mV)  booster (nA)  booster UGF (kHz)  damping
@@ -185,7 +190,7 @@ The benches failed at 2 corners:
 - ss_0c_525mv: the gain crosses 0 dB at 10 kHz and comes back above it at 43.7 kHz: a loop rings
 - ss_27c_475mv: the gain crosses 0 dB at 7.94 kHz and comes back above it at 34.7 kHz: a loop rings
 
-.. table:: Headroom of the opposite form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit 512ac50.
+.. table:: Headroom of the opposite form at the extreme corners, as the sizer predicts it: Vds - Vds,sat in mV of each stacked device and of each booster's sense and load device. Written by ``joltune booster-study`` at commit eaf050f.
 
    ============  ===  ===  ===  ===  ====  ====  =========  =========
    corner        mn3  mn4  mp4  mp3  mn2   mp2   booster n  booster p
@@ -194,7 +199,7 @@ The benches failed at 2 corners:
    ss_0c_475mv   +24  +51  +49  +43  +107  -7    +35/+299   -15/+336
    ============  ===  ===  ===  ===  ====  ====  =========  =========
 
-.. table:: The sizer's misses of the opposite form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit 512ac50.
+.. table:: The sizer's misses of the opposite form, each with the corner of its largest shortfall. Written by ``joltune booster-study`` at commit eaf050f.
 
    ==================  =======  ============  ================================================================
    target              corners  worst at      figure
