@@ -161,6 +161,10 @@ def test_a_net_at_5_1_percent_is_refused_and_at_4_9_accepted():
     assert ota.budget({"gn": 0.049e-9, "gp": 0.051e-9}, currents) == [("gp", pytest.approx(0.051))]
     with pytest.raises(SizeError, match="gn"):
         ota.budget({"gn": 1e-12}, {"gn": 0.0})
+    # a leaking inner net with no bias current is refused, a rail is not judged
+    with pytest.raises(SizeError, match="vgq"):
+        ota.budget({"gn": 0.049e-9, "vgq": 1e-12}, currents)
+    assert ota.budget({"gn": 0.049e-9, "vdd": 1e-9}, currents) == []
 
 
 def test_a_short_wide_gate_is_counted_as_well_as_a_long_one(fits):
@@ -247,3 +251,17 @@ def test_offset_predicted_where_the_mirror_gate_leaves_its_window(simulated):
     predicted, bench = simulated["ff_80c_525mv"]
     assert predicted["offset_mv"] < 0 and bench["vos_mv"] < 0
     assert 0.5 < predicted["offset_mv"] / bench["vos_mv"] < 2.0
+
+
+def test_an_offset_that_cannot_be_found_is_refused():
+    # mn2 that carries nothing at any Vds cannot hold xl: no offset is a number then
+    class Dead:
+        range = {"vds": [0.01, 0.5]}
+
+        def current(self, *args):
+            return 0.0
+
+    nodes = {"vdd": 0.5, "out": 0.25, "a": 0.1, "xl": 0.125, "yl": 0.375, "x": 0.125, "iref": 0.3}
+    points = {"mn2": {"vdsat": 0.08}, "mp2": {"vdsat": 0.08}}
+    with pytest.raises(SizeError, match="mn2"):
+        ota.offset(Dead(), {"cascode_n": None}, nodes, points, 5e-9, 50e-9, 0.4, 0.0)

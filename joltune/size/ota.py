@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass, field
 
+from scipy.optimize import brentq
+
 from .devices import Devices, SizeError
 from .netlist import Size
 
@@ -239,7 +241,9 @@ def offset(devices, sizes, nodes, points, branch, transconductance, ceiling, flo
         if upper <= least:
             raise SizeError(f"the mirror gate A at {1e3 * nodes['a']:.0f} mV leaves mn1 no Vds")
         xl = upper if shortfall(upper) > 0 else _root(shortfall, least, upper)
-        if xl is None or xl >= nodes["xl"]:
+        if xl is None:
+            raise SizeError(f"mn2 carries less than the branch current at every Vds that A leaves it")
+        if xl >= nodes["xl"]:
             return 0.0
         gate = devices.gate("mn1", sizes["input_n"], branch, xl, common)
         mirrored = devices.current("mn3", sizes["input_n"], gate, nodes["x"], common)
@@ -252,7 +256,9 @@ def offset(devices, sizes, nodes, points, branch, transconductance, ceiling, flo
         if lower >= vdd - least:
             raise SizeError(f"the mirror gate A at {1e3 * nodes['a']:.0f} mV leaves mp1 no Vds")
         yl = lower if shortfall(lower) > 0 else _root(shortfall, lower, vdd - least)
-        if yl is None or yl <= nodes["yl"]:
+        if yl is None:
+            raise SizeError(f"mp2 carries less than the branch current at every Vsd that A leaves it")
+        if yl <= nodes["yl"]:
             return 0.0
         vsg = vdd - nodes["iref"]
         left = devices.current("mp1", sizes["leg"], vsg, vdd - yl, vdd - common)
@@ -261,7 +267,6 @@ def offset(devices, sizes, nodes, points, branch, transconductance, ceiling, flo
 
 
 def _root(function, low, high):
-    from scipy.optimize import brentq
     if function(low) * function(high) > 0:
         return None
     return brentq(function, low, high, xtol=1e-6)
@@ -404,8 +409,15 @@ def leakage_of(entries, sizes, voltages, data):
     return found, forward
 
 
+RAILS = ("vdd", "vss")
+
+
 def budget(leakages, currents):
-    """(net, share) of every net whose leakage passes its share of the bias current, in net order."""
+    """(net, share) of every net whose leakage passes its share of the bias current, in net order; a
+    leaking net other than a rail with no bias current to judge it against is refused."""
+    unjudged = sorted(set(leakages) - set(currents) - set(RAILS))
+    if unjudged:
+        raise SizeError(f"no bias current is known for the leaking nets {', '.join(unjudged)}")
     over = []
     for net in sorted(currents):
         if net not in leakages:
