@@ -12,28 +12,53 @@ import numpy as np
 
 from . import spice, trim
 from .kit import KIT, KitError
+from .measure import BenchError, loop_margin, open_loop, return_ratio, settling_time, step_response
 from .model import fit, sweep
 from .model.device import saturation_voltage, thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = {"op": ROOT / "benches" / "ota_op.sp", "ac": ROOT / "benches" / "ota_ac.sp"}
+KINDS = ("op", "ac", "cm", "offset", "step", "boost", "start")
+DECKS = {kind: ROOT / "benches" / f"ota_{kind}.sp" for kind in KINDS}
+# inn on out: the unity-gain buffer
+BUFFERS = ("op", "offset", "step", "boost", "start")
 CODES = Path("trim/ota_codes.csv")
 SIZING = Path("build/size/ota.json")
 FITS = Path("build/fit")
 
 PORTS = ("inp", "inn", "out", "iref", "trim0", "trim1", "trim2", "vdd", "vss")
-FIGURES = {"op": ("idd_na", "vout_mv", "vos_mv", "va_mv", "vx_mv", "vy_mv"),
-           "ac": ()}
+FIGURES = {"op": ("idd_na", "vout_mv", "vos_mv", "va_mv", "vx_mv", "vy_mv"), "cm": ("cmrr_db",),
+           "offset": ("vout_mv", "vos_mv")}
 CURVE = ("magnitude_db", "phase_deg")
 CURVE_POINTS = 12 * 50 + 1          # ac dec 50 1m 1g
 STACK_VALUES = ("vds", "ids", "gm", "gds", "gmb", "w", "l")
 WELLS = ("isolated_pwell", "nwell")
+TERMINALS = ("drain", "gate", "source", "body")
 TYPES = ("nmos", "pmos")
 
 # the isolbox's p-well lies 1.05 um inside its box on every side
 ISOLBOX_GROWTH = 2.1
 LEAST_SATURATION = 3.0    # Vds,sat in UT
-START_PHASE = 90.0        # deg at 1 mHz, beyond which out does not follow inp
+
+# step bench
+STEP = 10e-3              # V
+STEP_DELAY = 100e-6       # s
+STEP_RUN = 3e-3           # s after the step
+STEP_MAX = 1e-6           # s, the longest time step
+
+# boost bench
+LOOP_POINTS = 9 * 50 + 1  # ac dec 50 1 1g
+LOOP_DRIVER = ("driver_re", "driver_im", "load_re", "load_im")
+LOOP_CURRENT = ("current_re", "current_im")
+
+# start bench: the reference sink starts with the rail, and out must come within 1 mV of its operating point
+START_ON = 0.25           # V of VDD below which the sink carries nothing
+START_FULL = 0.45         # V of VDD from which it carries iref
+START_KNEE = 0.025        # V, the sink's compliance above vss
+START_BAND = 1e-3         # V
+START_BUFFER = 50e-3      # V, the most that out of a buffer's operating point lies from inp
+START_RUN = 5e-3          # s after the ramp
+START_MAX = {10e-6: 1e-6, 100e-3: 10e-6}  # s, the longest time step for each ramp
+SUPPLY_TOLERANCE = 1e-4   # V
 
 # ngspice goes on after most of these with exit status 0
 FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*\baborted\b|.*singular matrix|.*timestep too small"
@@ -41,10 +66,6 @@ FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*\baborted\b|.*singular matrix|.
                      r"|.*\bfailed!|.*undefined parameter|.*unable to open|too (few|many) parameters"
                      r"|.*is not a valid .* line, ignored)", re.IGNORECASE)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(Exception):
-    pass
 
 
 def corner(environ):
@@ -142,7 +163,7 @@ def nodes(kind, code):
     """Bench node of each port of the OTA."""
     ports = dict(zip(PORTS, PORTS))
     ports.update(zip(("trim0", "trim1", "trim2"), trim.pins(code)))
-    if kind == "op":
+    if kind in BUFFERS:
         ports["inn"] = "out"
     return ports
 
@@ -152,7 +173,7 @@ def node(net, ports):
     return ports.get(net, f"xdut.{net}")
 
 
-def junctions(sizing):
+def junctions(sizing, wells=None):
     """The kit's isolbox for each isolated p-well and its n-well diode for each n-well, as lines of the
     ota subcircuit, on its own net names.
 
@@ -161,7 +182,7 @@ def junctions(sizing):
     # every isolbox holds its own nBuLay-to-substrate diode as well, so the shared nBuLay
     # junction is counted once per well; it lies across vdd and vss and adds a few pA
     lines = []
-    for well in sizing["wells"]:
+    for well in sizing["wells"] if wells is None else wells:
         net = well["net"].lower()
         name = re.sub(r"\W", "_", well["name"].lower())
         if well["kind"] == "isolated_pwell":
@@ -177,9 +198,9 @@ SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+ota\s", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 
 
-def with_junctions(netlist, lines, folder):
+def with_junctions(netlist, lines, folder, loops=()):
     """A copy of the netlist whose ota subcircuit holds the junction lines, since the wells lie on its
-    inner nets, which a line of the bench cannot reach."""
+    inner nets, which a line of the bench cannot reach, and each loop broken at its sense device."""
     text = Path(netlist).read_text().splitlines()
     opened = [index for index, line in enumerate(text) if SUBCIRCUIT.match(line)]
     if len(opened) != 1:
@@ -189,7 +210,8 @@ def with_junctions(netlist, lines, folder):
         raise BenchError(f"the ota subcircuit of {netlist} has no .ends")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "ota_with_junctions.spice"
-    path.write_text("\n".join(text[:closing] + ["* well junctions, added by the bench", *lines]
+    body = broken(text[opened[0] + 1:closing], loops)
+    path.write_text("\n".join(text[:opened[0] + 1] + body + ["* well junctions, added by the bench", *lines]
                               + text[closing:]) + "\n")
     return path
 
@@ -205,7 +227,7 @@ def nodesets(sizing, name):
 def outer_nodesets(kind, vdd):
     """out, and for the open loop inn and the loop's node, start at the common mode: from zero the open-loop
     bench can land in the amplifier's second state, with out, a and y at vdd and x at 0."""
-    nets = ("out",) if kind == "op" else ("out", "inn", "loop")
+    nets = ("out", "inn", "loop") if kind == "ac" else ("out",)
     return [f".nodeset v({net})={vdd / 2:.6g}" for net in nets]
 
 
@@ -338,71 +360,220 @@ def load_fits(folder, point):
         raise BenchError(str(error)) from None
 
 
-def run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=None):
+def run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=None, ramp=None, loop=None):
     """Simulate one bench at the corner that signoff sets, and return its figures."""
     if kind not in DECKS:
         raise BenchError(f"no bench {kind}; the benches are {', '.join(DECKS)}")
+    if (kind == "start") != (ramp is not None):
+        raise BenchError("the start bench, and only it, takes a ramp")
+    if (kind == "boost") != (loop is not None):
+        raise BenchError("the boost bench, and only it, takes a loop")
+    if ramp is not None:
+        ramp = next((value for value in START_MAX if math.isclose(ramp, value, rel_tol=1e-6)), None) or \
+            fail(f"no start run with a ramp of {ramp:g} s; the ramps are "
+                 f"{', '.join(f'{value:g} s' for value in START_MAX)}")
     point = corner(os.environ if environ is None else environ)
     table = trim.read_codes(codes)
     code = trim.code_for(table, point["corner"], point["process"], point["temp"], point["vdd"])
     design = load_sizing(sizing)
     ports = nodes(kind, code)
-    netlist = with_junctions(point["netlist"], junctions(design), point["dir"])
+
+    wells, extra = design["wells"], []
+    broken_loops = []
+    if kind == "boost":
+        loops = {entry["name"]: entry for entry in check_loops(design)}
+        if loop not in loops:
+            raise BenchError(f"the sizing has no booster loop {loop}; its loops are {', '.join(loops)}")
+        broken_loops = [loops[loop]]
+        wells, extra = loop_breaks(broken_loops, wells)
+    netlist = with_junctions(point["netlist"], [*junctions(design, wells), *extra], point["dir"], broken_loops)
     values = {"header": point["header"].resolve(), "netlist": netlist.resolve(),
               "iref": f"{design['iref_na']:.6g}n", "trim": " ".join(ports[pin] for pin in ("trim0", "trim1", "trim2")),
               "probes": probes(design["stack"], ports),
               "nodesets": "\n".join([nodesets(design, point["corner"]), *outer_nodesets(kind, point["vdd"])])}
-    # the fits are read first, so that a missing one fails before the run
-    fitted = load_fits(fits, point) if kind == "op" else None
-    log = simulate(deck(kind, values), point["dir"], f"ota_{kind}")
-
-    names = list(FIGURES[kind])
-    if kind == "op":
-        names += [f"stack{index}_{name}" for index in range(len(design["stack"])) for name in STACK_VALUES]
-    read = read_values(log, names)
-    figures = {name: read[name] for name in FIGURES[kind]}
 
     if kind == "op":
-        devices = margins(design, read, fitted, thermal_voltage(point["temp"]))
-        least, margin = least_margin({device["device"]: device["margin"] for device in devices})
-        figures["vds_margin_mv"] = 1e3 * margin
-        report = {"corner": point["corner"], "code": code, "least": least, "stack": devices}
-        (point["dir"] / "ota_op.json").write_text(json.dumps(report, indent=1) + "\n")
-    else:
+        # the fits are read first, so that a missing one fails before the run
+        return operating_point(values, point, design, code, load_fits(fits, point))
+    if kind == "ac":
+        simulate(deck(kind, values), point["dir"], "ota_ac")
         curve = spice.read_table(point["dir"] / "ota_ac_curve.txt", CURVE, CURVE_POINTS, scale=True)
-        figures = open_loop(curve["frequency"], curve["magnitude_db"], curve["phase_deg"])
+        return open_loop(curve["frequency"], curve["magnitude_db"], curve["phase_deg"])
+    if kind in ("cm", "offset"):
+        log = simulate(deck(kind, values), point["dir"], f"ota_{kind}")
+        return read_values(log, FIGURES[kind])
+    if kind == "step":
+        return step(values, point)
+    if kind == "boost":
+        return boost(values, point, broken_loops[0])
+    return start(values, point, ramp)
+
+
+def fail(message):
+    raise BenchError(message)
+
+
+def operating_point(values, point, design, code, fitted):
+    log = simulate(deck("op", values), point["dir"], "ota_op")
+    names = list(FIGURES["op"])
+    names += [f"stack{index}_{name}" for index in range(len(design["stack"])) for name in STACK_VALUES]
+    read = read_values(log, names)
+    figures = {name: read[name] for name in FIGURES["op"]}
+    devices = margins(design, read, fitted, thermal_voltage(point["temp"]))
+    least, margin = least_margin({device["device"]: device["margin"] for device in devices})
+    figures["vds_margin_mv"] = 1e3 * margin
+    report = {"corner": point["corner"], "code": code, "least": least, "stack": devices}
+    (point["dir"] / "ota_op.json").write_text(json.dumps(report, indent=1) + "\n")
     return figures
 
 
-def open_loop(frequency, magnitude, phase):
-    """Gain at the first frequency, the unity-gain frequency and the phase margin there.
-
-    The gain must fall through 0 dB once and stay below: a gain that comes back above 0 dB is a
-    ringing loop, for which no phase margin is defined."""
-    if magnitude[0] <= 0:
-        raise BenchError(f"the gain at {frequency[0]:g} Hz is {magnitude[0]:.3g} dB, so it never crosses 0 dB")
-    if abs(phase[0]) >= START_PHASE:
-        raise BenchError(f"the phase at {frequency[0]:g} Hz is {phase[0]:.3g} deg, so out does not follow inp")
-    below = magnitude < 0
-    if not below.any():
-        raise BenchError(f"the gain stays above 0 dB up to {frequency[-1]:g} Hz")
-    first = int(np.argmax(below))
-    again = np.nonzero(~below[first:])[0]
-    if len(again):
-        raise BenchError(f"the gain crosses 0 dB at {frequency[first] / 1e3:.3g} kHz and comes back above it at "
-                         f"{frequency[first + again[0]] / 1e3:.3g} kHz: a loop rings")
-    low, high = first - 1, first
-    share = magnitude[low] / (magnitude[low] - magnitude[high])
-    unity = frequency[low] * (frequency[high] / frequency[low]) ** share
-    angle = phase[low] + share * (phase[high] - phase[low])
-    # the phase lag at unity gain, taken into one turn, so a jump of ngspice's unwrapped phase cannot pass as margin
-    lag = (-angle) % 360
-    return {"gain_db": float(magnitude[0]), "gbw_khz": float(unity / 1e3), "pm_deg": float(180 - lag)}
+def step(values, point):
+    stop = STEP_DELAY + STEP_RUN
+    values = dict(values, step=f"{STEP:g}", delay=f"{STEP_DELAY:g}", stop=f"{stop:g}", tmax=f"{STEP_MAX:g}")
+    simulate(deck("step", values), point["dir"], "ota_step")
+    wave = spice.read_table(point["dir"] / "ota_step_wave.txt", ("vin", "vout"), None, scale=True)
+    check_end(wave["time"], stop)
+    return step_response(wave["time"], wave["vin"], wave["vout"], STEP_DELAY, STEP)
 
 
-def main(kind, codes=CODES, sizing=SIZING, fits=FITS):
+def check_end(time, stop):
+    if time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the run ends at {time[-1]:g} s, before its stop time of {stop:g} s")
+
+
+def check_loops(design):
+    loops = design.get("loops")
+    if not isinstance(loops, list) or not loops:
+        raise BenchError("the sizing lists no booster loop")
+    for index, loop in enumerate(loops):
+        where = f"loops[{index}]"
+        try:
+            for key in ("name", "device", "net"):
+                text(loop[key], f"{where}.{key}")
+            if loop["terminal"] not in TERMINALS:
+                raise ValueError(f"{where}.terminal is {loop['terminal']!r}, not one of {', '.join(TERMINALS)}")
+            if not isinstance(loop["instances"], list) or not loop["instances"]:
+                raise ValueError(f"{where}.instances is not a list of instances")
+            for instance in loop["instances"]:
+                text(instance, f"{where}.instances")
+        except KeyError as error:
+            raise BenchError(f"the sizing's {where} lacks {error}") from None
+        except (TypeError, ValueError) as error:
+            raise BenchError(f"the sizing: {error}") from None
+    names = [loop["name"] for loop in loops]
+    if len(set(names)) != len(names):
+        raise BenchError("the sizing names a booster loop twice")
+    return loops
+
+
+def loop_breaks(loops, wells):
+    """The wells with each sense device's own well moved to the load side of its break, and the source
+    lines of every break: a 0 V source from the load side to the sensed node and a 0 A source into the node."""
+    moved = []
+    for well in wells:
+        loop = next((loop for loop in loops if well["name"] == f"w_{loop['device']}" and well["net"] == loop["net"]),
+                    None)
+        moved.append(dict(well, net=f"brk_{loop['name']}") if loop else well)
+    lines = []
+    for loop in loops:
+        lines += [f"vbrk_{loop['name']} brk_{loop['name']} {loop['net']} dc 0 ac 0",
+                  f"iinj_{loop['name']} 0 {loop['net']} dc 0 ac 0"]
+    return moved, lines
+
+
+def broken(lines, loops):
+    """Instance lines of the ota subcircuit with each sense device's terminal on its break's load side."""
+    lines = list(lines)
+    for loop in loops:
+        position = 1 + TERMINALS.index(loop["terminal"])
+        for instance in loop["instances"]:
+            found = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+            if len(found) != 1:
+                raise BenchError(f"the ota subcircuit holds {len(found)} instances named {instance}")
+            fields = lines[found[0]].split()
+            if len(fields) <= position or fields[position].lower() != loop["net"].lower():
+                raise BenchError(f"the {loop['terminal']} of {instance} is not on {loop['net']}")
+            fields[position] = f"brk_{loop['name']}"
+            lines[found[0]] = " ".join(fields)
+    return lines
+
+
+def loop_control(loop):
+    """Control lines of one loop: a voltage run, then a current run, each written to its own table."""
+    name, net = loop["name"], loop["net"].lower()
+    source, inject = f"v.xdut.vbrk_{name}", f"i.xdut.iinj_{name}"
+    return "\n".join([
+        f"* loop {name}, broken where {net} enters {loop['device']}",
+        f"alter @{source}[acmag]=1",
+        "ac dec 50 1 1g",
+        f"let driver_re = real(v(xdut.{net}))", f"let driver_im = imag(v(xdut.{net}))",
+        f"let load_re = real(v(xdut.brk_{name}))", f"let load_im = imag(v(xdut.brk_{name}))",
+        f"wrdata ota_boost_{name}_voltage.txt {' '.join(LOOP_DRIVER)}",
+        f"alter @{source}[acmag]=0",
+        f"alter @{inject}[acmag]=1",
+        "ac dec 50 1 1g",
+        f"let current_re = real(i({source}))", f"let current_im = imag(i({source}))",
+        f"wrdata ota_boost_{name}_current.txt {' '.join(LOOP_CURRENT)}",
+        f"alter @{inject}[acmag]=0", ""])
+
+
+def boost(values, point, loop):
+    """Phase margin, unity-gain frequency and DC gain of one booster loop, broken at its sense device while
+    every other loop stays closed."""
+    name = loop["name"]
+    simulate(deck("boost", dict(values, loops=loop_control(loop))), point["dir"], f"ota_boost_{name}")
+    voltage = spice.read_table(point["dir"] / f"ota_boost_{name}_voltage.txt", LOOP_DRIVER, LOOP_POINTS, scale=True)
+    current = spice.read_table(point["dir"] / f"ota_boost_{name}_current.txt", LOOP_CURRENT, LOOP_POINTS,
+                               scale=True)
+    if not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9):
+        raise BenchError(f"the two runs of loop {name} are at different frequencies")
+    loop_gain = return_ratio(voltage["driver_re"] + 1j * voltage["driver_im"], voltage["load_re"] + 1j * voltage["load_im"],
+                             current["current_re"] + 1j * current["current_im"])
+    curve = {"frequency": voltage["frequency"].tolist(), "magnitude_db": (20 * np.log10(np.abs(loop_gain))).tolist(),
+             "phase_deg": np.degrees(np.unwrap(np.angle(loop_gain))).tolist()}
+    (point["dir"] / f"ota_boost_{name}.json").write_text(json.dumps(curve) + "\n")
     try:
-        figures = run(kind, codes, sizing, fits)
+        found = loop_margin(voltage["frequency"], loop_gain)
+    except BenchError as error:
+        raise BenchError(f"booster loop {name}: {error}") from None
+    return {f"boost_{name}_{key}": found[key] for key in ("pm_deg", "ugf_khz", "gain_db")}
+
+
+def start(values, point, ramp):
+    """Time from the start of the ramp at which out settles within 1 mV of its operating point at VDD."""
+    state = read_values(simulate(deck("offset", values), point["dir"], "ota_start_target"), ("vout_mv", "vos_mv"))
+    target = state["vout_mv"] / 1e3
+    if abs(state["vos_mv"]) > 1e3 * START_BUFFER:
+        # the operating point is not a buffer's, so out is held to inp, where a buffer's output belongs
+        target = point["vdd"] / 2
+        print(f"joltune bench start: the operating point at VDD puts out {state['vos_mv']:.4g} mV from inp, "
+              f"so out is judged against inp", file=sys.stderr)
+    stop = ramp + START_RUN
+    values = dict(values, ramp=f"{ramp:g}", stop=f"{stop:g}", tmax=f"{START_MAX[ramp]:g}", on=f"{START_ON:g}",
+                  full=f"{START_FULL:g}", knee=f"{START_KNEE:g}")
+    simulate(deck("start", values), point["dir"], "ota_start")
+    wave = spice.read_table(point["dir"] / "ota_start_wave.txt", ("vsupply", "vout"), None, scale=True)
+    time = wave["time"]
+    check_end(time, stop)
+    check_ramp(time, wave["vsupply"], point["vdd"], ramp)
+    settled = settling_time(time, wave["vout"], target, START_BAND)
+    # a run that never settles reports its whole length, past the row's limit
+    return {"start_us": 1e6 * (stop if settled is None else settled), "start_settled": float(settled is not None)}
+
+
+def check_ramp(time, supply, vdd, ramp):
+    if abs(supply[0]) > SUPPLY_TOLERANCE:
+        raise BenchError(f"VDD starts at {supply[0]:.4g} V, not 0 V")
+    reached = np.nonzero(np.abs(supply - vdd) <= SUPPLY_TOLERANCE)[0]
+    if not len(reached) or np.abs(supply[reached[0]:] - vdd).max() > SUPPLY_TOLERANCE:
+        raise BenchError(f"VDD ends at {supply[-1]:.4g} V, so the run ends before VDD reaches {vdd:g} V")
+    if time[reached[0]] > ramp * (1 + 1e-6) + 1e-9:
+        raise BenchError(f"VDD reaches {vdd:g} V at {time[reached[0]]:g} s, after the ramp of {ramp:g} s")
+
+
+def main(kind, codes=CODES, sizing=SIZING, fits=FITS, ramp=None, loop=None):
+    try:
+        figures = run(kind, codes, sizing, fits, ramp=ramp, loop=loop)
     except (BenchError, trim.TrimError, spice.SpiceError, KitError) as error:
         print(f"joltune bench {kind}: {error}", file=sys.stderr)
         return 1

@@ -28,7 +28,9 @@ def main(argv=None):
     study.add_argument("--fits", default="build/fit")
     study.add_argument("--doc", default="doc")
     bench = commands.add_parser("bench", help="simulate an OTA bench at the corner that signoff sets in SIGNOFF_*")
-    bench.add_argument("bench", choices=["op", "ac"])
+    bench.add_argument("bench", choices=["op", "ac", "cm", "offset", "step", "boost", "start"])
+    bench.add_argument("--ramp-us", type=float, help="the start bench's VDD ramp, 10 or 100000 us")
+    bench.add_argument("--loop", help="the boost bench's booster loop, as the sizing names it (n, nl, p, pl)")
     bench.add_argument("--codes", default="trim/ota_codes.csv")
     bench.add_argument("--sizing", default="build/size/ota.json")
     bench.add_argument("--fits", default="build/fit")
@@ -76,7 +78,8 @@ def main(argv=None):
         return 0
     if args.command == "bench":
         from . import bench
-        return bench.main(args.bench, args.codes, args.sizing, args.fits)
+        ramp = None if args.ramp_us is None else args.ramp_us * 1e-6
+        return bench.main(args.bench, args.codes, args.sizing, args.fits, ramp, args.loop)
     return 2
 
 

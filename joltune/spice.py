@@ -75,7 +75,7 @@ def version():
 
 def read_table(path, columns, rows, scale=False):
     """Read a wrdata table written with wr_singlescale and wr_vecnames; with scale, the first column too,
-    under its own name."""
+    under its own name. rows None takes any number from 2, as a transient run writes."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path} is missing")
@@ -97,7 +97,9 @@ def read_table(path, columns, rows, scale=False):
             raise SpiceError(f"{path} line {number} is not numeric: {line.strip()!r}") from None
     names = [header[0], *columns] if scale else list(columns)
     table = np.array(values).reshape(-1, len(names))
-    if len(table) != rows:
+    if rows is None and len(table) < 2:
+        raise SpiceError(f"{path}: {len(table)} rows, expected at least 2")
+    if rows is not None and len(table) != rows:
         raise SpiceError(f"{path}: {len(table)} rows, expected {rows}")
     if not np.all(np.isfinite(table)):
         raise SpiceError(f"{path} holds a value that is not finite")

@@ -12,7 +12,7 @@ import pytest
 from joltune import bench, trim
 from joltune.model.device import saturation_voltage, thermal_voltage
 
-from conftest import FITS, ROOT
+from conftest import FITS, ROOT, signoff_header
 
 CASES = ROOT / "tests" / "cases"
 STUB = CASES / "ota_stub.spice"
@@ -197,20 +197,6 @@ def test_a_netlist_without_one_closed_ota_fails(tmp_path, text, message):
 
 
 # end to end on the stub at tt, 27 C, 0.5 V
-
-def signoff_header(folder, process="tt", temp=27, vdd=0.5):
-    """The header that signoff writes for a corner without mismatch."""
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    dio = process if process in ("ss", "ff") else "tt"
-    lines = [f"* {process}_{temp}c_{round(vdd * 1000)}mv"]
-    lines += [f".lib {models}/corner{name}.lib {section}" for name, section in (
-        ("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", "res_typ"), ("CAP", "cap_typ"),
-        ("HBT", "hbt_typ"), ("DIO", f"dio_{dio}"))]
-    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1 ", f".temp {temp}", f".param vdd={vdd}"]
-    path = Path(folder) / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
 
 def environment(folder, netlist=STUB, **changes):
     folder = Path(folder)

@@ -235,7 +235,7 @@ def simulated(fits, tmp_path_factory):
     sizing = __import__("json").loads((folder / "ota.json").read_text())
     found = {}
     for name in ("tt_27c_500mv", "ff_80c_525mv"):
-        found[name] = (sizing["corners"][name]["figures"], study.simulate((folder, corner(corners, name), Path(FITS))))
+        found[name] = (sizing["corners"][name]["figures"], study.simulate((folder, corner(corners, name), Path(FITS), False)))
     return found
 
 

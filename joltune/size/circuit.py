@@ -68,6 +68,16 @@ BOOSTERS = {
 }
 
 
+# the booster loops of each form: (loop, sense device, sensed node); each loop is broken where the sensed
+# node enters its sense device
+LOOPS = {
+    "differential": [("n", "mn5a", "x"), ("nl", "mn5la", "xl"), ("p", "mp6a", "y"), ("pl", "mp6la", "yl")],
+    "same": [("n", "mn5", "x"), ("nl", "mn5l", "xl"), ("p", "mp6", "y"), ("pl", "mp6l", "yl")],
+    "opposite": [("n", "mp5", "x"), ("nl", "mp5l", "xl"), ("p", "mn6", "y"), ("pl", "mn6l", "yl")],
+}
+TERMINALS = ("drain", "gate", "source", "body")
+
+
 # MIM capacitors of each form: (name, top plate, bottom plate, size key)
 CAPACITORS = {
     # without these the booster loops cross above the poles of the sensed node and of the pair's mirror and
@@ -105,6 +115,21 @@ def devices(form):
     if form not in FORMS:
         raise ValueError(f"booster form {form!r} is not one of {', '.join(FORMS)}")
     return CORE + BOOSTERS[form] + DIVIDER
+
+
+def loops(form, sizes):
+    """Each booster loop with the instances and the terminal of its sense device that the sensed node enters."""
+    from .netlist import names
+    table = {name: (nets, key) for name, *nets, key in devices(form)}
+    found = []
+    for loop, device, net in LOOPS[form]:
+        nets, key = table[device]
+        entered = [terminal for terminal, node in zip(TERMINALS, nets) if node == net]
+        if len(entered) != 1:
+            raise ValueError(f"{net} enters the sense device {device} at {len(entered)} terminals")
+        found.append({"name": loop, "device": device, "net": net, "terminal": entered[0],
+                      "instances": [name for copy in names(device, sizes[key]) for name in copy]})
+    return found
 
 
 def netlist(form, sizes, header=""):

@@ -526,6 +526,7 @@ def size_dict(sizes):
 
 
 def report(form, sizes, codes, iref, points, rows, kit, fingerprint):
+    from .circuit import loops
     pwell = [w for w in wells(form, sizes) if w["kind"] == "isolated_pwell"]
     area = sum(w["width_um"] * w["length_um"] for w in pwell)
     corners = {}
@@ -539,7 +540,7 @@ def report(form, sizes, codes, iref, points, rows, kit, fingerprint):
                          devices={n: {k: v for k, v in d.items()} for n, d in p.devices.items()})
         corners[p.corner] = entry
     return {"form": form, "kit": kit, "fits": fingerprint, "iref_na": 1e9 * iref, "codes": codes,
-            "sizes": size_dict(sizes), "stack": stack(sizes), "wells": wells(form, sizes),
+            "sizes": size_dict(sizes), "stack": stack(sizes), "wells": wells(form, sizes), "loops": loops(form, sizes),
             "nbulay": {"width_um": round(math.sqrt(area), 3), "length_um": round(math.sqrt(area), 3),
                        "net": "vdd"} if pwell else None,
             "rows": rows, "corners": corners}

@@ -1,26 +1,35 @@
 import json
 import math
 import os
+import statistics
 from pathlib import Path
 
 from .. import bench, spice
 from ..rst import heading, paragraph, table
 from ..kit import KIT, kit_root
 from . import limits, ota
+from .forms import CHOSEN
 from .netlist import FORMS
 
 BENCHES = ("op", "ac")
+# the chosen form's further benches, each (name, kind, ramp)
+FURTHER = (("cm", "cm", None), ("offset", "offset", None), ("step", "step", None), ("start_fast", "start", 10e-6),
+           ("start_slow", "start", 100e-3))
+SAMPLES = 40
 
 
-def header(corner, folder, kit=KIT):
-    """The models, temperature and supply of one corner, as signoff's header gives them to a bench."""
+def header(corner, folder, kit=KIT, sample=None):
+    """The models, temperature and supply of one corner, as signoff's header gives them to a bench; with a
+    sample, the kit's mismatch sections and that sample's seed."""
     models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
     diode = corner.process if corner.process in ("ss", "ff") else "tt"
-    lines = [f"* {corner.name}"]
+    mismatch = "" if sample is None else "_mismatch"
+    lines = [f"* {corner.name}" + ("" if sample is None else f" sample {sample}")]
     lines += [f".lib {models}/corner{name}.lib {section}" for name, section in (
-        ("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", "res_typ"),
-        ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", f"dio_{diode}"))]
-    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1", f".temp {corner.temp}",
+        ("MOSlv", f"mos_{corner.process}{mismatch}"), ("MOShv", f"mos_{corner.process}{mismatch}"),
+        ("RES", f"res_typ{mismatch}"), ("CAP", f"cap_typ{mismatch}"), ("HBT", f"hbt_typ{mismatch}"),
+        ("DIO", f"dio_{diode}"))]
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={sample or 1}", f".temp {corner.temp}",
               f".param vdd={corner.vdd:g}"]
     path = Path(folder) / "header.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -29,13 +38,11 @@ def header(corner, folder, kit=KIT):
 
 
 def simulate(job):
-    """Both benches of one form at one corner; a bench that fails gives its reason instead of figures."""
-    form_dir, corner, fits = job
+    """The op and ac benches and every booster loop of one form at one corner, and the further benches
+    where asked; a bench that fails gives its reason instead of figures."""
+    form_dir, corner, fits, further = job
     folder = Path(form_dir) / "runs" / corner.name
-    environ = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    environ.update(SIGNOFF_CORNER=corner.name, SIGNOFF_PROCESS=corner.process, SIGNOFF_TEMP=str(corner.temp),
-                   SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_SEED="", SIGNOFF_HEADER=str(header(corner, folder)),
-                   SIGNOFF_NETLIST=str(Path(form_dir) / "ota.spice"))
+    environ = environment(form_dir, corner, folder)
     found = {"corner": corner.name}
     for kind in BENCHES:
         environ["SIGNOFF_DIR"] = str(folder / kind)
@@ -44,7 +51,38 @@ def simulate(job):
                                    environ))
         except (bench.BenchError, spice.SpiceError) as error:
             found[f"{kind}_failed"] = str(error)
+    # a loop or a further bench that fails is kept apart, so that the ranking counts the op and ac runs only
+    loops = json.loads((Path(form_dir) / "ota.json").read_text())["loops"]
+    found["loops"] = {loop["name"]: attempt("boost", form_dir, fits, environ, folder / f"boost_{loop['name']}",
+                                            loop=loop["name"]) for loop in loops}
+    if further:
+        found["further"] = {name: attempt(kind, form_dir, fits, environ, folder / name, ramp=ramp)
+                            for name, kind, ramp in FURTHER}
     return found
+
+
+def environment(form_dir, corner, folder, sample=None):
+    environ = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    environ.update(SIGNOFF_CORNER=corner.name, SIGNOFF_PROCESS=corner.process, SIGNOFF_TEMP=str(corner.temp),
+                   SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_SEED="" if sample is None else str(sample),
+                   SIGNOFF_HEADER=str(header(corner, folder, sample=sample)),
+                   SIGNOFF_NETLIST=str(Path(form_dir) / "ota.spice"))
+    return environ
+
+
+def attempt(kind, form_dir, fits, environ, folder, **options):
+    try:
+        return bench.run(kind, Path(form_dir) / "ota_codes.csv", Path(form_dir) / "ota.json", fits,
+                         dict(environ, SIGNOFF_DIR=str(folder)), **options)
+    except (bench.BenchError, spice.SpiceError) as error:
+        return {"failed": str(error).split("; see ")[0]}
+
+
+def offset_sample(job):
+    """The offset bench in one mismatch sample at the typical corner."""
+    form_dir, corner, fits, sample = job
+    folder = Path(form_dir) / "samples" / str(sample)
+    return attempt("offset", form_dir, fits, environment(form_dir, corner, folder, sample), folder / "offset")
 
 
 def run(fits, limits_path, out, workers=None):
@@ -54,9 +92,16 @@ def run(fits, limits_path, out, workers=None):
     for form in FORMS:
         form_dir = Path(out) / form
         sizing, points = ota.run(form, fits, limits_path, form_dir)
-        simulated = spice.pool(simulate, [(form_dir, corner, Path(fits)) for corner in corners], workers)
+        chosen = form == CHOSEN
+        simulated = spice.pool(simulate, [(form_dir, corner, Path(fits), chosen) for corner in corners], workers)
         results[form] = {"sizing": sizing, "misses": {k: list(v) for k, v in ota.summary(points).items()},
                          "simulated": {entry.pop("corner"): entry for entry in simulated}}
+        if chosen:
+            # the sign-off's typical corner: the first of process tt in the limits
+            typical = next(corner for corner in corners if corner.process == "tt")
+            samples = spice.pool(offset_sample, [(form_dir, typical, Path(fits), sample)
+                                                 for sample in range(1, SAMPLES + 1)], workers)
+            results[form]["samples"] = {"corner": typical.name, "offset": samples}
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "study.json").write_text(json.dumps(results, indent=1) + "\n")
     return results
@@ -130,20 +175,132 @@ def worst_corners(form, result, made):
         speed = "/".join(f"{b['unity_hz'] / 1e3:.3g}" for b in boosters.values()) or "-"
         damping = "/".join(f"{b['damping']:.2f}" for b in boosters.values()) or "-"
         current = "/".join(f"{1e9 * b['current']:.3g}" for b in boosters.values()) or "-"
+        margins = loop_margins(entry)
         if figures_of(entry):
             rows.append([name, number(entry["gain_db"]), number(entry["gbw_khz"], 2), number(entry["pm_deg"]),
-                         number(entry["idd_na"]), number(entry["vds_margin_mv"], 0), current, speed, damping])
+                         number(entry["idd_na"]), number(entry["vds_margin_mv"], 0), current, speed, damping,
+                         margins])
         else:
-            rows.append([name, "failed", "", "", "", "", current, speed, damping])
+            rows.append([name, "failed", "", "", "", "", current, speed, damping, margins])
+    names = "/".join(entry_loops(simulated))
     lines = table(f"The {WORST} corners of least gain of the {form} form, simulated, with the sizer's booster "
-                  f"current, unity-gain frequency and damping (n/p). {made}",
+                  f"current, unity-gain frequency and damping (n/p) and each booster loop's simulated phase "
+                  f"margin ({names}, - where the loop gain stays below 0 dB). {made}",
                   ["corner", "gain (dB)", "GBW (kHz)", "PM (deg)", "idd (nA)", "Vds margin (mV)",
-                   "booster (nA)", "booster UGF (kHz)", "damping"], rows)
+                   "booster (nA)", "booster UGF (kHz)", "damping", "loop PM (deg)"], rows)
     failures = [(name, next(v for k, v in entry.items() if k.endswith("_failed")))
                 for name, entry in simulated.items() if not figures_of(entry)]
     if failures:
         lines += paragraph(f"The benches failed at {len(failures)} corners:")
         lines += [f"- {name}: {reason.split('; see ')[0]}" for name, reason in failures] + [""]
+    return lines
+
+
+def entry_loops(simulated):
+    return list(next(iter(simulated.values())).get("loops", {}))
+
+
+def loop_margins(entry):
+    loops = entry.get("loops", {})
+    return "/".join(number(figures.get(f"boost_{name}_pm_deg"), 0) if "failed" not in figures else "-"
+                    for name, figures in loops.items()) or "-"
+
+
+def least_loop_margin(result):
+    """(least phase margin, loop, corner) over every loop that has one, and the runs in which a loop had none."""
+    found, dead = [], []
+    for corner, entry in result["simulated"].items():
+        for name, figures in entry.get("loops", {}).items():
+            if "failed" in figures:
+                dead.append((name, corner, figures["failed"]))
+            else:
+                found.append((figures[f"boost_{name}_pm_deg"], name, corner))
+    return (min(found) if found else None), dead
+
+
+def least(value):
+    return value
+
+
+def largest(value):
+    return -value
+
+
+def largest_magnitude(value):
+    return -abs(value)
+
+
+def further_table(result, name, figure, worst, made, caption):
+    """The WORST corners of one further bench, ordered by worst(value), least first."""
+    rows, failed = [], []
+    for corner, entry in result["simulated"].items():
+        figures = entry["further"][name]
+        if "failed" in figures:
+            failed.append((corner, figures["failed"]))
+        else:
+            rows.append((figures[figure], corner, figures))
+    rows.sort(key=lambda row: worst(row[0]))
+    columns = list(rows[0][2]) if rows else [figure]
+    body = [[corner, *(f"{figures[key]:.4g}" for key in columns)] for _, corner, figures in rows[:WORST]]
+    lines = table(f"{caption} {made}", ["corner", *columns], body)
+    if failed:
+        lines += paragraph(f"The {name} bench failed at {len(failed)} corners:")
+        lines += [f"- {corner}: {reason}" for corner, reason in failed] + [""]
+    return lines
+
+
+def benches(result, made):
+    """The chosen form's further benches and booster loops at their worst corners."""
+    lines = heading("Benches of the chosen form")
+    lines += paragraph(
+        "The study runs the sign-off's further benches on the chosen form at every corner, with the same "
+        "header, codes and netlist: cm, offset, step, every booster loop, and the start bench with its 10 us and "
+        "100 ms ramps. Each table lists the nine corners where the figure that its row judges is worst.")
+    margin, dead = least_loop_margin(result)
+    if margin:
+        lines += paragraph(f"The least booster loop phase margin is {margin[0]:.1f} deg, loop {margin[1]} at "
+                           f"{margin[2]}. A loop whose gain stays below 0 dB has no margin and fails its row.")
+    loops = entry_loops(result["simulated"])
+    rows = []
+    for corner, entry in result["simulated"].items():
+        margins = [entry["loops"][name].get(f"boost_{name}_pm_deg") for name in loops]
+        known = [value for value in margins if value is not None]
+        rows.append((min(known) if known else -math.inf, corner, margins))
+    rows.sort()
+    lines += table(f"Booster loop phase margins (deg) at the {WORST} corners of least margin, - where the "
+                   f"loop gain stays below 0 dB. {made}", ["corner", *loops],
+                   [[corner, *(number(value) for value in margins)] for _, corner, margins in rows[:WORST]])
+    if dead:
+        by_loop = {}
+        for name, corner, _ in dead:
+            by_loop.setdefault(name, []).append(corner)
+        lines += paragraph("The loop gain stays below 0 dB " + "; ".join(
+            f"for loop {name} at {len(corners)} corners ({', '.join(corners)})" for name, corners in by_loop.items())
+            + ".")
+    lines += further_table(result, "cm", "cmrr_db", least, made,
+                           "Common-mode rejection at DC of the unity-gain buffer at the nine corners of least "
+                           "rejection.")
+    lines += further_table(result, "offset", "vos_mv", largest_magnitude, made,
+                           "Systematic offset of the unity-gain buffer at the nine corners of largest offset.")
+    samples = result.get("samples")
+    if samples:
+        values = [s["vos_mv"] for s in samples["offset"] if "failed" not in s]
+        failed = len(samples["offset"]) - len(values)
+        if len(values) > 1:
+            mean, sigma = statistics.fmean(values), statistics.stdev(values)
+            lines += paragraph(
+                f"Over {len(values)} mismatch samples at {samples['corner']}, seeds 1 to {len(samples['offset'])} "
+                f"as the sign-off numbers them, the offset has a mean of {mean:.2f} mV and a sigma of "
+                f"{sigma:.2f} mV, so mean plus and minus three sigma spans {mean - 3 * sigma:.1f} to "
+                f"{mean + 3 * sigma:.1f} mV" + (f"; {failed} samples failed" if failed else "") + ".")
+    lines += further_table(result, "step", "gbw_step_khz", least, made,
+                           "The 10 mV step of the unity-gain buffer at the nine corners of least GBW; its output "
+                           "also drives the wells of inn, so its GBW lies below the ac bench's.")
+    lines += further_table(result, "start_fast", "start_us", largest, made,
+                           "Start-up with VDD ramped from 0 in 10 us at the nine corners of longest settling, "
+                           "from the start of the ramp to out within 1 mV of its operating point.")
+    lines += further_table(result, "start_slow", "start_us", largest, made,
+                           "Start-up with VDD ramped from 0 in 100 ms at the nine corners of longest settling.")
     return lines
 
 
@@ -228,8 +385,7 @@ def write(results, doc, commit, attempts=()):
     lines += paragraph(
         "``joltune booster-study`` sizes each form with ``joltune size ota --form FORM``, which picks one trim "
         "code per process, and runs the op and ac benches of the sign-off at every corner of the limits, with "
-        "the header that the sign-off gives a bench. Booster loop phase margins are not simulated here: the "
-        "boost bench is not built, and the sizer's predicted damping stands in.")
+        "the header that the sign-off gives a bench, and the boost bench on every booster loop.")
     lines += comparison(results, made)
     best = ranked[0]
     speeds = ", ".join(f"{form} {booster_speed(results[form]):.2f}" for form in ranked)
@@ -275,6 +431,8 @@ def write(results, doc, commit, attempts=()):
             lines += table(f"The sizer's misses of the {form} form, each with the corner of its largest "
                            f"shortfall. {made}", ["target", "corners", "worst at", "figure"],
                            [[kind, count, corner, text] for kind, (count, corner, text) in misses.items()])
+    if "samples" in chosen:
+        lines += benches(chosen, made)
     if attempts:
         lines += heading("Attempts")
         lines += paragraph(

@@ -1,0 +1,30 @@
+* joltune OTA booster loops, unity-gain buffer at VDD/2 with 1 pF, one loop broken at its sense device
+.include "$header"
+.include "$netlist"
+
+* supplies, input and reference sink
+vdd vdd 0 {vdd}
+vss vss 0 0
+vin inp 0 {vdd/2}
+iref iref vss $iref
+
+* trim pins tied to the rails of the corner's code
+xdut inp out out iref $trim vdd vss ota
+cload out 0 1p
+
+* the kit's junction currents are fA; ngspice's default gmin of 1 pS across each well diode would outweigh them
+.option gmin=1e-15
+
+* starting points of the operating point
+$nodesets
+
+.control
+op
+set wr_singlescale
+set wr_vecnames
+
+* a voltage and then a current injected at the break, for the return ratio
+$loops
+.endc
+
+.end
