@@ -396,9 +396,7 @@ def run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=None, ramp=None, lo
         # the fits are read first, so that a missing one fails before the run
         return operating_point(values, point, design, code, load_fits(fits, point))
     if kind == "ac":
-        simulate(deck(kind, values), point["dir"], "ota_ac")
-        curve = spice.read_table(point["dir"] / "ota_ac_curve.txt", CURVE, CURVE_POINTS, scale=True)
-        return open_loop(curve["frequency"], curve["magnitude_db"], curve["phase_deg"])
+        return open_loops(values, point)
     if kind in ("cm", "offset"):
         log = simulate(deck(kind, values), point["dir"], f"ota_{kind}")
         return read_values(log, FIGURES[kind])
@@ -424,6 +422,28 @@ def operating_point(values, point, design, code, fitted):
     figures["vds_margin_mv"] = 1e3 * margin
     report = {"corner": point["corner"], "code": code, "least": least, "stack": devices}
     (point["dir"] / "ota_op.json").write_text(json.dumps(report, indent=1) + "\n")
+    return figures
+
+
+def open_loops(values, point):
+    """Open-loop gain, GBW and phase margin from inp and from inn, and the worse of the two: a loop closed
+    through inn sees poles, at y say, that the path from inp does not."""
+    simulate(deck("ac", values), point["dir"], "ota_ac")
+    paths = {}
+    for path, name in (("inp", "ota_ac_curve.txt"), ("inn", "ota_ac_inverting.txt")):
+        curve = spice.read_table(point["dir"] / name, CURVE, CURVE_POINTS, scale=True)
+        try:
+            paths[path] = open_loop(curve["frequency"], curve["magnitude_db"], curve["phase_deg"])
+        except BenchError as error:
+            raise BenchError(f"from {path}: {error}") from None
+    return worse_path(paths)
+
+
+def worse_path(paths):
+    """The least gain, GBW and margin over the input paths, then each path's own figures."""
+    figures = {key: min(found[key] for found in paths.values()) for key in ("gain_db", "gbw_khz", "pm_deg")}
+    for path, found in paths.items():
+        figures.update({key.replace("_", f"_{path}_", 1): value for key, value in found.items()})
     return figures
 
 
@@ -542,12 +562,7 @@ def boost(values, point, loop):
 def start(values, point, ramp):
     """Time from the start of the ramp at which out settles within 1 mV of its operating point at VDD."""
     state = read_values(simulate(deck("offset", values), point["dir"], "ota_start_target"), ("vout_mv", "vos_mv"))
-    target = state["vout_mv"] / 1e3
-    if abs(state["vos_mv"]) > 1e3 * START_BUFFER:
-        # the operating point is not a buffer's, so out is held to inp, where a buffer's output belongs
-        target = point["vdd"] / 2
-        print(f"joltune bench start: the operating point at VDD puts out {state['vos_mv']:.4g} mV from inp, "
-              f"so out is judged against inp", file=sys.stderr)
+    target = start_target(state, point["vdd"])
     stop = ramp + START_RUN
     values = dict(values, ramp=f"{ramp:g}", stop=f"{stop:g}", tmax=f"{START_MAX[ramp]:g}", on=f"{START_ON:g}",
                   full=f"{START_FULL:g}", knee=f"{START_KNEE:g}")
@@ -559,6 +574,16 @@ def start(values, point, ramp):
     settled = settling_time(time, wave["vout"], target, START_BAND)
     # a run that never settles reports its whole length, past the row's limit
     return {"start_us": 1e6 * (stop if settled is None else settled), "start_settled": float(settled is not None)}
+
+
+def start_target(state, vdd):
+    """out of the operating point at VDD, or VDD/2 where that point is not a buffer's, since a buffer's
+    output belongs within its offset of inp."""
+    if abs(state["vos_mv"]) <= 1e3 * START_BUFFER:
+        return state["vout_mv"] / 1e3
+    print(f"joltune bench start: the operating point at VDD puts out {state['vos_mv']:.4g} mV from inp, "
+          f"so out is judged against inp", file=sys.stderr)
+    return vdd / 2
 
 
 def check_ramp(time, supply, vdd, ramp):

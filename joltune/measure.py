@@ -6,6 +6,7 @@ START_PHASE = 90.0        # deg at the first frequency, beyond which the loop is
 STEP_TOLERANCE = 0.01     # of the asked step, for the input that the deck applied
 STILL = 0.001             # of the step, the most that the output may still move over the last tenth of the run
 SETTLED = 0.01            # of the step, the band of settle_us
+FIRST_ORDER = 0.1         # the most by which the error's early time constant may exceed its late one
 
 
 class BenchError(Exception):
@@ -29,13 +30,14 @@ def open_loop(frequency, magnitude, phase, what="the gain", sense="so out does n
     if len(again):
         raise BenchError(f"{what} crosses 0 dB at {frequency[first] / 1e3:.3g} kHz and comes back above it at "
                          f"{frequency[first + again[0]] / 1e3:.3g} kHz: a loop rings")
+    # a jump of a whole turn between two points is taken out, so that the lag accumulates from the first point
+    # and a loop that lags past 360 deg keeps its negative margin
+    phase = np.unwrap(np.asarray(phase, dtype=float), period=360)
     low, high = first - 1, first
     share = magnitude[low] / (magnitude[low] - magnitude[high])
     unity = frequency[low] * (frequency[high] / frequency[low]) ** share
     angle = phase[low] + share * (phase[high] - phase[low])
-    # the phase lag at unity gain, taken into one turn, so a jump of ngspice's unwrapped phase cannot pass as margin
-    lag = (-angle) % 360
-    return {"gain_db": float(magnitude[0]), "gbw_khz": float(unity / 1e3), "pm_deg": float(180 - lag)}
+    return {"gain_db": float(magnitude[0]), "gbw_khz": float(unity / 1e3), "pm_deg": float(180 + angle)}
 
 
 def return_ratio(driver, load, current):
@@ -90,7 +92,8 @@ def step_response(time, vin, vout, delay, step):
     """GBW from the small-signal time constant, settling time and overshoot of a buffer's step.
 
     The error falls from 50% to 5% of the step in ln(10) time constants of a first-order response,
-    which leaves out the delay of the higher poles at the start and the slow tail of a doublet."""
+    which leaves out the delay of the higher poles at the start and the slow tail of a doublet. A step
+    whose decay from 50% to 20% is more than 10% slower than from 20% to 5% is refused."""
     time, vin, vout = (np.asarray(values, dtype=float) for values in (time, vin, vout))
     if len(time) < 10 or time[-1] <= 2 * delay:
         raise BenchError(f"the run ends at {time[-1]:g} s, too soon after the step at {delay:g} s")
@@ -113,10 +116,16 @@ def step_response(time, vin, vout, delay, step):
 
     after = time >= delay
     elapsed, error = time[after] - delay, (final - vout[after]) / moved
-    half, twentieth = crossing(elapsed, error, 0.5), crossing(elapsed, error, 0.05)
-    if half is None or twentieth is None or twentieth <= half:
+    half, fifth, twentieth = (crossing(elapsed, error, level) for level in (0.5, 0.2, 0.05))
+    if half is None or twentieth is None or not half < fifth < twentieth:
         raise BenchError("the output never comes within 5% of its final value")
     constant = (twentieth - half) / math.log(10)
+    # a second pole near unity slows the early decay, and the 50% to 5% time then reads more than the GBW;
+    # a doublet's slow tail reads less, which a least-GBW row takes as it is
+    early, late = (fifth - half) / math.log(2.5), (twentieth - fifth) / math.log(4)
+    if early / late - 1 > FIRST_ORDER:
+        raise BenchError(f"the error falls with a time constant of {1e6 * early:.3g} us from 50% to 20% and "
+                         f"{1e6 * late:.3g} us from 20% to 5%, so the step is not first order")
     settled = settling_time(elapsed, error, 0.0, SETTLED)
     if settled is None:
         raise BenchError("the output ends outside 1% of its final value")

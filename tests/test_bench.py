@@ -21,7 +21,8 @@ CODES = CASES / "ota_codes.csv"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 UT27 = thermal_voltage(27)
 OP_FIGURES = ["idd_na", "vout_mv", "vos_mv", "va_mv", "vx_mv", "vy_mv", "vds_margin_mv"]
-AC_FIGURES = ["gain_db", "gbw_khz", "pm_deg"]
+AC_FIGURES = ["gain_db", "gbw_khz", "pm_deg", "gain_inp_db", "gbw_inp_khz", "pm_inp_deg", "gain_inn_db",
+              "gbw_inn_khz", "pm_inn_deg"]
 
 TABLE = """# generator: tests/test_bench.py
 corner,process,temp,vdd,code
@@ -378,10 +379,11 @@ def test_missing_fits_fail(tmp_path):
 
 
 def test_gain_below_0_db_fails(tmp_path):
-    # a divider in place of the amplifier: -6 dB at every frequency, so there is no unity-gain point
+    # a divider in place of the amplifier: -6 dB at every frequency, so there is no unity-gain point; inn
+    # reaches out through 1 T only, so that its path gives a finite gain
     netlist = tmp_path / "ota.spice"
     netlist.write_text(".subckt ota inp inn out iref trim0 trim1 trim2 vdd vss\n"
-                       "r1 inp out 1g\nr2 out vss 1g\nr3 iref vdd 1g\n.ends ota\n")
+                       "r1 inp out 1g\nr2 out vss 1g\nr3 iref vdd 1g\nr4 inn out 1t\n.ends ota\n")
     assert_fails(run_bench("ac", environment(tmp_path, netlist=netlist)), "never crosses 0 dB")
 
 
@@ -390,7 +392,7 @@ def test_inverting_amplifier_fails(tmp_path):
     netlist = tmp_path / "ota.spice"
     netlist.write_text(".subckt ota inp inn out iref trim0 trim1 trim2 vdd vss\n"
                        "e1 drive mid inp mid -10\nr1 drive out 1g\nr2 vdd mid 1g\nr3 mid vss 1g\n"
-                       "r4 iref vdd 1g\n.ends ota\n")
+                       "r4 iref vdd 1g\nr5 inn out 1t\n.ends ota\n")
     assert_fails(run_bench("ac", environment(tmp_path, netlist=netlist)), "does not follow inp")
 
 

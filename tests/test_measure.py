@@ -87,16 +87,13 @@ def test_step_of_a_first_order_buffer_hand_calculation():
 
 
 def test_step_overshoot_hand_calculation():
-    # damping 0.5 at 10 krad/s: overshoot exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3%
-    time, vin, _ = first_order()
-    zeta, natural = 0.5, 1e4
-    damped = natural * math.sqrt(1 - zeta ** 2)
-    elapsed = np.maximum(time - 100e-6, 0)
-    response = 1 - np.exp(-zeta * natural * elapsed) * (np.cos(damped * elapsed) + zeta / math.sqrt(1 - zeta ** 2)
-                                                        * np.sin(damped * elapsed))
-    found = step_response(time, vin, 0.245 + 10e-3 * response, delay=100e-6, step=10e-3)
-    assert found["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)),
-                                                   rel=0.02)
+    # a first-order step with a 3% bump 10 tau after the edge: the output passes its final value by
+    # 3% - exp(-10) = 2.995% there
+    time, vin, vout = first_order()
+    bump = 0.03 * np.exp(-((time - 100e-6 - 250e-6) / 20e-6) ** 2)
+    found = step_response(time, vin, vout + 10e-3 * bump, delay=100e-6, step=10e-3)
+    assert found["overshoot_pct"] == pytest.approx(100 * (0.03 - math.exp(-10)), rel=0.01)
+    assert found["gbw_step_khz"] == pytest.approx(1 / (2 * math.pi * 25e-6) / 1e3, rel=0.01)
 
 
 def test_a_slower_buffer_gives_less_gbw_in_both_orders():
@@ -224,3 +221,113 @@ def test_a_break_that_cannot_be_made_fails(change, message):
 def test_garbled_loops_fail(loops, message):
     with pytest.raises(BenchError, match=message):
         bench.check_loops({"loops": loops} if loops is not None else {})
+
+
+# limits, a case on each side
+
+@pytest.mark.parametrize("offset, target", [(49.9, 0.2999), (-49.9, 0.2001), (50.1, 0.25), (-50.1, 0.25)])
+def test_start_target_is_the_buffer_state_within_50_mv(offset, target):
+    assert bench.start_target({"vout_mv": 250 + offset, "vos_mv": offset}, 0.5) == pytest.approx(target)
+
+
+@pytest.mark.parametrize("distance, settled", [(0.999e-3, True), (1.001e-3, False)])
+def test_start_band_is_1_mv(distance, settled):
+    time = np.linspace(0, 1, 11)
+    found = settling_time(time, np.full(11, 0.25 + distance), 0.25, bench.START_BAND)
+    assert (found is not None) == settled
+
+
+@pytest.mark.parametrize("short, fails", [(0.9e-4, False), (1.1e-4, True)])
+def test_vdd_within_0_1_mv_of_its_corner(short, fails):
+    time, supply = ramp()
+    if fails:
+        with pytest.raises(BenchError, match="ends before VDD reaches"):
+            bench.check_ramp(time, supply - short * (time > RAMP), 0.5, RAMP)
+    else:
+        bench.check_ramp(time, supply - short * (time > RAMP), 0.5, RAMP)
+
+
+@pytest.mark.parametrize("applied, fails", [(10.09e-3, False), (10.11e-3, True)])
+def test_input_step_within_1_percent(applied, fails):
+    time, vin, vout = first_order()
+    vin = 0.245 + applied * (time >= 100e-6)
+    if fails:
+        with pytest.raises(BenchError, match="input stepped by"):
+            step_response(time, vin, vout, delay=100e-6, step=10e-3)
+    else:
+        step_response(time, vin, vout, delay=100e-6, step=10e-3)
+
+
+@pytest.mark.parametrize("drift, fails", [(0.9e-5, False), (1.1e-5, True)])
+def test_output_still_within_a_thousandth_of_the_step(drift, fails):
+    time, vin, vout = first_order()
+    vout = vout + drift * (time > 3e-3)
+    if fails:
+        with pytest.raises(BenchError, match="still moves"):
+            step_response(time, vin, vout, delay=100e-6, step=10e-3)
+    else:
+        step_response(time, vin, vout, delay=100e-6, step=10e-3)
+
+
+@pytest.mark.parametrize("poles, margin", [(4, -139.0), (5, -197.0)])
+def test_a_loop_lagging_past_a_turn_keeps_its_negative_margin(poles, margin):
+    # 60 dB with n equal poles at 1 kHz: unity where (1 + f^2/1e6)^(n/2) = 1000, lag n atan(f/1 kHz)
+    loop = 1000 / (1 + 1j * FREQUENCY / 1e3) ** poles
+    unity = 1e3 * math.sqrt(1000 ** (2 / poles) - 1)
+    expected = 180 - poles * math.degrees(math.atan(unity / 1e3))
+    assert expected == pytest.approx(margin, abs=1)
+    assert loop_margin(FREQUENCY, loop)["pm_deg"] == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [("inp", "inn"), ("inn", "inp")])
+def test_the_worse_input_path_in_both_orders(order):
+    paths = {"inp": {"gain_db": 80.0, "gbw_khz": 9.0, "pm_deg": 75.0},
+             "inn": {"gain_db": 81.0, "gbw_khz": 8.0, "pm_deg": 91.0}}
+    found = bench.worse_path({path: paths[path] for path in order})
+    assert (found["gain_db"], found["gbw_khz"], found["pm_deg"]) == (80.0, 8.0, 75.0)
+    assert found["pm_inn_deg"] == 91.0 and found["gain_inp_db"] == 80.0
+
+
+def two_pole_step(margin, unity=5e3):
+    """A buffer whose loop is unity / s with a second pole placed for the margin."""
+    time = np.linspace(0, 3.1e-3, 31001)
+    vin = 0.245 + 10e-3 * (time >= 100e-6)
+    crossover = 2 * math.pi * unity
+    second = crossover * math.tan(math.radians(margin))
+    roots = np.roots([1, second, crossover * second])
+    elapsed = np.maximum(time - 100e-6, 0)
+    response = 1 + sum(crossover * second / (a * (a - b)) * np.exp(a * elapsed)
+                       for a, b in ((roots[0], roots[1]), (roots[1], roots[0]))).real
+    return time, vin, 0.245 + 10e-3 * response
+
+
+@pytest.mark.parametrize("margin", [60, 75])
+def test_a_step_that_is_not_first_order_is_refused(margin):
+    # at 60 deg the 50% to 5% time reads 11.3 kHz for a 5 kHz loop, and at 75 deg 7.8 kHz
+    with pytest.raises(BenchError, match="not first order"):
+        step_response(*two_pole_step(margin), delay=100e-6, step=10e-3)
+
+
+def test_a_step_with_a_far_second_pole_reads_its_gbw():
+    found = step_response(*two_pole_step(87), delay=100e-6, step=10e-3)
+    assert found["gbw_step_khz"] == pytest.approx(5.0, rel=0.1)
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.09, False), (1.11, True), (0.8, False)])
+def test_early_decay_at_most_10_percent_slower(ratio, fails):
+    # error exp(-t/a) down to 20%, exp(-t/b) after, with a / b = ratio
+    time = np.linspace(0, 3.1e-3, 31001)
+    vin = 0.245 + 10e-3 * (time >= 100e-6)
+    late = 25e-6
+    early = ratio * late
+    elapsed = np.maximum(time - 100e-6, 0)
+    knee = early * math.log(5)
+    error = np.where(elapsed < knee, np.exp(-elapsed / early), 0.2 * np.exp(-(elapsed - knee) / late))
+    vout = 0.245 + 10e-3 * (1 - error)
+    if fails:
+        with pytest.raises(BenchError, match="not first order"):
+            step_response(time, vin, vout, delay=100e-6, step=10e-3)
+    else:
+        found = step_response(time, vin, vout, delay=100e-6, step=10e-3)
+        expected = math.log(10) / (early * math.log(2.5) + late * math.log(4))
+        assert found["gbw_step_khz"] == pytest.approx(expected / (2 * math.pi) / 1e3, rel=1e-3)

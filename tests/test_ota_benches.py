@@ -229,3 +229,15 @@ def test_missing_loop_table_fails(tmp_path, monkeypatch):
     fake_simulation(monkeypatch, {})
     with pytest.raises(spice.SpiceError, match="ota_boost_n_voltage.txt is missing"):
         bench.run("boost", codes=CODES, sizing=SIZING, fits=FITS, environ=bench_environ(tmp_path), loop="n")
+
+
+# the ac bench's two input paths
+
+def test_a_pole_on_the_inverting_path_fails_the_margin(tmp_path, ac):
+    # 10 pF from y to vdd lies on the path from inn only, which a loop closed through inn sees
+    netlist = patched(tmp_path, lambda text: text.replace(".ends ota", "cplant y vdd 10p\n.ends ota"))
+    found = figures(run_bench(tmp_path, "ac", netlist=netlist))
+    assert found["pm_inp_deg"] > 60
+    assert found["pm_inn_deg"] < 45
+    assert found["pm_deg"] == found["pm_inn_deg"]
+    assert ac[0]["pm_inn_deg"] > 60

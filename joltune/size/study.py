@@ -241,7 +241,7 @@ def further_table(result, name, figure, worst, made, caption):
             rows.append((figures[figure], corner, figures))
     rows.sort(key=lambda row: worst(row[0]))
     columns = list(rows[0][2]) if rows else [figure]
-    body = [[corner, *(f"{figures[key]:.4g}" for key in columns)] for _, corner, figures in rows[:WORST]]
+    body = [[corner, *(f"{figures[key]:.5g}" for key in columns)] for _, corner, figures in rows[:WORST]]
     lines = table(f"{caption} {made}", ["corner", *columns], body)
     if failed:
         lines += paragraph(f"The {name} bench failed at {len(failed)} corners:")
@@ -269,7 +269,8 @@ def benches(result, made):
     rows.sort()
     lines += table(f"Booster loop phase margins (deg) at the {WORST} corners of least margin, - where the "
                    f"loop gain stays below 0 dB. {made}", ["corner", *loops],
-                   [[corner, *(number(value) for value in margins)] for _, corner, margins in rows[:WORST]])
+                   [[corner, *("-" if value is None else number(value) for value in margins)]
+                    for _, corner, margins in rows[:WORST]])
     if dead:
         by_loop = {}
         for name, corner, _ in dead:
@@ -393,6 +394,17 @@ def write(results, doc, commit, attempts=()):
         f"The least ratio of a booster's unity-gain frequency to GBW over the corners, as the sizer predicts "
         f"it, is {speeds}. A booster slower than the amplifier leaves a slow tail in the settling, so the "
         f"ranking takes it after the gain row and the failed runs, before the least gain.")
+    parts = []
+    for form in ranked:
+        margin, dead = least_loop_margin(results[form])
+        if margin:
+            parts.append(f"{form} {margin[0]:.0f} deg (loop {margin[1]} at {margin[2]}"
+                         + (f", and {len(dead)} runs where a loop gain stays below 0 dB" if dead else "") + ")")
+    if parts:
+        lines += paragraph(
+            "The least booster loop phase margin that the boost bench gives over the corners is "
+            + ", ".join(parts) + ". A margin below 0 deg marks an unstable loop, around which the op and ac "
+            "figures of that corner do not hold. The ranking does not weigh loop margins.")
     verdict = (f"The {best} form ranks first by corners at the gain row, failed runs, booster speed and "
                f"least gain"
                + (f", and it is the form chosen." if best == CHOSEN else
