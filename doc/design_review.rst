@@ -18,15 +18,17 @@ each end on the rail. The four isolated p-wells of ``ota_input_n`` measure
 
 The OTA itself is sized at schematic level by ``joltune size ota`` with the
 differential booster form that the booster study chose (doc/ota_sizing.rst).
-In ``signoff run signoff/ota.toml`` at commit 512ac50 the drc, lvs and pex
+In ``signoff run signoff/ota.toml`` at commit 127904f the drc, lvs and pex
 items of both input cells pass, every binding row holds on the OTA's schematic
 at all 45 corners and in all 40 mismatch samples (least gain 71.0 dB at ff,
 80 C, 0.475 V, least GBW 6.27 kHz, least phase margin 71.6 deg, at most
-39.4 nA), and the four planted faults of the structure check
-(``guard_ring_deleted``, ``dummy_deleted``, ``guard_ring_floating`` and
-``contact_shrunk``) and the bias mirror fault are caught. The run ends in
-SIGNOFF OPEN, because the OTA has no layout, and only SIGNOFF PASS is signed
-off. The structure check
+39.4 nA), the own rows on the booster loops' margin and both start runs hold
+except for the diode side's nmos loop, which rails at 11 corners, while the
+own rows on the loops' DC gain miss at up to 21 corners, and the four planted
+faults of the structure check (``guard_ring_deleted``, ``dummy_deleted``,
+``guard_ring_floating`` and ``contact_shrunk``) and the bias mirror fault are
+caught. The run ends in SIGNOFF OPEN, because the OTA has no layout, and only
+SIGNOFF PASS is signed off. The structure check
 of joltune reads the GDS and fails on an open or missing guard ring, a ring not
 tied to ``vss``, a missing dummy, a shared or open isolated well, a cut that is
 not its rule's square, or input centroids that differ. Each case below whose
@@ -93,8 +95,10 @@ simulated, and their figures are estimates.
        and of any compensation, and the same form puts a pmos gate on gn
        against a ringing nmos loop. The ac bench fails a gain that comes back
        above 0 dB (``test_a_gain_that_comes_back_above_0_db_fails``). The
-       boost and step benches are not built. Rows
-       ``joltune:review:r3_booster_damping`` and ``joltune:size:ota_booster_*``.
+       boost bench breaks each booster loop at its sense device, and own rows
+       hold its margin at 45 deg and its loop gain at 20 dB at every corner
+       (V1 to V3 below). Rows ``joltune:size:ota_booster_*`` and the
+       ``ota:spec:boost_*`` rows.
    * - R4
      - At L = 10 um a 0.15 um device carries 0.38 to 7.1 times the current per
        width of a 1 um one, so a 1 um fit sets gates up to 58 mV wrong.
@@ -185,7 +189,9 @@ simulated, and their figures are estimates.
      - major
      - An own check fails when a booster loop has less than 45 deg or the
        start bench does not settle, at all 45 corners after extraction.
-     - Not built yet. Row ``joltune:review:s2_booster_stability_limit``.
+     - Own rows of ``signoff/ota.toml`` on the boost and start benches,
+       judged on the schematic until the OTA layout is drawn. Row
+       ``joltune:review:s2_booster_stability_limit``.
    * - S3
      - The timer row trims each corner with its own code, which hides a drift
        of about 5% in period from a threshold proportional to VDD.
@@ -199,7 +205,9 @@ simulated, and their figures are estimates.
      - major
      - A 100 ms ramp runs beside it with an ``iref`` that rises only once VDD
        can carry it, and both must settle.
-     - Not built yet. Row ``joltune:review:s4_slow_ramp_start``.
+     - The start bench runs both ramps with an ``iref`` sink that carries
+       nothing below 0.25 V of VDD and all of it from 0.45 V, and never pulls
+       ``iref`` below ``vss``. Row ``joltune:review:s4_slow_ramp_start``.
 
 Review of the booster study
 ===========================
@@ -541,7 +549,10 @@ corners and booster loops under mismatch were not checked.
      - low
      - About 1.8 times the input devices' area, checked against the gain at
        ff, 80 C.
-     - Not mended. Row ``joltune:review:o5_offset_3sigma``.
+     - Not mended. The offset bench gives 14.3 mV above and 13.5 mV below
+       the mean over 40 samples at tt, 0 C, 0.475 V in ``signoff run signoff/ota.toml`` at commit 127904f. Rows
+       ``joltune:stretch:offset_3sigma`` and
+       ``joltune:stretch:offset_3sigma_low``.
    * - O6
      - The diode side's boosters rail at 13 of 45 corners, where A leaves Mn2
        about 1 mV, which gives the systematic offset of up to -10 mV at ff
@@ -600,8 +611,9 @@ the same form, which is not the form in use.
      - After a 10 us VDD ramp the amplifier has not settled at 5 ms at ss,
        0 C, 0.475 V: the divider's wells couple its taps to vdd.
      - major
-     - Not checked on the differential form beyond the review's start-up
-       runs at four corners; the start bench is not built.
+     - The start bench settles the differential form within 256 us of the
+       start of a 10 us ramp and by 99.65 ms on a 100 ms ramp at all 45
+       corners (``signoff run signoff/ota.toml`` at commit 127904f).
    * - Q5
      - Leakage into gp is 5.3% of its bias current at ss, 0 C, which the
        sizer does not flag.
@@ -615,3 +627,79 @@ the same form, which is not the form in use.
      - 3-sigma offset 15.9 mV against the 10 mV stretch row.
      - low
      - 13.2 mV in the differential form (O5).
+
+Review of the OTA benches
+=========================
+
+The cm, offset, step, boost and start benches and their own rows were given to
+one reviewer with the requirements and the change only. The reviewer ran all
+of them at every one of the 45 corners on the schematic, offset and cm over 40
+mismatch samples at three corners, a loop broken between ``out`` and ``inn``
+with the same double injection, and planted capacitors and a removed booster
+load in scratch copies. The figures are the reviewer's from those runs. The
+reviewer did not run signoff itself, the benches under mismatch for step, boost
+and start, or any layout. Removing ``ccn`` gives loop n 21 deg, which only the
+boost bench catches, and a netlist without ``mp5b`` fails the start, cm and
+offset benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A booster stuck at its rail passes its margin row: loop p at ss, 0 C,
+       0.475 V has 0.78 dB of loop gain and 161.5 deg, with gp at 55 mV and
+       its nmos load in triode, and loop nl gives 150.8 deg on 1.2 dB at fs,
+       27 C, 0.525 V.
+     - major
+     - Own rows on each loop's DC gain, at least 20 dB.
+     - Mended. Rows ``boost_*_gain`` of ``signoff/ota.toml``; the loops of
+       Mp4 and Mp2 miss at 17 and 16 corners and that of Mn2 at 21, each a
+       ``/schematic`` row of ``signoff/pending``.
+   * - V2
+     - The ac bench drives ``inp``, whose path reaches ``out`` through the
+       mirror gate a only, while a loop closed through ``inn`` sees ``y``:
+       10 pF from ``y`` to ``vdd`` leaves 67.9 deg from ``inp`` and 5.6 deg in
+       the buffer's own loop.
+     - major
+     - Judge the loop through ``inn`` as well.
+     - Mended. The ac bench runs both inputs and prints the least gain, GBW
+       and margin of the two paths with each path's own figures
+       (``test_a_pole_on_the_inverting_path_fails_the_margin``).
+   * - V3
+     - The phase margin folded the lag into one turn, so five equal poles at
+       1 kHz behind 60 dB, 377 deg of lag at unity, read +162.8 deg.
+     - major
+     - Take the margin from the phase unwrapped from the first point.
+     - Mended in the ac and boost benches
+       (``test_a_loop_lagging_past_a_turn_keeps_its_negative_margin``).
+   * - V4
+     - The step's 50% to 5% time reads 1.65 times the unity frequency of a
+       two-pole buffer at 75 deg and 2.69 times at 60 deg, without overshoot
+       at 75 deg.
+     - medium
+     - Refuse a step whose early and late decay differ.
+     - Mended for the direction that overstates GBW: a step whose decay from
+       50% to 20% is more than 10% slower than from 20% to 5% is refused
+       (``test_a_step_that_is_not_first_order_is_refused``). A doublet's
+       slow tail reads low and is kept.
+   * - V5
+     - The cm row is judged at nominal only: over 40 samples at tt, 27 C,
+       0.5 V the rejection has a mean of 50.9 dB and a least of 35.7 dB
+       against 64.9 dB at nominal.
+     - medium
+     - Run the cm bench over the mismatch samples.
+     - An own stretch row ``cmrr_mismatch`` over 40 samples, beside the
+       locked row. Row ``joltune:stretch:cmrr_mismatch``.
+   * - V6
+     - The offset row has a maximum only, so a negative mean passes on its
+       low side: at ff, 80 C, 0.525 V mean less three sigma is -21.2 mV.
+     - low
+     - A minimum of -10 mV as well.
+     - An own stretch row ``offset_3sigma_low``, beside the locked row. Row
+       ``joltune:stretch:offset_3sigma_low``.

@@ -144,6 +144,7 @@ def test_booster_loop_at_a_second_break(tmp_path):
     gate = figures(run_bench(tmp_path / "gate", "boost", "--loop", "g", sizing=path))
     assert gate["boost_g_pm_deg"] == pytest.approx(body["boost_n_pm_deg"], abs=3)
     assert gate["boost_g_ugf_khz"] == pytest.approx(body["boost_n_ugf_khz"], rel=0.1)
+    assert gate["boost_g_gain_db"] == pytest.approx(body["boost_n_gain_db"], abs=1)
 
 
 def test_booster_without_its_capacitor_loses_margin(tmp_path):
