@@ -369,9 +369,11 @@ def run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=None, ramp=None, lo
     if (kind == "boost") != (loop is not None):
         raise BenchError("the boost bench, and only it, takes a loop")
     if ramp is not None:
-        ramp = next((value for value in START_MAX if math.isclose(ramp, value, rel_tol=1e-6)), None) or \
-            fail(f"no start run with a ramp of {ramp:g} s; the ramps are "
-                 f"{', '.join(f'{value:g} s' for value in START_MAX)}")
+        known = [value for value in START_MAX if math.isclose(ramp, value, rel_tol=1e-6)]
+        if not known:
+            raise BenchError(f"no start run with a ramp of {ramp:g} s; the ramps are "
+                             f"{', '.join(f'{value:g} s' for value in START_MAX)}")
+        ramp = known[0]
     point = corner(os.environ if environ is None else environ)
     table = trim.read_codes(codes)
     code = trim.code_for(table, point["corner"], point["process"], point["temp"], point["vdd"])
@@ -405,10 +407,6 @@ def run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=None, ramp=None, lo
     if kind == "boost":
         return boost(values, point, broken_loops[0])
     return start(values, point, ramp)
-
-
-def fail(message):
-    raise BenchError(message)
 
 
 def operating_point(values, point, design, code, fitted):

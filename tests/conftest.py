@@ -36,3 +36,13 @@ def signoff_header(folder, process="tt", temp=27, vdd=0.5):
     path = Path(folder) / "header.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"not a figure: {line!r}"
+        found[name] = float(value)
+    return found

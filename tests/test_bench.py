@@ -12,7 +12,7 @@ import pytest
 from joltune import bench, trim
 from joltune.model.device import saturation_voltage, thermal_voltage
 
-from conftest import FITS, ROOT, signoff_header
+from conftest import FITS, ROOT, figures, signoff_header
 
 CASES = ROOT / "tests" / "cases"
 STUB = CASES / "ota_stub.spice"
@@ -213,16 +213,6 @@ def run_bench(kind, environ, codes=CODES, sizing=SIZING, fits=FITS):
     return subprocess.run([sys.executable, "-m", "joltune", "bench", kind, "--codes", str(codes),
                            "--sizing", str(sizing), "--fits", str(fits)],
                           cwd=ROOT, env=environ, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure: {line!r}"
-        found[name] = float(value)
-    return found
 
 
 @pytest.fixture(scope="module")

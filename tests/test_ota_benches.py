@@ -11,7 +11,7 @@ import pytest
 
 from joltune import bench, spice
 
-from conftest import FITS, ROOT, signoff_header
+from conftest import FITS, ROOT, figures, signoff_header
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "cells" / "ota.spice"
@@ -34,16 +34,6 @@ def run_bench(folder, kind, *arguments, netlist=NETLIST, sizing=SIZING):
     return subprocess.run([sys.executable, "-m", "joltune", "bench", kind, *arguments, "--codes", str(CODES),
                            "--sizing", str(sizing), "--fits", str(FITS)],
                           cwd=ROOT, env=environment(folder, netlist), capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure: {line!r}"
-        found[name] = float(value)
-    return found
 
 
 def patched(folder, change):
