@@ -22,7 +22,8 @@ $nodesets
 .control
 op
 ac dec 10 1m 10
-* out is vcm Acm / (1 + Ad) with the loop closed, so its inverse at 1 mHz is the rejection
+* with the loop closed out / vcm is the common-mode gain over 1 + the gain from inn, so its inverse at
+* 1 mHz is the rejection
 let common_db = vdb(out)
 let cmrr_db = -common_db[0]
 print cmrr_db

@@ -15,7 +15,8 @@ biref iref vss i = $iref * min(max((v(vdd) - $on) / ($full - $on), 0), 1) * (1 -
 xdut inp out out iref $trim vdd vss ota
 cload out 0 1p
 
-* every node starts at 0 V with the rail, so no starting points are given
+* every node starts at 0 V with the rail, so no starting points are given; trapezoidal integration stops
+* on timestep too small in an isolbox diode early in the 100 ms ramp
 .option gmin=1e-15 method=gear
 
 .control

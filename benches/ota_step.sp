@@ -12,7 +12,8 @@ iref iref vss $iref
 xdut inp out out iref $trim vdd vss ota
 cload out 0 1p
 
-* the kit's junction currents are fA; ngspice's default gmin of 1 pS across each well diode would outweigh them
+* the kit's junction currents are fA; ngspice's default gmin of 1 pS across each well diode would outweigh them;
+* gear integration as in the start bench
 .option gmin=1e-15 method=gear
 
 * starting points of the operating point

@@ -117,7 +117,7 @@ def step_response(time, vin, vout, delay, step):
     after = time >= delay
     elapsed, error = time[after] - delay, (final - vout[after]) / moved
     half, fifth, twentieth = (crossing(elapsed, error, level) for level in (0.5, 0.2, 0.05))
-    if half is None or twentieth is None or not half < fifth < twentieth:
+    if None in (half, fifth, twentieth) or not half < fifth < twentieth:
         raise BenchError("the output never comes within 5% of its final value")
     constant = (twentieth - half) / math.log(10)
     # a second pole near unity slows the early decay, and the 50% to 5% time then reads more than the GBW;

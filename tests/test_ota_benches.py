@@ -74,7 +74,7 @@ def test_step_gbw_against_the_ac_bench(tmp_path, ac):
     # CL / (CL + Cin), with Cin measured on its own; a swapped edge or a factor of 2 misses by far more
     open_loop, run_folder = ac
     capacitance = 1e-15 * simulate_case("ota_cin.sp", run_folder, "cin_ff")
-    assert 0 < capacitance < LOAD
+    assert capacitance == pytest.approx(0.26e-12, rel=0.1)
     step = figures(run_bench(tmp_path, "step"))
     expected = open_loop["gbw_khz"] * LOAD / (LOAD + capacitance)
     assert step["gbw_step_khz"] == pytest.approx(expected, rel=0.2)

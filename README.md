@@ -53,7 +53,7 @@ Every OTA bench is a deck in `benches/`, run by `.venv/bin/python -m joltune ben
 | `boost --loop n\|nl\|p\|pl` | `boost_LOOP_pm_deg`, `_ugf_khz`, `_gain_db` | one booster loop broken where the sensed node enters its sense device, loop gain from a voltage and a current injected there (Middlebrook's method), all other loops closed |
 | `start --ramp-us 10\|100000` | `start_us`, `start_settled` | VDD ramped from 0 with an `iref` sink that carries nothing below 0.25 V of VDD and all from 0.45 V; time from the start of the ramp at which out stays within 1 mV of its operating point |
 
-In the buffer out also drives the wells of inn (about 0.26 pF at tt, 27 C), so the step's GBW lies below the ac bench's. The loops n and p are the boosters of the output cascodes Mn4 and Mp4, nl and pl those of the diode side's Mn2 and Mp2, each a bench of its own so that a loop which cannot be judged leaves the others' figures. A loop whose gain stays below 0 dB has no phase margin and fails its bench. Every phase margin is 180 deg plus the phase at unity gain, unwrapped from the first point, so a lag past a whole turn stays negative. The start bench takes the operating point at full VDD as its target, or VDD/2 where that point puts out more than 50 mV from `inp`, and a run that never settles prints its whole length with `start_settled = 0`. Own rows in `signoff/ota.toml` hold each loop's margin at 45 deg and its DC loop gain at 20 dB, since a railed booster keeps a large margin on a loop of a few dB, and the two start runs within 1 ms of the end of their ramp, at every corner. Own stretch rows run the cm bench over the 40 mismatch samples and hold the offset's low side at -10 mV.
+In the buffer out also drives the wells of inn (0.26 pF at tt, 27 C, as `test_step_gbw_against_the_ac_bench` measures and holds within 10% with `tests/cases/ota_cin.sp`), so the step's GBW lies below the ac bench's. The loops n and p are the boosters of the output cascodes Mn4 and Mp4, nl and pl those of the diode side's Mn2 and Mp2, each a bench of its own so that a loop which cannot be judged leaves the others' figures. A loop whose gain stays below 0 dB has no phase margin and fails its bench. Every phase margin is 180 deg plus the phase at unity gain, unwrapped from the first point, so a lag past a whole turn stays negative. The start bench takes the operating point at full VDD as its target, or VDD/2 where that point puts out more than 50 mV from `inp`, and a run that never settles prints its whole length with `start_settled = 0`. Own rows in `signoff/ota.toml` hold each loop's margin at 45 deg and its DC loop gain at 20 dB, since a railed booster keeps a large margin on a loop of a few dB, and the two start runs within 1 ms of the end of their ramp, at every corner. Own stretch rows run the cm bench over the 40 mismatch samples and hold the offset's low side at -10 mV.
 
 `make booster-study` sizes the three booster forms, runs the op and ac benches and every booster loop on each at all 45 corners, runs the other benches on the chosen form and the offset bench in 40 mismatch samples at the typical corner, and writes `doc/ota_sizing.rst`.
 
