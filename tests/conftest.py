@@ -24,16 +24,12 @@ def sweeps(fits):
     return {name: sweep.load(FITS / "runs" / name) for name in fits}
 
 
-def signoff_header(folder, process="tt", temp=27, vdd=0.5):
-    """The header that signoff writes for a corner without mismatch."""
+def corner_header(folder, process="tt", temp=27, vdd=0.5):
+    """Models of one corner from the kit's own corner libraries, with the temperature and the supply."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    dio = process if process in ("ss", "ff") else "tt"
-    lines = [f"* {process}_{temp}c_{round(vdd * 1000)}mv"]
-    lines += [f".lib {models}/corner{name}.lib {section}" for name, section in (
-        ("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", "res_typ"), ("CAP", "cap_typ"),
-        ("HBT", "hbt_typ"), ("DIO", f"dio_{dio}"))]
-    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1 ", f".temp {temp}", f".param vdd={vdd}"]
-    path = Path(folder) / "header.spice"
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerDIO.lib dio_tt",
+             f".lib {models}/cornerCAP.lib cap_typ", f".temp {temp}", f".param vdd={vdd}"]
+    path = Path(folder) / "corner.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 

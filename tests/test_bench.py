@@ -12,7 +12,7 @@ import pytest
 from joltune import bench, trim
 from joltune.model.device import saturation_voltage, thermal_voltage
 
-from conftest import FITS, ROOT, figures, signoff_header
+from conftest import FITS, ROOT, figures, corner_header
 
 CASES = ROOT / "tests" / "cases"
 STUB = CASES / "ota_stub.spice"
@@ -203,7 +203,7 @@ def environment(folder, netlist=STUB, **changes):
     folder = Path(folder)
     values = {"SIGNOFF_CORNER": "tt_27c_500mv", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "0.5",
               "SIGNOFF_SEED": "", "SIGNOFF_DIR": str(folder / "run"),
-              "SIGNOFF_HEADER": str(signoff_header(folder)), "SIGNOFF_NETLIST": str(netlist)}
+              "SIGNOFF_HEADER": str(corner_header(folder)), "SIGNOFF_NETLIST": str(netlist)}
     values.update(changes)
     environ = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
     return environ | values

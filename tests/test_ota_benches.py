@@ -11,7 +11,7 @@ import pytest
 
 from joltune import bench, spice
 
-from conftest import FITS, ROOT, figures, signoff_header
+from conftest import FITS, ROOT, figures, corner_header
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "cells" / "ota.spice"
@@ -25,7 +25,7 @@ def environment(folder, netlist=NETLIST):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     values = {"SIGNOFF_CORNER": "tt_27c_500mv", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "0.5",
-              "SIGNOFF_SEED": "", "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(signoff_header(folder)),
+              "SIGNOFF_SEED": "", "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(corner_header(folder)),
               "SIGNOFF_NETLIST": str(netlist)}
     return {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"} | values
 
@@ -52,7 +52,7 @@ def case_deck(name, run_folder):
     nodesets = "\n".join(line for line in deck.splitlines() if line.startswith(".nodeset"))
     iref = re.search(r"^iref iref vss (\S+)$", deck, re.MULTILINE)[1]
     return Template((CASES / name).read_text()).substitute(
-        header=run_folder.parent / "header.spice", netlist=run_folder / "ota_with_junctions.spice", iref=iref,
+        header=run_folder.parent / "corner.spice", netlist=run_folder / "ota_with_junctions.spice", iref=iref,
         trim=trim, nodesets=nodesets)
 
 
