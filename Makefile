@@ -9,7 +9,7 @@ SETUP := $(VENV)/.installed
 CELLS := ota_input_n ota_input_p
 GDS := $(CELLS:%=build/gds/%.gds)
 FIT := build/fit/.fitted-$(PDK)
-SIZE := build/size/ota.json
+SIZE := build/size/.sized
 KIT_MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/*.lib)
 
 .PHONY: all setup gds cells structure fit study size booster-study test signoff clean
@@ -28,11 +28,9 @@ gds: $(GDS)
 build/gds/%.gds: joltune/layout/*.py | $(SETUP)
 	$(PYTHON) -m joltune draw $* --gds-dir build/gds --schematic-dir build/cells
 
-cells: gds size
+cells: gds $(FIT) | $(SETUP)
 	cp $(CELLS:%=build/cells/%.spice) cells/
-	cp build/size/ota.spice cells/ota.spice
-	mkdir -p trim
-	cp build/trim/ota_codes.csv trim/ota_codes.csv
+	$(PYTHON) -m joltune size ota --fits build/fit --out build/size --cells cells --trim trim
 
 structure: gds | $(SETUP)
 	$(PYTHON) -m joltune structure $(GDS)
@@ -47,10 +45,11 @@ $(FIT): $(filter-out joltune/model/study.py,$(wildcard joltune/model/*.py)) jolt
 size: $(SIZE)
 
 $(SIZE): $(FIT) $(wildcard joltune/size/*.py) signoff/ota.limits.toml | $(SETUP)
-	$(PYTHON) -m joltune size ota --fits build/fit --out build/size --trim build/trim
+	$(PYTHON) -m joltune size ota --fits build/fit --out build/size
+	touch $@
 
 booster-study: $(FIT) | $(SETUP)
-	$(PYTHON) -m joltune booster-study --fits build/fit --out build/study --doc doc
+	$(PYTHON) -m joltune booster-study --fits build/fit --doc doc
 
 study: $(FIT)
 	$(PYTHON) -m joltune study --fits build/fit --doc doc

@@ -15,6 +15,7 @@ from .kit import KIT, KitError
 from .measure import BenchError, loop_margin, open_loop, return_ratio, settling_time, step_response
 from .model import fit, sweep
 from .model.device import saturation_voltage, thermal_voltage
+from .size.forms import CHOSEN
 
 ROOT = Path(__file__).resolve().parents[1]
 KINDS = ("op", "ac", "cm", "offset", "step", "boost", "start")
@@ -22,7 +23,7 @@ DECKS = {kind: ROOT / "benches" / f"ota_{kind}.sp" for kind in KINDS}
 # inn on out: the unity-gain buffer
 BUFFERS = ("op", "offset", "step", "boost", "start")
 CODES = Path("trim/ota_codes.csv")
-SIZING = Path("build/size/ota.json")
+SIZING = Path("build/size") / CHOSEN / "ota.json"
 FITS = Path("build/fit")
 
 PORTS = ("inp", "inn", "out", "iref", "trim0", "trim1", "trim2", "vdd", "vss")

@@ -1,6 +1,7 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from .kit import KIT, KitError
 from .layout import cells
@@ -32,23 +33,23 @@ def main(argv=None):
     bench.add_argument("--ramp-us", type=float, help="the start bench's VDD ramp, 10 or 100000 us")
     bench.add_argument("--loop", help="the boost bench's booster loop, as the sizing names it (n, nl, p, pl)")
     bench.add_argument("--codes", default="trim/ota_codes.csv")
-    bench.add_argument("--sizing", default="build/size/ota.json")
+    bench.add_argument("--sizing", default=str(bench_sizing()))
     bench.add_argument("--fits", default="build/fit")
     size = commands.add_parser("size", help="size a block from the fits and its limits")
     size.add_argument("block", choices=["ota"])
     size.add_argument("--form", help="booster form (default: the one the booster study chose)")
     size.add_argument("--fits", default="build/fit")
     size.add_argument("--limits", default="signoff/ota.limits.toml")
-    size.add_argument("--out", default="build/size")
-    size.add_argument("--cells", help="also write the netlist into this folder")
-    size.add_argument("--trim", help="also write the code table into this folder")
+    size.add_argument("--out", default="build/size", help="the sizing goes into OUT/FORM (default: build/size)")
+    size.add_argument("--cells", help="also write the chosen form's netlist into this folder")
+    size.add_argument("--trim", help="also write the chosen form's code table into this folder")
+    size.add_argument("--codes", help="take the codes from this table instead of choosing them")
     size.add_argument("--kit", default=KIT)
-    booster = commands.add_parser("booster-study", help="size and simulate each booster form, write doc/ota_sizing.rst")
+    booster = commands.add_parser("booster-study", help="size each booster form, run it as a variant of the "
+                                  "sign-off, and write doc/ota_sizing.rst from the runs")
     booster.add_argument("--fits", default="build/fit")
     booster.add_argument("--limits", default="signoff/ota.limits.toml")
-    booster.add_argument("--out", default="build/study")
     booster.add_argument("--doc", default="doc")
-    booster.add_argument("--workers", type=int, help="ngspice runs at once (default: nproc)")
     args = parser.parse_args(argv)
 
     if args.command == "draw":
@@ -83,25 +84,29 @@ def main(argv=None):
     return 2
 
 
+def bench_sizing():
+    from .size.forms import CHOSEN
+    return Path("build/size") / CHOSEN / "ota.json"
+
+
 def booster_command(args):
-    from .model.study import revision
     from .size import study
-    from .size.attempts import ATTEMPTS
     from .size.devices import SizeError
     from .size.limits import LimitsError
     started = time.monotonic()
     try:
-        results = study.run(args.fits, args.limits, args.out, args.workers)
-        study.write(results, args.doc, revision(), ATTEMPTS)
-    except (KitError, SpiceError, FitError, SizeError, LimitsError, ValueError, OSError) as error:
+        results = study.run(args.fits, args.limits)
+        path = study.write(results, args.doc, study.revision())
+    except (KitError, SpiceError, FitError, SizeError, LimitsError, study.StudyError, ValueError, OSError) as error:
         print(f"joltune booster-study: {error}", file=sys.stderr)
         return 1
     for form in study.rank(results):
-        simulated = results[form]["simulated"].values()
-        gains = [entry.get("gain_db", float("-inf")) for entry in simulated]
-        print(f"{form:12} least gain {min(gains):6.1f} dB, {sum(g >= 70 for g in gains)} of {len(gains)} corners "
-              f"at 70 dB, {sum(any(k.endswith('_failed') for k in e) for e in simulated)} failed runs")
-    print(f"joltune booster-study: {time.monotonic() - started:.1f} s, written to {args.doc}/ota_sizing.rst")
+        result = results[form]
+        gain = study.least(study.corners(result["run"], "dc_gain"))
+        print(f"{form:12} {study.at_gain_row(result)} of {len(result['sizing']['corners'])} corners at the gain "
+              f"row, least gain {'no value' if gain is None else f'{gain[1]:.1f} dB at {gain[0]}'}, "
+              f"{study.failed_runs(result['run'])} failed ac and op runs")
+    print(f"joltune booster-study: {time.monotonic() - started:.0f} s, wrote {path}")
     return 0
 
 
@@ -110,8 +115,13 @@ def size_command(args):
     from .size.devices import SizeError
     from .size.limits import LimitsError
     form = args.form or forms.CHOSEN
+    if form != forms.CHOSEN and (args.cells or args.trim):
+        print(f"joltune size: the committed netlist and codes are the {forms.CHOSEN} form's, so --cells and --trim "
+              f"do not take the {form} form", file=sys.stderr)
+        return 1
+    out = Path(args.out) / form
     try:
-        result, points = ota.run(form, args.fits, args.limits, args.out, args.cells, args.trim, args.kit)
+        result, points = ota.run(form, args.fits, args.limits, out, args.cells, args.trim, args.kit, args.codes)
         misses = ota.summary(points)
     except (KitError, SpiceError, FitError, SizeError, LimitsError, ValueError) as error:
         print(f"joltune size: {error}", file=sys.stderr)
@@ -130,7 +140,7 @@ def size_command(args):
               f"{figures['offset_mv']:+9.2f} {figures['vds_margin_mv']:+7.0f}")
     for key, text in ota.pending(misses, len(points)).items():
         print(f"miss {key}: {text}")
-    print(f"joltune size: {len(misses)} kinds of miss, written to {args.out}")
+    print(f"joltune size: {len(misses)} kinds of miss, written to {out}")
     return 0
 
 

@@ -27,7 +27,8 @@ def sweeps(fits):
 def corner_header(folder, process="tt", temp=27, vdd=0.5):
     """Models of one corner from the kit's own corner libraries, with the temperature and the supply."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerDIO.lib dio_tt",
+    diode = process if process in ("ss", "ff") else "tt"
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}", f".lib {models}/cornerDIO.lib dio_{diode}",
              f".lib {models}/cornerCAP.lib cap_typ", f".temp {temp}", f".param vdd={vdd}"]
     path = Path(folder) / "corner.spice"
     path.write_text("\n".join(lines) + "\n")

@@ -10,12 +10,13 @@ from string import Template
 import pytest
 
 from joltune import bench, spice
+from joltune.size.forms import CHOSEN
 
 from conftest import FITS, ROOT, figures, corner_header
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "cells" / "ota.spice"
-SIZING = ROOT / "build" / "size" / "ota.json"
+SIZING = ROOT / "build" / "size" / CHOSEN / "ota.json"
 CODES = ROOT / "trim" / "ota_codes.csv"
 LOAD = 1e-12
 VDD = 0.5

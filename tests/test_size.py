@@ -226,16 +226,27 @@ def test_mim_capacitance_of_the_kit_is_the_one_the_sizer_uses():
 
 @pytest.fixture(scope="module")
 def simulated(fits, tmp_path_factory):
-    from pathlib import Path
-    from joltune.size import study
-    from conftest import FITS
+    import json
+    import os
+    from joltune import bench
+    from conftest import FITS, corner_header
     folder = tmp_path_factory.mktemp("size")
     ota.run(forms.CHOSEN, FITS, LIMITS, folder)
     corners, _ = limits.read(LIMITS)
-    sizing = __import__("json").loads((folder / "ota.json").read_text())
+    sizing = json.loads((folder / "ota.json").read_text())
     found = {}
     for name in ("tt_27c_500mv", "ff_80c_525mv"):
-        found[name] = (sizing["corners"][name]["figures"], study.simulate((folder, corner(corners, name), Path(FITS), False)))
+        point = corner(corners, name)
+        (folder / name).mkdir()
+        environ = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+        environ.update(SIGNOFF_CORNER=name, SIGNOFF_PROCESS=point.process, SIGNOFF_TEMP=str(point.temp),
+                       SIGNOFF_VDD=f"{point.vdd:g}", SIGNOFF_SEED="", SIGNOFF_NETLIST=str(folder / "ota.spice"),
+                       SIGNOFF_HEADER=str(corner_header(folder / name, point.process, point.temp, point.vdd)))
+        figures = {}
+        for kind in ("op", "ac"):
+            environ["SIGNOFF_DIR"] = str(folder / name / kind)
+            figures.update(bench.run(kind, folder / "ota_codes.csv", folder / "ota.json", FITS, environ))
+        found[name] = (sizing["corners"][name]["figures"], figures)
     return found
 
 
@@ -265,32 +276,3 @@ def test_an_offset_that_cannot_be_found_is_refused():
     points = {"mn2": {"vdsat": 0.08}, "mp2": {"vdsat": 0.08}}
     with pytest.raises(SizeError, match="mn2"):
         ota.offset(Dead(), {"cascode_n": None}, nodes, points, 5e-9, 50e-9, 0.4, 0.0)
-
-
-def study_result(values, loops):
-    """A study result of the chosen form at corners a and b, with further and loop figures."""
-    simulated = {}
-    for corner, (cmrr, vos, margins) in zip("ab", values):
-        simulated[corner] = {
-            "further": {"cm": {"cmrr_db": cmrr}, "offset": {"vos_mv": vos}},
-            "loops": {name: ({"failed": "the loop gain at 1 Hz is -40 dB"} if margin is None
-                             else {f"boost_{name}_pm_deg": margin}) for name, margin in zip(loops, margins)}}
-    return {"simulated": simulated}
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_study_tables_take_the_worst_corner_first_in_both_orders(order):
-    from joltune.size import study
-    values = [(60.0, -9.0, (80.0, 50.0)), (20.0, 3.0, (70.0, None))]
-    result = study_result([values[i] for i in order], ("n", "nl"))
-    corners = "ab"
-    worst_cm = corners[order.index(1)]
-    worst_offset = corners[order.index(0)]
-    cm = study.further_table(result, "cm", "cmrr_db", study.least, "", "c")
-    offset = study.further_table(result, "offset", "vos_mv", study.largest_magnitude, "", "c")
-    rows = lambda lines: [line.split()[0] for line in lines if line.startswith("   ") and line.split()[0] in "ab"]
-    assert rows(cm)[0] == worst_cm
-    assert rows(offset)[0] == worst_offset
-    margin, dead = study.least_loop_margin(result)
-    assert margin == (50.0, "nl", corners[order.index(0)])
-    assert [(name, corner) for name, corner, _ in dead] == [("nl", corners[order.index(1)])]

@@ -570,8 +570,9 @@ def mirror_units(sizes):
                             f"copies of the unit ({unit.type} {unit.w:g}/{unit.l:g} x{unit.series})")
 
 
-def run(form, fits_dir, limits_path, out, cells_dir=None, trim_dir=None, kit=None):
-    """Size one form: codes per process, predictions at every corner, build/size JSON, netlist, codes."""
+def run(form, fits_dir, limits_path, out, cells_dir=None, trim_dir=None, kit=None, codes_path=None):
+    """Size one form: codes per process, predictions at every corner, build/size JSON, netlist, codes.
+    With codes_path the codes are read from that table instead of chosen, and the table is written as read."""
     import json
     from pathlib import Path
 
@@ -590,7 +591,11 @@ def run(form, fits_dir, limits_path, out, cells_dir=None, trim_dir=None, kit=Non
     cox = oxide_capacitance(kit), overlap_length(kit)
     sizes, iref = forms.start(form)
     mirror_units(sizes)
-    codes = choose_codes(fits, sizes, form, corners, iref, cox, rows)
+    if codes_path:
+        codes, table = given_codes(codes_path, corners)
+    else:
+        codes = choose_codes(fits, sizes, form, corners, iref, cox, rows)
+        table = code_table(codes, corners)
     points = sweep(fits, sizes, form, corners, codes, iref, cox, rows)
     result = report(form, sizes, codes, iref, points, rows, kit, fit.fingerprint())
     out = Path(out)
@@ -600,12 +605,32 @@ def run(form, fits_dir, limits_path, out, cells_dir=None, trim_dir=None, kit=Non
               f"joltune/size/forms.py); edit those instead")
     text = netlist(form, sizes, header)
     (out / "ota.spice").write_text(text)
-    (out / "ota_codes.csv").write_text(code_table(codes, corners))
-    for folder, name, body in ((cells_dir, "ota.spice", text), (trim_dir, "ota_codes.csv", code_table(codes, corners))):
+    (out / "ota_codes.csv").write_text(table)
+    for folder, name, body in ((cells_dir, "ota.spice", text), (trim_dir, "ota_codes.csv", table)):
         if folder:
             Path(folder).mkdir(parents=True, exist_ok=True)
             (Path(folder) / name).write_text(body)
     return result, points
+
+
+def given_codes(path, corners):
+    """{process: code} from a code table, which must give every corner of the limits and one code per process,
+    and the table's text."""
+    from pathlib import Path
+
+    from .. import trim
+    try:
+        table = trim.read_codes(path)
+        found = {c.name: trim.code_for(table, None, c.process, c.temp, c.vdd) for c in corners}
+    except trim.TrimError as error:
+        raise SizeError(str(error)) from None
+    codes = {}
+    for corner in corners:
+        code = codes.setdefault(corner.process, found[corner.name])
+        if code != found[corner.name]:
+            raise SizeError(f"{path} gives process {corner.process} code {code} and code {found[corner.name]} "
+                            f"at {corner.name}, where one static code per process is asked")
+    return codes, Path(path).read_text()
 
 
 def sweep_corner(corner):
