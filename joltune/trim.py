@@ -83,17 +83,20 @@ def code_for(table, corner=None, process=None, temp=None, vdd=None):
         except ValueError:
             raise TrimError(f"temperature {temp!r} or VDD {vdd!r} is not a number") from None
 
+    # a corner written with at keeps one name over all of its points, so a name that the table does not
+    # hold is looked up by its point alone
     found = None
     if corner is not None:
         found = table.get(corner)
-        if found is None:
+        if found is None and process is None:
             raise TrimError(f"the code table has no corner {corner}")
     if process is not None:
         matches = [row for row in table.values() if row.process == process
                    and abs(row.temp - temp) <= TOLERANCE and abs(row.vdd - vdd) <= TOLERANCE]
         point = f"{process}, {temp:g} C, {vdd:g} V"
         if not matches:
-            raise TrimError(f"the code table has no corner at {point}")
+            named = f"no corner {corner} and " if corner is not None and found is None else ""
+            raise TrimError(f"the code table has {named}no corner at {point}")
         if found is not None and matches[0] is not found:
             raise TrimError(f"corner {corner} is {found.process}, {found.temp:g} C, {found.vdd:g} V in the code table, "
                             f"not {point}")
