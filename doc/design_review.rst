@@ -110,9 +110,11 @@ simulated, and their figures are estimates.
        fits set the gate voltage within 4.3 mV of ngspice for the nmos and
        7.4 to 8.4 mV off for the pmos, past the 5 mV limit at every corner
        (rows ``joltune:model:narrow_fit_*``), and within 5 mV below IC 6.4.
-       The W = 1 um fit scaled by width would set it 9.7 to 84 mV wrong. The
-       unit width per mirror waits for the sizer. Row
-       ``joltune:review:r4_unit_width_mirror``.
+       The W = 1 um fit scaled by width would set it 9.7 to 84 mV wrong.
+       ``joltune size ota`` refuses a leg of the reference mirror that is not
+       copies of its unit (``test_a_mirror_leg_of_another_width_is_refused``
+       in ``tests/test_size.py``), and every other mirror of each form draws
+       all its devices from one size entry of ``joltune/size/forms.py``.
    * - R5
      - At 11 to 15 nA, mirrored legs multiplied by 4 draw only 35 to 51 nA,
        inside the 60 nA row, and a layout patch with no build step is judged
@@ -145,7 +147,14 @@ simulated, and their figures are estimates.
      - major
      - Codes are keyed by SIGNOFF_PROCESS, SIGNOFF_TEMP and SIGNOFF_VDD, and a
        ``[[rebuilt]]`` entry checks the table.
-     - Not built yet. Row ``joltune:review:r8_trim_key_rebuild``.
+     - A bench looks its code up by SIGNOFF_PROCESS, SIGNOFF_TEMP and
+       SIGNOFF_VDD, and by point alone where the table does not hold the
+       corner's name, as for a corner written with ``at``
+       (``test_a_corner_written_with_at_is_found_by_its_point`` in
+       ``tests/test_trim.py``). The ``[[rebuilt]]`` entry of
+       ``signoff/ota.toml`` compares ``trim/ota_codes.csv`` with the table
+       that the build writes. The codes are the sizer's, and ``joltune trim``
+       is not built (row ``joltune:trim:ota``).
    * - R9
      - The feedback inductor shorts the open-loop bench at DC, so the DC slope
        reads A/(1 + A), near 0 dB.
