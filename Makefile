@@ -12,9 +12,9 @@ FIT := build/fit/.fitted-$(PDK)
 SIZE := build/size/ota.json
 KIT_MODELS := $(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/*.lib)
 
-.PHONY: all setup gds cells structure fit study size booster-study test signoff clean
+.PHONY: all setup gds cells structure junctions fit study size booster-study test signoff clean
 
-all: gds structure fit size
+all: gds structure junctions fit size
 
 setup: $(SETUP)
 
@@ -36,6 +36,11 @@ cells: gds size
 
 structure: gds | $(SETUP)
 	$(PYTHON) -m joltune structure $(GDS)
+
+# magic's extraction as the sign-off runs it, then its junctions against the drawn diffusion
+junctions: gds | $(SETUP)
+	signoff extract signoff/ota.toml $(CELLS)
+	$(PYTHON) -m joltune junctions $(GDS) --extracted build/extracted
 
 fit: $(FIT)
 

@@ -19,6 +19,9 @@ def main(argv=None):
     draw.add_argument("--schematic-dir", default="cells")
     check = commands.add_parser("structure", help="check a GDS for rings and their ties, dummies, wells, cut sizes and centroids")
     check.add_argument("gds", nargs="+")
+    junction = commands.add_parser("junctions", help="compare each extracted device's junction areas and perimeters with the GDS")
+    junction.add_argument("gds", nargs="+")
+    junction.add_argument("--extracted", default="build/extracted", help="folder of Magic's CELL.spice")
     fit = commands.add_parser("fit", help="sweep and fit the kit's lv devices at every corner")
     fit.add_argument("--corner", action="append", help="PROCESS_TEMPc, e.g. ss_80c (default: all 15)")
     fit.add_argument("--out", default="build/fit")
@@ -62,6 +65,9 @@ def main(argv=None):
     if args.command == "structure":
         from .layout import structure
         return structure.main(args.gds)
+    if args.command == "junctions":
+        from .layout import junctions
+        return junctions.main(args.gds, args.extracted)
     if args.command == "fit":
         return fit_command(args)
     if args.command == "size":
