@@ -87,3 +87,13 @@ Four faults are planted in it by `signoff run signoff/ota.toml`. Each patch is a
 | `tests/faults/dummy_deleted.patch` | leaves out the gate of the left dummy of every row | dummy missing |
 | `tests/faults/guard_ring_floating.patch` | leaves out the Metal2 strap and the two Via1 cuts that tie the ring of `ota_input_n` to `vss` | guard ring not tied to vss |
 | `tests/faults/contact_shrunk.patch` | draws every Cont 0.16 um wide and 0.04 um tall | Cont 0.160 x 0.040 um |
+
+## Junction check
+
+`.venv/bin/python -m joltune junctions FILE.gds ... --extracted build/extracted` compares the source and drain junctions of every device in Magic's netlist of each cell (`build/extracted/CELL.spice`, as `signoff extract signoff/ota.toml CELL` writes it) with the diffusion drawn beside its gate. `make junctions` extracts every cell first and runs it, and `make` runs it after drawing the cells. It stands in for the extraction on row `joltune:tool:ring_area_on_dummy`.
+
+Magic gives each gate the diffusion on both sides of it, with the edge along the gate in the perimeter, and splits a region between two gates equally between them. The check measures the GDS in the same way, pairs each extracted device with a drawn gate of the same model, nets, W and L by the least difference, and compares the area and perimeter on each of its nets. Where source and drain are one net only their sum is defined, so that is compared. A cell fails when a figure differs from the drawn one by more than 1%, when a device of the netlist has no drawn gate or a gate no device, or when either file is missing or cannot be read.
+
+Magic merges the source and drain of a device that has both on one net into one terminal that keeps one side's diffusion, and ext2spice fills the other terminal of one such device with the area and perimeter of the net's Metal1. The check expects both on the dummies of the source rail (`vss` in `ota_input_n`, `vdd` in `ota_input_p`) and prints each with its extracted and drawn figures. A cell fails when the artefact shows on any other device or net, when a dummy of the rail carries both sides, or when the rail's Metal1 lies on no dummy or on more than one.
+
+`tests/cases/dummy_junction.sp` holds the dummy that carries the rail's Metal1, with its junctions as extracted and as drawn, and its body at VDD/2. `test_forward_current_against_unit_junctions` runs it at ff, 80 C and tt, 27 C.
