@@ -14,7 +14,7 @@ from .tech import KitError, read_layer_map
 TOLERANCE = 0.01
 
 # Magic 8.3 merges the source and drain of a device whose two sides lie on one net into one terminal
-# that keeps one side's diffusion, and ext2spice fills the other terminal of the first such device
+# that keeps one side's diffusion, and ext2spice fills the other terminal of one such device
 # with its net's Metal1 area and perimeter; the rail of each cell where the dummies show it
 ARTEFACT_NETS = {"ota_input_n": "vss", "ota_input_p": "vdd"}
 
