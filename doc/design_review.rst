@@ -445,10 +445,14 @@ Every finger at W = 0.3 um hangs on one 0.16 um cut, so a lost cut (L2) costs
 a 25 to 50% current error in one half. Two cuts need W of at least 0.64 um. In
 the extracted cells ``inn`` couples 2.43 fF to ``g`` against 1.76 fF for
 ``inp`` (2.39 and 1.67 fF in ``ota_input_p``), and the two drain buses couple
-to each other by 6.7 fF (7.1 fF in ``ota_input_p``). Magic also gives one dummy
-per cell the diffusion of its whole rail node as source junction (41.08 um2 and
-288 um in ``ota_input_n``, 8.54 um2 and 71.04 um in ``ota_input_p``), which is
-not on silicon. It stays on row ``joltune:tool:ring_area_on_dummy``.
+to each other by 6.7 fF (7.1 fF in ``ota_input_p``). Magic also gives one
+rail dummy per cell a junction that is not on silicon. It keeps one side of the
+dummy's diffusion, and ext2spice fills the other terminal with the area and
+perimeter of the rail's Metal1 (41.08 um2 and 288 um of ``vss`` in
+``ota_input_n``, 8.54 um2 and 71.04 um of ``vdd`` in ``ota_input_p``), as
+``make junctions`` found at commit bf9fb44. ``joltune junctions`` names the
+artefact where it is expected and fails where it shows on any other device,
+under row ``joltune:tool:ring_area_on_dummy``.
 
 .. list-table::
    :header-rows: 1
