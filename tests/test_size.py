@@ -1,8 +1,11 @@
+import json
 import math
+import os
 
 import pytest
 
-from joltune import cli
+from conftest import FITS, corner_header
+from joltune import bench, cli
 from joltune.size import forms, limits, ota
 from joltune.size.devices import Devices, SizeError, overlap_length, oxide_capacitance
 from joltune.size.netlist import Size
@@ -12,9 +15,7 @@ LIMITS = "signoff/ota.limits.toml"
 
 @pytest.fixture(scope="module")
 def setting(fits):
-    corners, specification = limits.read(LIMITS)
-    rows = {name: limits.bound(specification, name) for name in ("dc_gain", "gbw", "phase_margin", "supply_current")}
-    rows["current_aim"] = forms.CURRENT_AIM
+    corners, rows = ota.targets(LIMITS)
     return corners, rows, (oxide_capacitance(), overlap_length())
 
 
@@ -224,23 +225,38 @@ def test_mim_capacitance_of_the_kit_is_the_one_the_sizer_uses():
 
 # the sizer's predictions against the sign-off benches, a second method for each kind of figure
 
+# each corner's benches, as (kind, loop)
+BENCHES = {"tt_27c_500mv": (("op", None), ("ac", None), ("boost", "n"), ("boost", "p")),
+           "ff_80c_525mv": (("op", None),)}
+
+
 @pytest.fixture(scope="module")
 def simulated(fits, tmp_path_factory):
-    from pathlib import Path
-    from joltune.size import study
-    from conftest import FITS
+    """{corner: (the sizer's entry of that corner, the benches' figures)} of a sizing made afresh."""
     folder = tmp_path_factory.mktemp("size")
     ota.run(forms.CHOSEN, FITS, LIMITS, folder)
     corners, _ = limits.read(LIMITS)
-    sizing = __import__("json").loads((folder / "ota.json").read_text())
+    sizing = json.loads((folder / "ota.json").read_text())
     found = {}
-    for name in ("tt_27c_500mv", "ff_80c_525mv"):
-        found[name] = (sizing["corners"][name]["figures"], study.simulate((folder, corner(corners, name), Path(FITS), False)))
+    for name, benches in BENCHES.items():
+        place = corner(corners, name)
+        runs = folder / "runs" / name
+        runs.mkdir(parents=True)
+        environ = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+        environ.update(SIGNOFF_CORNER=name, SIGNOFF_PROCESS=place.process, SIGNOFF_TEMP=str(place.temp),
+                       SIGNOFF_VDD=f"{place.vdd:g}", SIGNOFF_SEED="", SIGNOFF_NETLIST=str(folder / "ota.spice"),
+                       SIGNOFF_HEADER=str(corner_header(runs, place.process, place.temp, place.vdd)))
+        figures = {}
+        for kind, loop in benches:
+            environ["SIGNOFF_DIR"] = str(runs / (kind if loop is None else f"{kind}_{loop}"))
+            figures.update(bench.run(kind, folder / "ota_codes.csv", folder / "ota.json", FITS, environ, loop=loop))
+        found[name] = (sizing["corners"][name], figures)
     return found
 
 
 def test_gbw_gain_and_current_predicted_at_the_typical_corner(simulated):
     predicted, bench = simulated["tt_27c_500mv"]
+    predicted = predicted["figures"]
     assert predicted["gbw_hz"] / 1e3 == pytest.approx(bench["gbw_khz"], rel=0.2)
     assert predicted["gain_db"] == pytest.approx(bench["gain_db"], abs=3.0)
     assert predicted["idd_na"] == pytest.approx(bench["idd_na"], rel=0.15)
@@ -249,6 +265,7 @@ def test_gbw_gain_and_current_predicted_at_the_typical_corner(simulated):
 def test_offset_predicted_where_the_mirror_gate_leaves_its_window(simulated):
     # ff, 80 C, 0.525 V: A lies far below its window, so out sits below the input
     predicted, bench = simulated["ff_80c_525mv"]
+    predicted = predicted["figures"]
     assert predicted["offset_mv"] < 0 and bench["vos_mv"] < 0
     assert 0.5 < predicted["offset_mv"] / bench["vos_mv"] < 2.0
 

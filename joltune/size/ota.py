@@ -577,15 +577,13 @@ def run(form, fits_dir, limits_path, out, cells_dir=None, trim_dir=None, kit=Non
 
     from ..kit import KIT, kit_root
     from ..model import fit
-    from . import forms, limits
+    from . import forms
     from .circuit import netlist
     from .devices import oxide_capacitance, overlap_length
 
     kit = kit or KIT
     kit_root(kit)
-    corners, specification = limits.read(limits_path)
-    rows = {name: limits.bound(specification, name) for name in ("dc_gain", "gbw", "phase_margin", "supply_current")}
-    rows["current_aim"] = forms.CURRENT_AIM
+    corners, rows = targets(limits_path)
     fits = fit.load(fits_dir, sorted({sweep_corner(c) for c in corners}, key=lambda c: c.name))
     cox = oxide_capacitance(kit), overlap_length(kit)
     sizes, iref = forms.start(form)
@@ -606,6 +604,16 @@ def run(form, fits_dir, limits_path, out, cells_dir=None, trim_dir=None, kit=Non
             Path(folder).mkdir(parents=True, exist_ok=True)
             (Path(folder) / name).write_text(body)
     return result, points
+
+
+def targets(limits_path):
+    """The corners of a limits file and {row: limit} of the rows that the sizer judges, with its own current
+    aim."""
+    from . import forms, limits
+    corners, specification = limits.read(limits_path)
+    rows = {name: limits.bound(specification, name) for name in ("dc_gain", "gbw", "phase_margin", "supply_current")}
+    rows["current_aim"] = forms.CURRENT_AIM
+    return corners, rows
 
 
 def sweep_corner(corner):
