@@ -1,6 +1,8 @@
 import json
 import math
 import os
+import re
+from pathlib import Path
 
 import pytest
 
@@ -39,16 +41,34 @@ def test_nodes_inside_their_windows_at_the_extremes(fits, setting, name):
     assert math.isfinite(point.figures["offset_mv"])
 
 
-def test_a_row_just_past_reach_is_reported(fits, setting):
+# (row, the kind of miss it gives, the predicted figure in the row's unit, the least or the largest is worst)
+JUDGED = [("dc_gain", "gain", lambda f: f["gain_db"], True),
+          ("gbw", "gbw", lambda f: f["gbw_hz"] / 1e3 / ota.GBW_MARGIN, True),
+          ("supply_current", "supply_current", lambda f: f["idd_na"], False)]
+
+
+@pytest.mark.parametrize("row, kind, figure, least", JUDGED, ids=[entry[0] for entry in JUDGED])
+def test_a_row_just_past_reach_is_reported(fits, setting, row, kind, figure, least):
     corners, rows, cox = setting
     form = forms.CHOSEN
     sizes, iref = forms.start(form)
     codes = {process: 0 for process in ("tt", "ss", "ff", "sf", "fs")}
     points = ota.sweep(fits, sizes, form, corners, codes, iref, cox, rows)
-    least = min(p.figures["gain_db"] for p in points if p.figures)
-    for limit, reported in ((least + 0.1, True), (least - 0.1, False)):
-        again = ota.sweep(fits, sizes, form, corners, codes, iref, cox, dict(rows, dc_gain=limit))
-        assert ("gain" in ota.summary(again)) is reported
+    worst = (min if least else max)(figure(p.figures) for p in points if p.figures)
+    past = 0.01 * (1 if least else -1)
+    for limit, reported in ((worst + past, True), (worst - past, False)):
+        again = ota.sweep(fits, sizes, form, corners, codes, iref, cox, dict(rows, **{row: limit}))
+        assert (kind in ota.summary(again)) is reported, limit
+
+
+def test_a_figure_that_is_not_a_number_is_refused(fits, setting):
+    corners, rows, cox = setting
+    sizes, iref = forms.start(forms.CHOSEN)
+    point = ota.predict(fits, sizes, forms.CHOSEN, corner(corners, "tt_27c_500mv"), 1, iref, cox)
+    assert "gain" not in [kind for kind, _, _ in ota.judge(point, rows)]
+    point.figures["gain_db"] = math.nan
+    with pytest.raises(SizeError, match="gain"):
+        ota.judge(point, rows)
 
 
 # hand calculations
@@ -118,6 +138,60 @@ def test_garbled_limits_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(limits.LimitsError):
         limits.read(path)
+
+
+def limits_with(folder, row, change):
+    """A copy of the limits file with the lines of one [[spec]] row changed."""
+    blocks = Path(LIMITS).read_text().split("[[spec]]\n")
+    found = [index for index, block in enumerate(blocks) if re.search(rf'^name = "{row}"$', block, re.MULTILINE)]
+    assert len(found) == 1, row
+    blocks[found[0]] = change(blocks[found[0]])
+    path = Path(folder) / "ota.limits.toml"
+    path.write_text("[[spec]]\n".join(blocks))
+    return path
+
+
+def refused(folder, path, row, capsys):
+    """The sizer fails on the limits file and names the file and the row."""
+    assert cli.main(["size", "ota", "--fits", str(FITS), "--limits", str(path), "--out", str(folder / "out")]) == 1
+    error = capsys.readouterr().err
+    assert str(path) in error and re.search(rf"\b{row}\b", error), error
+
+
+SIZED = [("dc_gain", "min"), ("gbw", "min"), ("supply_current", "max")]
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", '"70"', '"seventy"', "true"])
+@pytest.mark.parametrize("row, bound", SIZED)
+def test_a_bound_that_is_not_a_finite_number_fails(tmp_path, capsys, row, bound, value):
+    path = limits_with(tmp_path, row, lambda block: re.sub(rf"^{bound} = .*$", f"{bound} = {value}", block,
+                                                           flags=re.MULTILINE))
+    refused(tmp_path, path, row, capsys)
+
+
+@pytest.mark.parametrize("row, bound", SIZED)
+def test_a_row_without_min_or_max_fails(tmp_path, capsys, row, bound):
+    path = limits_with(tmp_path, row, lambda block: re.sub(rf"^{bound} = .*\n", "", block, flags=re.MULTILINE))
+    refused(tmp_path, path, row, capsys)
+
+
+@pytest.mark.parametrize("row, bound", SIZED)
+def test_a_bound_that_the_sizer_does_not_judge_fails(tmp_path, capsys, row, bound):
+    # the other sense in its place, and then beside it
+    other = {"min": "max", "max": "min"}[bound]
+    for change in (lambda block: re.sub(rf"^{bound} = ", f"{other} = ", block, flags=re.MULTILINE),
+                   lambda block: re.sub(rf"^({bound} = .*)$", rf"\1\n{other} = 1", block, flags=re.MULTILINE)):
+        path = limits_with(tmp_path, row, change)
+        refused(tmp_path, path, row, capsys)
+
+
+def test_the_sizer_reads_no_phase_margin_row(tmp_path):
+    # it predicts no phase margin, so the row is left to the ac bench
+    blocks = Path(LIMITS).read_text().split("[[spec]]\n")
+    path = tmp_path / "ota.limits.toml"
+    path.write_text("[[spec]]\n".join(block for block in blocks if 'name = "phase_margin"' not in block))
+    corners, rows = ota.targets(path)
+    assert len(corners) == 45 and "phase_margin" not in rows
 
 
 def test_missing_limits_fail(tmp_path):

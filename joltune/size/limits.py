@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,8 +21,21 @@ class Corner:
         return f"{self.process}_{self.temp}c"
 
 
+BOUNDS = ("min", "max")
+
+
+def number(value, where):
+    """A finite number from the file; TOML's nan, inf, text and true are refused."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LimitsError(f"{where} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise LimitsError(f"{where} is {value}, not a finite number")
+    return float(value)
+
+
 def read(path):
-    """Corners and the binding rows at every corner of a limits file."""
+    """Corners of a limits file, and {row: {bound: value}} of its [[spec]] rows, each with a finite min, max or
+    both."""
     path = Path(path)
     if not path.is_file():
         raise LimitsError(f"no limits file {path}")
@@ -29,23 +43,50 @@ def read(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise LimitsError(f"{path} is not TOML: {error}") from None
-    try:
-        corners = [Corner(c["name"], c["process"], int(c["temp"]), float(c["vdd"])) for c in data["corner"]]
-        rows = {row["name"]: row for row in data["spec"]}
-    except (KeyError, TypeError, ValueError) as error:
-        raise LimitsError(f"{path}: a corner or row lacks {error}") from None
-    if not corners:
+    if not isinstance(data.get("corner"), list) or not data["corner"]:
         raise LimitsError(f"{path} names no corner")
-    for name in ("dc_gain", "gbw", "phase_margin", "supply_current"):
-        if name not in rows:
-            raise LimitsError(f"{path} has no row {name}")
+    if not isinstance(data.get("spec"), list):
+        raise LimitsError(f"{path} has no [[spec]] row")
+
+    corners = []
+    for index, entry in enumerate(data["corner"], 1):
+        where = f"{path}, corner {entry.get('name', index)}"
+        try:
+            name, process, temp = entry["name"], entry["process"], number(entry["temp"], f"{where}: temp")
+            vdd = number(entry["vdd"], f"{where}: vdd")
+        except KeyError as error:
+            raise LimitsError(f"{where} lacks {error}") from None
+        if not isinstance(name, str) or not isinstance(process, str) or temp != int(temp) or vdd <= 0:
+            raise LimitsError(f"{where}: name and process are text, temp a whole number and vdd positive")
+        corners.append(Corner(name, process, int(temp), vdd))
+
+    rows = {}
+    for index, entry in enumerate(data["spec"], 1):
+        name = entry.get("name")
+        if not isinstance(name, str):
+            raise LimitsError(f"{path}, [[spec]] number {index}, has no name")
+        where = f"{path}, row {name}"
+        if name in rows:
+            raise LimitsError(f"{where} appears twice")
+        bounds = {bound: number(entry[bound], f"{where}: {bound}") for bound in BOUNDS if bound in entry}
+        if not bounds:
+            raise LimitsError(f"{where} has neither min nor max")
+        rows[name] = bounds
     return corners, rows
 
 
-def bound(rows, name):
-    row = rows[name]
-    if "min" in row:
-        return float(row["min"])
-    if "max" in row:
-        return float(row["max"])
-    raise LimitsError(f"row {name} has neither min nor max")
+def judged(path, rows, senses):
+    """{row: limit} of the rows that a check judges, each by the one bound it predicts against; a row that is
+    missing, lacks that bound or adds the other is refused, since that bound would go unjudged."""
+    found = {}
+    for name, sense in senses.items():
+        where = f"{path}, row {name}"
+        if name not in rows:
+            raise LimitsError(f"{path} has no row {name}")
+        if sense not in rows[name]:
+            raise LimitsError(f"{where} has no {sense}, the only bound that the sizer judges on it")
+        unjudged = set(rows[name]) - {sense}
+        if unjudged:
+            raise LimitsError(f"{where} has a {', '.join(sorted(unjudged))}, which the sizer does not judge")
+        found[name] = rows[name][sense]
+    return found

@@ -332,7 +332,12 @@ def judge(point, rows):
     checks.append(("gbw", GBW_MARGIN * 1e3 * rows["gbw"] - figures["gbw_hz"],
                    f"GBW {figures['gbw_hz'] / 1e3:.2f} kHz against twice the row"))
     checks.append(("gain", rows["dc_gain"] - figures["gain_db"], f"gain {figures['gain_db']:.1f} dB"))
+    checks.append(("supply_current", figures["idd_na"] - rows["supply_current"],
+                   f"supply current {figures['idd_na']:.1f} nA against the row's {rows['supply_current']:g} nA"))
     checks.append(("current", figures["idd_na"] - rows["current_aim"], f"current {figures['idd_na']:.1f} nA"))
+    unjudged = [kind for kind, shortfall, _ in checks if math.isnan(shortfall)]
+    if unjudged:
+        raise SizeError(f"{point.corner}: {', '.join(unjudged)} cannot be judged, a figure is not a number")
     return [check for check in checks if check[1] > 0]
 
 
@@ -477,7 +482,8 @@ def choose_codes(fits, sizes, form, corners, iref, cox, rows):
 
 def binds(kind):
     """A node window or a binding row, which a code must hold first."""
-    return kind.startswith("vds_") or kind.endswith("_headroom") or kind in ("gain", "gbw", "current", "range")
+    return kind.startswith("vds_") or kind.endswith("_headroom") or kind in (
+        "gain", "gbw", "supply_current", "current", "range")
 
 
 def worst(points, figure, least=True):
@@ -606,12 +612,17 @@ def run(form, fits_dir, limits_path, out, cells_dir=None, trim_dir=None, kit=Non
     return result, points
 
 
+# the rows of the limits that the sizer predicts and judges at every corner, each with its bound; it predicts no
+# phase margin, so the phase_margin row is left to the ac bench
+JUDGED = {"dc_gain": "min", "gbw": "min", "supply_current": "max"}
+
+
 def targets(limits_path):
     """The corners of a limits file and {row: limit} of the rows that the sizer judges, with its own current
     aim."""
     from . import forms, limits
     corners, specification = limits.read(limits_path)
-    rows = {name: limits.bound(specification, name) for name in ("dc_gain", "gbw", "phase_margin", "supply_current")}
+    rows = limits.judged(limits_path, specification, JUDGED)
     rows["current_aim"] = forms.CURRENT_AIM
     return corners, rows
 
