@@ -336,12 +336,27 @@ def test_gbw_gain_and_current_predicted_at_the_typical_corner(simulated):
     assert predicted["idd_na"] == pytest.approx(bench["idd_na"], rel=0.15)
 
 
+RATIO = 1.4     # a prediction off by a factor of 2 either way from a bench that it meets within this fails
+
+
+def agrees(predicted, measured):
+    """Both of one sign and within RATIO of each other."""
+    return predicted * measured > 0 and 1 / RATIO <= predicted / measured <= RATIO
+
+
+def test_agreement_catches_a_factor_of_2_in_both_orders():
+    for one, two in ((1.0, 1.39), (1.39, 1.0), (-2.0, -2.7)):
+        assert agrees(one, two)
+    for one, two in ((1.0, 1.41), (1.41, 1.0), (2.0, 1.0), (1.0, 2.0), (-1.0, 1.0), (math.nan, 1.0), (1.0, 0.0)):
+        assert not agrees(one, two)
+
+
 def test_offset_predicted_where_the_mirror_gate_leaves_its_window(simulated):
     # ff, 80 C, 0.525 V: A lies far below its window, so out sits below the input
     predicted, bench = simulated["ff_80c_525mv"]
-    predicted = predicted["figures"]
-    assert predicted["offset_mv"] < 0 and bench["vos_mv"] < 0
-    assert 0.5 < predicted["offset_mv"] / bench["vos_mv"] < 2.0
+    offset, measured = predicted["figures"]["offset_mv"], bench["vos_mv"]
+    assert agrees(offset, measured), f"{offset:+.2f} mV predicted, {measured:+.2f} mV from the op bench"
+    assert not agrees(2 * offset, measured) and not agrees(offset / 2, measured)
 
 
 def test_an_offset_that_cannot_be_found_is_refused():
@@ -352,10 +367,41 @@ def test_an_offset_that_cannot_be_found_is_refused():
         def current(self, *args):
             return 0.0
 
+        def gate(self, *args):
+            return 0.1
+
     nodes = {"vdd": 0.5, "out": 0.25, "a": 0.1, "xl": 0.125, "yl": 0.375, "x": 0.125, "iref": 0.3}
     points = {"mn2": {"vdsat": 0.08}, "mp2": {"vdsat": 0.08}}
     with pytest.raises(SizeError, match="mn2"):
-        ota.offset(Dead(), {"cascode_n": None}, nodes, points, 5e-9, 50e-9, 0.4, 0.0)
+        ota.offset(Dead(), {"cascode_n": None, "input_n": None}, nodes, points, 5e-9, 50e-9, 0.4, 0.0)
+
+
+class Linear:
+    """Stand-in devices: mn2 conducts 2 uS and mp2 50 nS whatever their gates, mn1 needs 1 mV more gate for
+    every 10 mV less Vds, mn3 carries 25% more for every 2.5 mV of gate above 100 mV, and mp1 carries 5 nA at
+    125 mV of Vsd and 10 nS more."""
+    range = {"vds": [0.01, 0.5]}
+
+    def current(self, name, size, vgs, vds, vbs):
+        return {"mn2": 2e-6 * vds, "mp2": 50e-9 * vds, "mn3": 5e-9 * (1 + (vgs - 0.1) / 0.01),
+                "mp1": 5e-9 + 10e-9 * (vds - 0.125)}[name]
+
+    def gate(self, name, size, current, vds, vbs):
+        return 0.1 + 0.1 * (0.125 - vds)
+
+
+@pytest.mark.parametrize("a, expected", [(0.1, -25.0), (0.3, 25 / 6)])
+def test_offset_hand_calculation_on_each_side(a, expected):
+    # 5 nA branch, 50 nS of body transconductance
+    # A at 100 mV: xl settles where 2 uS (0.1 + 0.1 (0.125 - xl) - xl) = 5 nA, at 100 mV; A rises to 102.5 mV,
+    #   mn3 carries 6.25 nA and out falls (5 - 6.25) / 50 nS = 25 mV
+    # A at 300 mV: yl settles where 50 nS (yl - 0.3) = 5 nA + 10 nS (0.375 - yl), at 395.83 mV; mp1 then
+    #   carries 4.7917 nA and out rises 0.2083 nA / 50 nS = 4.17 mV
+    nodes = {"vdd": 0.5, "out": 0.25, "a": a, "xl": 0.125, "yl": 0.375, "x": 0.125, "iref": 0.3}
+    points = {"mn2": {"vdsat": 0.08}, "mp2": {"vdsat": 0.08}}
+    sizes = {"cascode_n": None, "cascode_p": None, "input_n": None, "leg": None}
+    found = ota.offset(Linear(), sizes, nodes, points, 5e-9, 50e-9, 0.4, 0.0)
+    assert 1e3 * found == pytest.approx(expected, rel=1e-4)
 
 
 def study_result(values, loops):

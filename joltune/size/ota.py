@@ -230,46 +230,46 @@ def offset(devices, sizes, nodes, points, branch, transconductance, ceiling, flo
     """Systematic offset in V, out less the input of the buffer, where a diode-side cascode runs out of
     headroom.
 
-    The diode side's booster then rails (its output at ceiling or floor), its node leaves the target,
-    and mn1 or mp1 runs at another Vds than its twin on the output side. A node that cannot be held
-    stops 10 mV short of A, the least Vds of the fit."""
+    The diode side's booster then rails (its output at ceiling or floor), the cascode acts as a closed
+    switch a few mV wide, and mn1 or mp1 runs at another Vds than its twin on the output side."""
     vdd, common, least = nodes["vdd"], nodes["out"], devices.range["vds"][0]
     if nodes["a"] - nodes["xl"] < points["mn2"]["vdsat"]:
+        # A follows mn1's Vds through its DIBL, so it is taken again at every xl
         def shortfall(xl):
-            return devices.current("mn2", sizes["cascode_n"], ceiling - xl, max(nodes["a"] - xl, least), 0.0) - branch
-        upper = min(nodes["xl"], nodes["a"] - least)
-        if upper <= least:
-            raise SizeError(f"the mirror gate A at {1e3 * nodes['a']:.0f} mV leaves mn1 no Vds")
-        xl = upper if shortfall(upper) > 0 else _root(shortfall, least, upper)
-        if xl is None:
-            raise SizeError(f"mn2 carries less than the branch current at every Vds that A leaves it")
-        if xl >= nodes["xl"]:
+            gate = devices.gate("mn1", sizes["input_n"], branch, xl, common)
+            return switch(devices, "mn2", sizes["cascode_n"], ceiling - xl, gate - xl, least) - branch
+
+        if shortfall(nodes["xl"]) >= 0:
             return 0.0
+        if shortfall(least) < 0:
+            raise SizeError(f"mn2 carries less than the branch current at every Vds that A leaves it")
+        xl = brentq(shortfall, least, nodes["xl"], xtol=1e-6)
         gate = devices.gate("mn1", sizes["input_n"], branch, xl, common)
         mirrored = devices.current("mn3", sizes["input_n"], gate, nodes["x"], common)
         # mn3 draws more than mp3 gives, so out falls below the input
         return (branch - mirrored) / transconductance
     if nodes["yl"] - nodes["a"] < points["mp2"]["vdsat"]:
-        def shortfall(yl):
-            return devices.current("mp2", sizes["cascode_p"], yl - floor, max(yl - nodes["a"], least), 0.0) - branch
-        lower = max(nodes["yl"], nodes["a"] + least)
-        if lower >= vdd - least:
-            raise SizeError(f"the mirror gate A at {1e3 * nodes['a']:.0f} mV leaves mp1 no Vds")
-        yl = lower if shortfall(lower) > 0 else _root(shortfall, lower, vdd - least)
-        if yl is None:
-            raise SizeError(f"mp2 carries less than the branch current at every Vsd that A leaves it")
-        if yl <= nodes["yl"]:
-            return 0.0
         vsg = vdd - nodes["iref"]
-        left = devices.current("mp1", sizes["leg"], vsg, vdd - yl, vdd - common)
-        return (branch - left) / transconductance
+
+        def left(yl):
+            return devices.current("mp1", sizes["leg"], vsg, vdd - yl, vdd - common)
+
+        def shortfall(yl):
+            return switch(devices, "mp2", sizes["cascode_p"], yl - floor, yl - nodes["a"], least) - left(yl)
+
+        if shortfall(nodes["yl"]) >= 0:
+            return 0.0
+        if shortfall(vdd - least) < 0:
+            raise SizeError(f"mp2 carries less than mp1 at every Vsd that A leaves it")
+        yl = brentq(shortfall, nodes["yl"], vdd - least, xtol=1e-6)
+        return (branch - left(yl)) / transconductance
     return 0.0
 
 
-def _root(function, low, high):
-    if function(low) * function(high) > 0:
-        return None
-    return brentq(function, low, high, xtol=1e-6)
+def switch(devices, name, size, vgs, vds, least):
+    """Current of a device with its gate railed; below the least fitted Vds it is taken in proportion to Vds,
+    as in deep triode."""
+    return devices.current(name, size, vgs, max(vds, least), 0.0) * min(vds / least, 1.0)
 
 
 def predict(fits, sizes, form, corner, code, iref, cox):
