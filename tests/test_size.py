@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 from conftest import FITS, corner_header
 from joltune import bench, cli
@@ -359,6 +360,84 @@ def test_offset_predicted_where_the_mirror_gate_leaves_its_window(simulated):
     assert not agrees(2 * offset, measured) and not agrees(offset / 2, measured)
 
 
+def two_pole_margin(damping, gain):
+    """Phase margin in deg of the loop gain / ((1 + s/p1) (1 + s/p2)) with gain p1 = wu and p2 = 4 damping**2 wu,
+    so that damping = sqrt(p2 / wu) / 2 as the sizer defines it. The loop crosses unity at the w where
+    gain**2 = (1 + (w/p1)**2) (1 + (w/p2)**2), and the margin is 180 - atan(w/p1) - atan(w/p2) there;
+    frequencies are in units of wu."""
+    p1, p2 = 1 / gain, 4 * damping ** 2
+    crossing = brentq(lambda w: gain ** 2 - (1 + (w / p1) ** 2) * (1 + (w / p2) ** 2), 1e-12, 1.0)
+    return 180 - math.degrees(math.atan(crossing / p1) + math.atan(crossing / p2))
+
+
+def test_two_pole_margin_hand_calculation():
+    # an integrator with damping 0.5 gives atan(2 z / sqrt(sqrt(1 + 4 z**4) - 2 z**2)) = atan(1.272) = 51.83 deg
+    assert two_pole_margin(0.5, 1e6) == pytest.approx(51.83, abs=0.01)
+    # a gain of 10 and no second pole: 10 = sqrt(1 + (w/p1)**2), so 180 - atan(sqrt(99)) = 95.74 deg
+    assert two_pole_margin(1e4, 10) == pytest.approx(95.74, abs=0.01)
+
+
+NODES = ("a", "x", "y")
+NODE_MV = 10.0  # a factor of 2 moves a, x and y (from either rail) by 60 mV or more at the typical corner
+BENCH_ROWS = "joltune:size:bench_"
+
+
+def bench_comparisons(name, predicted, bench):
+    """{pending key: (held, text)} of the sizer's nodes and boosters against the op and boost benches at the
+    corner name. A damping is held where the boost bench's margin lies between those of two-pole loops of the
+    bench's own DC gain with the predicted damping shrunk and grown by RATIO."""
+    found = {}
+    for node in NODES:
+        mine, theirs = predicted["nodes_mv"][node], bench[f"v{node}_mv"]
+        found[f"{BENCH_ROWS}node_{node}"] = (
+            abs(mine - theirs) <= NODE_MV, f"{name}: {node} {mine:.1f} mV predicted, {theirs:.1f} mV from the op bench")
+    for side, boost in sorted(predicted["boosters"].items()):
+        key, start = f"{BENCH_ROWS}boost_{side}", f"{name}: booster {side}"
+        unity = 1e3 * bench[f"boost_{side}_ugf_khz"]
+        found[f"{key}_unity"] = (agrees(boost["unity_hz"], unity),
+                                 f"{start} unity-gain frequency {boost['unity_hz'] / 1e3:.2f} kHz predicted, "
+                                 f"{unity / 1e3:.2f} kHz from the boost bench")
+        loop = 10 ** (bench[f"boost_{side}_gain_db"] / 20)
+        found[f"{key}_gain"] = (agrees(boost["gain"], loop),
+                                f"{start} DC loop gain {20 * math.log10(boost['gain']):.1f} dB predicted, "
+                                f"{bench[f'boost_{side}_gain_db']:.1f} dB from the boost bench")
+        margin = bench[f"boost_{side}_pm_deg"]
+        low, middle, high = (two_pole_margin(boost["damping"] * k, loop) for k in (1 / RATIO, 1, RATIO))
+        found[f"{key}_damping"] = (low <= margin <= high,
+                                   f"{start} damping {boost['damping']:.2f}, a margin of {middle:.1f} deg in a "
+                                   f"two-pole loop of the bench's DC gain, {margin:.1f} deg from the boost bench")
+    return found
+
+
+def test_nodes_and_boosters_against_the_op_and_boost_benches_or_listed(simulated):
+    from test_pending import PENDING, rows as pending_rows
+    predicted, bench = simulated["tt_27c_500mv"]
+    misses = {key: text for key, (held, text) in bench_comparisons("tt_27c_500mv", predicted, bench).items()
+              if not held}
+    listed = {k: v for k, v in pending_rows(PENDING.read_text()).items() if k.startswith(BENCH_ROWS)}
+    assert set(listed) == set(misses), "each miss against the benches has its row, and each row is a miss"
+    for key, text in misses.items():
+        assert listed[key].startswith(text), f"{key} gives another figure than the benches"
+
+
+def test_bench_comparisons_catch_a_factor_of_2(simulated):
+    # a prediction equal to the benches holds, and the same off by a factor of 2 either way misses everywhere
+    _, bench = simulated["tt_27c_500mv"]
+    boosters = {}
+    for side in ("n", "p"):
+        loop = 10 ** (bench[f"boost_{side}_gain_db"] / 20)
+        damping = brentq(lambda z: two_pole_margin(z, loop) - bench[f"boost_{side}_pm_deg"], 0.01, 1e3)
+        boosters[side] = {"unity_hz": 1e3 * bench[f"boost_{side}_ugf_khz"], "gain": loop, "damping": damping}
+    exact = {"nodes_mv": {node: bench[f"v{node}_mv"] for node in NODES}, "boosters": boosters}
+    assert all(held for held, _ in bench_comparisons("tt_27c_500mv", exact, bench).values())
+    for factor in (2, 0.5):
+        scaled = {"nodes_mv": {node: factor * value for node, value in exact["nodes_mv"].items()},
+                  "boosters": {side: {key: factor * value for key, value in boost.items()}
+                               for side, boost in boosters.items()}}
+        held = {key: held for key, (held, _) in bench_comparisons("tt_27c_500mv", scaled, bench).items()}
+        assert not any(held.values()), (factor, held)
+
+
 def test_an_offset_that_cannot_be_found_is_refused():
     # mn2 that carries nothing at any Vds cannot hold xl: no offset is a number then
     class Dead:
@@ -431,3 +510,4 @@ def test_study_tables_take_the_worst_corner_first_in_both_orders(order):
     margin, dead = study.least_loop_margin(result)
     assert margin == (50.0, "nl", corners[order.index(0)])
     assert [(name, corner) for name, corner, _ in dead] == [("nl", corners[order.index(1)])]
+
