@@ -50,21 +50,25 @@ def read(path):
 
     corners = []
     for index, entry in enumerate(data["corner"], 1):
-        where = f"{path}, corner {entry.get('name', index)}"
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise LimitsError(f"{path}, [[corner]] number {index}, has no name")
+        where = f"{path}, corner {entry['name']}"
         try:
-            name, process, temp = entry["name"], entry["process"], number(entry["temp"], f"{where}: temp")
-            vdd = number(entry["vdd"], f"{where}: vdd")
+            process, temp, vdd = entry["process"], number(entry["temp"], f"{where}: temp"), entry["vdd"]
         except KeyError as error:
             raise LimitsError(f"{where} lacks {error}") from None
-        if not isinstance(name, str) or not isinstance(process, str) or temp != int(temp) or vdd <= 0:
-            raise LimitsError(f"{where}: name and process are text, temp a whole number and vdd positive")
-        corners.append(Corner(name, process, int(temp), vdd))
+        vdd = number(vdd, f"{where}: vdd")
+        if not isinstance(process, str):
+            raise LimitsError(f"{where}: process is {process!r}, not a name")
+        if temp != int(temp) or vdd <= 0:
+            raise LimitsError(f"{where}: temp {temp:g} is not whole or vdd {vdd:g} not above zero")
+        corners.append(Corner(entry["name"], process, int(temp), vdd))
 
     rows = {}
     for index, entry in enumerate(data["spec"], 1):
-        name = entry.get("name")
-        if not isinstance(name, str):
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
             raise LimitsError(f"{path}, [[spec]] number {index}, has no name")
+        name = entry["name"]
         where = f"{path}, row {name}"
         if name in rows:
             raise LimitsError(f"{where} appears twice")

@@ -241,9 +241,14 @@ def offset(devices, sizes, nodes, points, branch, transconductance, ceiling, flo
 
         if shortfall(nodes["xl"]) >= 0:
             return 0.0
-        if shortfall(least) < 0:
-            raise SizeError(f"mn2 carries less than the branch current at every Vds that A leaves it")
-        xl = brentq(shortfall, least, nodes["xl"], xtol=1e-6)
+        # the bracket starts one least Vds below A, so mn1's gate is sought far from its fitted range only where
+        # mn2 needs that much
+        low = max(nodes["a"] - least, least)
+        if low < nodes["xl"] and shortfall(low) < 0:
+            low = least
+        if low >= nodes["xl"] or shortfall(low) < 0:
+            raise SizeError("mn2 carries less than the branch current at every Vds that A leaves it")
+        xl = brentq(shortfall, low, nodes["xl"], xtol=1e-6)
         gate = devices.gate("mn1", sizes["input_n"], branch, xl, common)
         mirrored = devices.current("mn3", sizes["input_n"], gate, nodes["x"], common)
         # mn3 draws more than mp3 gives, so out falls below the input
@@ -260,7 +265,7 @@ def offset(devices, sizes, nodes, points, branch, transconductance, ceiling, flo
         if shortfall(nodes["yl"]) >= 0:
             return 0.0
         if shortfall(vdd - least) < 0:
-            raise SizeError(f"mp2 carries less than mp1 at every Vsd that A leaves it")
+            raise SizeError("mp2 carries less than mp1 at every Vsd that A leaves it")
         yl = brentq(shortfall, nodes["yl"], vdd - least, xtol=1e-6)
         return (branch - left(yl)) / transconductance
     return 0.0
