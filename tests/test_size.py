@@ -195,6 +195,15 @@ def test_the_sizer_reads_no_phase_margin_row(tmp_path):
     assert len(corners) == 45 and "phase_margin" not in rows
 
 
+@pytest.mark.parametrize("field, value", [("temp", "'27'"), ("temp", "27.5"), ("vdd", "nan"), ("vdd", "0")])
+def test_a_corner_with_a_garbled_temperature_or_supply_fails(tmp_path, field, value):
+    path = tmp_path / "limits.toml"
+    text = Path(LIMITS).read_text()
+    path.write_text(re.sub(rf"^{field} = .*$", f"{field} = {value}", text, count=1, flags=re.MULTILINE))
+    with pytest.raises(limits.LimitsError, match=rf"{path}, corner tt_0c_475mv: .*{field}"):
+        limits.read(path)
+
+
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(limits.LimitsError, match="no limits"):
         limits.read(tmp_path / "none.toml")
