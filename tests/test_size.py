@@ -466,8 +466,8 @@ def test_an_offset_that_cannot_be_found_is_refused():
 
 class Linear:
     """Stand-in devices: mn2 conducts 2 uS and mp2 50 nS whatever their gates, mn1 needs 1 mV more gate for
-    every 10 mV less Vds, mn3 carries 25% more for every 2.5 mV of gate above 100 mV, and mp1 carries 5 nA at
-    125 mV of Vsd and 10 nS more."""
+    every 10 mV less Vds, mn3 carries 5 nA at a gate of 100 mV and 10% more for every mV above, and mp1
+    carries 5 nA at 125 mV of Vsd with 10 nS of output conductance."""
     range = {"vds": [0.01, 0.5]}
 
     def current(self, name, size, vgs, vds, vbs):
@@ -519,4 +519,3 @@ def test_study_tables_take_the_worst_corner_first_in_both_orders(order):
     margin, dead = study.least_loop_margin(result)
     assert margin == (50.0, "nl", corners[order.index(0)])
     assert [(name, corner) for name, corner, _ in dead] == [("nl", corners[order.index(1)])]
-
