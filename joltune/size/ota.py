@@ -230,46 +230,51 @@ def offset(devices, sizes, nodes, points, branch, transconductance, ceiling, flo
     """Systematic offset in V, out less the input of the buffer, where a diode-side cascode runs out of
     headroom.
 
-    The diode side's booster then rails (its output at ceiling or floor), its node leaves the target,
-    and mn1 or mp1 runs at another Vds than its twin on the output side. A node that cannot be held
-    stops 10 mV short of A, the least Vds of the fit."""
+    The diode side's booster then rails (its output at ceiling or floor), the cascode acts as a closed
+    switch a few mV wide, and mn1 or mp1 runs at another Vds than its twin on the output side."""
     vdd, common, least = nodes["vdd"], nodes["out"], devices.range["vds"][0]
     if nodes["a"] - nodes["xl"] < points["mn2"]["vdsat"]:
+        # A follows mn1's Vds through its DIBL, so it is taken again at every xl
         def shortfall(xl):
-            return devices.current("mn2", sizes["cascode_n"], ceiling - xl, max(nodes["a"] - xl, least), 0.0) - branch
-        upper = min(nodes["xl"], nodes["a"] - least)
-        if upper <= least:
-            raise SizeError(f"the mirror gate A at {1e3 * nodes['a']:.0f} mV leaves mn1 no Vds")
-        xl = upper if shortfall(upper) > 0 else _root(shortfall, least, upper)
-        if xl is None:
-            raise SizeError(f"mn2 carries less than the branch current at every Vds that A leaves it")
-        if xl >= nodes["xl"]:
+            gate = devices.gate("mn1", sizes["input_n"], branch, xl, common)
+            return switch(devices, "mn2", sizes["cascode_n"], ceiling - xl, gate - xl, least) - branch
+
+        if shortfall(nodes["xl"]) >= 0:
             return 0.0
+        # the bracket starts one least Vds below A, so mn1's gate is sought far from its fitted range only where
+        # mn2 needs that much
+        low = max(nodes["a"] - least, least)
+        if low < nodes["xl"] and shortfall(low) < 0:
+            low = least
+        if low >= nodes["xl"] or shortfall(low) < 0:
+            raise SizeError("mn2 carries less than the branch current at every Vds that A leaves it")
+        xl = brentq(shortfall, low, nodes["xl"], xtol=1e-6)
         gate = devices.gate("mn1", sizes["input_n"], branch, xl, common)
         mirrored = devices.current("mn3", sizes["input_n"], gate, nodes["x"], common)
         # mn3 draws more than mp3 gives, so out falls below the input
         return (branch - mirrored) / transconductance
     if nodes["yl"] - nodes["a"] < points["mp2"]["vdsat"]:
-        def shortfall(yl):
-            return devices.current("mp2", sizes["cascode_p"], yl - floor, max(yl - nodes["a"], least), 0.0) - branch
-        lower = max(nodes["yl"], nodes["a"] + least)
-        if lower >= vdd - least:
-            raise SizeError(f"the mirror gate A at {1e3 * nodes['a']:.0f} mV leaves mp1 no Vds")
-        yl = lower if shortfall(lower) > 0 else _root(shortfall, lower, vdd - least)
-        if yl is None:
-            raise SizeError(f"mp2 carries less than the branch current at every Vsd that A leaves it")
-        if yl <= nodes["yl"]:
-            return 0.0
         vsg = vdd - nodes["iref"]
-        left = devices.current("mp1", sizes["leg"], vsg, vdd - yl, vdd - common)
-        return (branch - left) / transconductance
+
+        def left(yl):
+            return devices.current("mp1", sizes["leg"], vsg, vdd - yl, vdd - common)
+
+        def shortfall(yl):
+            return switch(devices, "mp2", sizes["cascode_p"], yl - floor, yl - nodes["a"], least) - left(yl)
+
+        if shortfall(nodes["yl"]) >= 0:
+            return 0.0
+        if shortfall(vdd - least) < 0:
+            raise SizeError("mp2 carries less than mp1 at every Vsd that A leaves it")
+        yl = brentq(shortfall, nodes["yl"], vdd - least, xtol=1e-6)
+        return (branch - left(yl)) / transconductance
     return 0.0
 
 
-def _root(function, low, high):
-    if function(low) * function(high) > 0:
-        return None
-    return brentq(function, low, high, xtol=1e-6)
+def switch(devices, name, size, vgs, vds, least):
+    """Current of a device with its gate railed; below the least fitted Vds it is taken in proportion to Vds,
+    as in deep triode."""
+    return devices.current(name, size, vgs, max(vds, least), 0.0) * min(vds / least, 1.0)
 
 
 def predict(fits, sizes, form, corner, code, iref, cox):
@@ -332,7 +337,12 @@ def judge(point, rows):
     checks.append(("gbw", GBW_MARGIN * 1e3 * rows["gbw"] - figures["gbw_hz"],
                    f"GBW {figures['gbw_hz'] / 1e3:.2f} kHz against twice the row"))
     checks.append(("gain", rows["dc_gain"] - figures["gain_db"], f"gain {figures['gain_db']:.1f} dB"))
+    checks.append(("supply_current", figures["idd_na"] - rows["supply_current"],
+                   f"supply current {figures['idd_na']:.1f} nA against the row's {rows['supply_current']:g} nA"))
     checks.append(("current", figures["idd_na"] - rows["current_aim"], f"current {figures['idd_na']:.1f} nA"))
+    unjudged = [kind for kind, shortfall, _ in checks if math.isnan(shortfall)]
+    if unjudged:
+        raise SizeError(f"{point.corner}: {', '.join(unjudged)} cannot be judged, a figure is not a number")
     return [check for check in checks if check[1] > 0]
 
 
@@ -477,7 +487,8 @@ def choose_codes(fits, sizes, form, corners, iref, cox, rows):
 
 def binds(kind):
     """A node window or a binding row, which a code must hold first."""
-    return kind.startswith("vds_") or kind.endswith("_headroom") or kind in ("gain", "gbw", "current", "range")
+    return kind.startswith("vds_") or kind.endswith("_headroom") or kind in (
+        "gain", "gbw", "supply_current", "current", "range")
 
 
 def worst(points, figure, least=True):
@@ -578,15 +589,13 @@ def run(form, fits_dir, limits_path, out, cells_dir=None, trim_dir=None, kit=Non
 
     from ..kit import KIT, kit_root
     from ..model import fit
-    from . import forms, limits
+    from . import forms
     from .circuit import netlist
     from .devices import oxide_capacitance, overlap_length
 
     kit = kit or KIT
     kit_root(kit)
-    corners, specification = limits.read(limits_path)
-    rows = {name: limits.bound(specification, name) for name in ("dc_gain", "gbw", "phase_margin", "supply_current")}
-    rows["current_aim"] = forms.CURRENT_AIM
+    corners, rows = targets(limits_path)
     fits = fit.load(fits_dir, sorted({sweep_corner(c) for c in corners}, key=lambda c: c.name))
     cox = oxide_capacitance(kit), overlap_length(kit)
     sizes, iref = forms.start(form)
@@ -631,6 +640,21 @@ def given_codes(path, corners):
             raise SizeError(f"{path} gives process {corner.process} code {code} and code {found[corner.name]} "
                             f"at {corner.name}, where one static code per process is asked")
     return codes, Path(path).read_text()
+
+
+# the rows of the limits that the sizer predicts and judges at every corner, each with its bound; it predicts no
+# phase margin, so the phase_margin row is left to the ac bench
+JUDGED = {"dc_gain": "min", "gbw": "min", "supply_current": "max"}
+
+
+def targets(limits_path):
+    """The corners of a limits file and {row: limit} of the rows that the sizer judges, with its own current
+    aim."""
+    from . import forms, limits
+    corners, specification = limits.read(limits_path)
+    rows = limits.judged(limits_path, specification, JUDGED)
+    rows["current_aim"] = forms.CURRENT_AIM
+    return corners, rows
 
 
 def sweep_corner(corner):
