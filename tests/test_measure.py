@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from joltune import bench, spice
-from joltune.measure import (BenchError, crossing, loop_margin, return_ratio, settling_time, step_response)
+from joltune.measure import (BenchError, crossing, loop_margin, open_loop, return_ratio, settling_time,
+                             step_response)
 
 FREQUENCY = np.logspace(0, 9, bench.LOOP_POINTS)
 
@@ -32,10 +33,14 @@ def test_return_ratio_hand_calculation(driver_impedance, load_impedance):
     assert np.allclose(loop, expected, rtol=1e-9)
 
 
-def test_voltage_ratio_alone_misses_a_soft_load():
+def test_a_load_as_stiff_as_the_driver_halves_the_loop_gain():
+    # equal impedances: the loop gain is 500 / (1 + jf / 1 kHz), so unity falls at 500 kHz with 90 deg of
+    # margin, where -v(driver)/v(load) alone, gain + 1, never falls below unity
     gain = 1000 / (1 + 1j * FREQUENCY / 1e3)
-    driver, load, _ = injections(gain, 1e9, 1e3)
-    assert not np.allclose(-driver / load, gain * 1e3 / (1e3 + 1e9), rtol=0.1)
+    found = loop_margin(FREQUENCY, return_ratio(*injections(gain, 1e6, 1e6)))
+    assert found["gain_db"] == pytest.approx(20 * math.log10(500), abs=0.01)
+    assert found["ugf_khz"] == pytest.approx(500, rel=0.01)
+    assert found["pm_deg"] == pytest.approx(90, abs=0.5)
 
 
 def two_poles(gain=1000.0, first=100.0, second=1e6):
@@ -96,7 +101,7 @@ def test_step_overshoot_hand_calculation():
     assert found["gbw_step_khz"] == pytest.approx(1 / (2 * math.pi * 25e-6) / 1e3, rel=0.01)
 
 
-def test_a_slower_buffer_gives_less_gbw_in_both_orders():
+def test_twice_the_time_constant_halves_the_gbw():
     fast, slow = (step_response(*first_order(constant), delay=100e-6, step=10e-3) for constant in (20e-6, 40e-6))
     assert fast["gbw_step_khz"] == pytest.approx(2 * slow["gbw_step_khz"], rel=0.01)
     assert slow["settle_us"] == pytest.approx(2 * fast["settle_us"], rel=0.01)
@@ -331,3 +336,27 @@ def test_early_decay_at_most_10_percent_slower(ratio, fails):
         found = step_response(time, vin, vout, delay=100e-6, step=10e-3)
         expected = math.log(10) / (early * math.log(2.5) + late * math.log(4))
         assert found["gbw_step_khz"] == pytest.approx(expected / (2 * math.pi) / 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("shift, fails", [(89.9, False), (90.1, True), (-89.9, False), (-90.1, True)])
+def test_phase_at_the_first_frequency_within_90_deg(shift, fails):
+    frequency = np.logspace(-3, 9, bench.CURVE_POINTS)
+    response = 1000 / (1 + 1j * frequency / 10)
+    magnitude, phase = 20 * np.log10(np.abs(response)), np.degrees(np.angle(response)) + shift
+    if fails:
+        with pytest.raises(BenchError, match="does not follow"):
+            open_loop(frequency, magnitude, phase)
+    else:
+        assert open_loop(frequency, magnitude, phase)["pm_deg"] == pytest.approx(90 + shift, abs=0.2)
+
+
+@pytest.mark.parametrize("share, fails", [(0.499, True), (0.501, False), (1.499, False), (1.501, True)])
+def test_output_moves_between_half_and_one_and_a_half_steps(share, fails):
+    time, vin, vout = first_order()
+    vout = 0.245 + share * (vout - 0.245)
+    if fails:
+        with pytest.raises(BenchError, match="does not follow"):
+            step_response(time, vin, vout, delay=100e-6, step=10e-3)
+    else:
+        found = step_response(time, vin, vout, delay=100e-6, step=10e-3)
+        assert found["gbw_step_khz"] == pytest.approx(1 / (2 * math.pi * 25e-6) / 1e3, rel=0.01)
