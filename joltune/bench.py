@@ -38,6 +38,7 @@ TYPES = ("nmos", "pmos")
 # the isolbox's p-well lies 1.05 um inside its box on every side
 ISOLBOX_GROWTH = 2.1
 LEAST_SATURATION = 3.0    # Vds,sat in UT
+GRID_TOLERANCE = 1e-3     # of W and L past the fitted span, for ngspice's printed digits
 
 # step bench
 STEP = 10e-3              # V
@@ -71,21 +72,30 @@ VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 def corner(environ):
     """The point that signoff runs, from its SIGNOFF_* variables."""
     names = ("CORNER", "PROCESS", "TEMP", "VDD", "DIR", "HEADER", "NETLIST")
-    missing = [f"SIGNOFF_{name}" for name in names if not environ.get(f"SIGNOFF_{name}")]
+    values = {name: environ.get(f"SIGNOFF_{name}", "").strip() for name in names}
+    missing = [f"SIGNOFF_{name}" for name in names if not values[name]]
     if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    try:
-        temp, vdd = float(environ["SIGNOFF_TEMP"]), float(environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_TEMP {environ['SIGNOFF_TEMP']!r} or SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} "
-                         f"is not a number") from None
-    point = {"corner": environ["SIGNOFF_CORNER"], "process": environ["SIGNOFF_PROCESS"], "temp": temp, "vdd": vdd,
-             "dir": Path(environ["SIGNOFF_DIR"]), "header": Path(environ["SIGNOFF_HEADER"]),
-             "netlist": Path(environ["SIGNOFF_NETLIST"])}
+        raise BenchError(f"{', '.join(missing)} not set; the benches run inside the sign-off, and "
+                         f"signoff sim signoff/ota.toml BENCH --corner CORNER runs one bench at one corner")
+    numbers = {name: number(values[name]) for name in ("TEMP", "VDD")}
+    for name, value in numbers.items():
+        if value is None:
+            raise BenchError(f"SIGNOFF_{name} {values[name]!r} is not a number")
+    point = {"corner": values["CORNER"], "process": values["PROCESS"], "temp": numbers["TEMP"], "vdd": numbers["VDD"],
+             "dir": Path(values["DIR"]), "header": Path(values["HEADER"]), "netlist": Path(values["NETLIST"])}
     for key in ("header", "netlist"):
         if not point[key].is_file():
             raise BenchError(f"the {key} {point[key]} is missing")
     return point
+
+
+def number(text):
+    """A finite number from text, or None."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
 
 
 def load_sizing(path):
@@ -108,6 +118,7 @@ def load_sizing(path):
 def check_sizing(sizing):
     if not isinstance(sizing, dict):
         raise TypeError("not an object")
+    text(sizing["form"], "form")
     positive(sizing["iref_na"], "iref_na")
 
     stack = sizing["stack"]
@@ -148,10 +159,26 @@ def check_sizing(sizing):
     elif any(well["kind"] == "isolated_pwell" for well in wells):
         raise ValueError("an isolated p-well needs an nbulay")
 
+    corners = sizing["corners"]
+    if not isinstance(corners, dict) or not corners:
+        raise ValueError("corners is not an object of corners")
+    for name, point in corners.items():
+        predicted = point["nodes_mv"]
+        if not isinstance(predicted, dict) or not predicted:
+            raise ValueError(f"corners.{name}.nodes_mv is not an object of nets")
+        for net, value in predicted.items():
+            text(net, f"corners.{name}.nodes_mv")
+            finite(value, f"corners.{name}.nodes_mv.{net}")
+
 
 def positive(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise ValueError(f"{where} is {value!r}, not a positive number")
+
+
+def finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{where} is {value!r}, not a number")
 
 
 def text(value, where):
@@ -195,31 +222,66 @@ def junctions(sizing, wells=None):
 
 
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+ota\s", re.IGNORECASE)
+FORM = re.compile(r"^\*\s*ota, booster form (\w+)")
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 
 
-def with_junctions(netlist, lines, folder, loops=()):
-    """A copy of the netlist whose ota subcircuit holds the junction lines, since the wells lie on its
-    inner nets, which a line of the bench cannot reach, and each loop broken at its sense device."""
-    text = Path(netlist).read_text().splitlines()
+def subcircuit(text, netlist):
+    """Indices of the .subckt ota line and of its .ends among the lines of the netlist."""
     opened = [index for index, line in enumerate(text) if SUBCIRCUIT.match(line)]
     if len(opened) != 1:
         raise BenchError(f"{netlist} holds {len(opened)} subcircuits named ota")
     closing = next((index for index in range(opened[0] + 1, len(text)) if ENDS.match(text[index])), None)
     if closing is None:
         raise BenchError(f"the ota subcircuit of {netlist} has no .ends")
+    return opened[0], closing
+
+
+def with_junctions(netlist, lines, folder, loops=()):
+    """A copy of the netlist whose ota subcircuit holds the junction lines, since the wells lie on its
+    inner nets, which a line of the bench cannot reach, and each loop broken at its sense device."""
+    text = Path(netlist).read_text().splitlines()
+    opened, closing = subcircuit(text, netlist)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "ota_with_junctions.spice"
-    body = broken(text[opened[0] + 1:closing], loops)
-    path.write_text("\n".join(text[:opened[0] + 1] + body + ["* well junctions, added by the bench", *lines]
+    body = broken(text[opened + 1:closing], loops)
+    path.write_text("\n".join(text[:opened + 1] + body + ["* well junctions, added by the bench", *lines]
                               + text[closing:]) + "\n")
     return path
 
 
+def check_form(netlist, sizing, path):
+    """The netlist must be of the sizing's booster form, by its title line where it has one, and must hold
+    every instance of the sizing's stack and loops, which the bench probes and breaks by name."""
+    text = Path(netlist).read_text().splitlines()
+    forms = sorted({match[1] for match in map(FORM.match, text) if match})
+    if len(forms) > 1:
+        raise BenchError(f"the netlist {netlist} names the booster forms {' and '.join(forms)}")
+    if forms and forms[0] != sizing["form"]:
+        raise BenchError(f"the netlist {netlist} is of booster form {forms[0]}, and the sizing {path} of form "
+                         f"{sizing['form']}")
+
+    # signoff writes the netlist again without its comments, so there the instances alone tell the form
+    opened, closing = subcircuit(text, netlist)
+    held = {line.split()[0].lower() for line in text[opened + 1:closing] if line.strip()}
+    named = [device["instances"] for device in sizing["stack"]]
+    named += [loop["instances"] for loop in sizing.get("loops") or () if isinstance(loop, dict)
+              and isinstance(loop.get("instances"), list)]
+    missing = [instance for instances in named for instance in instances if str(instance).lower() not in held]
+    if missing:
+        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+        raise BenchError(f"the ota subcircuit of {netlist} holds no instance {shown} of the sizing {path}, which "
+                         f"is of booster form {sizing['form']}")
+
+
 def nodesets(sizing, name):
     """The sizer's predicted voltages of the inner nets at this corner, as starting points of the
-    operating point: the boosters' nets carry pA at some corners and converge poorly from zero."""
-    predicted = sizing.get("corners", {}).get(name, {}).get("nodes_mv", {})
+    operating point: the boosters' nets carry pA at some corners, and from zero a bench can land in
+    the amplifier's second state."""
+    if name not in sizing["corners"]:
+        raise BenchError(f"the sizing predicts no operating point at {name}, which the bench starts from; "
+                         f"its corners are {', '.join(sizing['corners'])}")
+    predicted = sizing["corners"][name]["nodes_mv"]
     nets = [net for net in predicted if net not in PORTS]
     return "\n".join(f".nodeset v(xdut.{net})={predicted[net] / 1e3:.6g}" for net in nets)
 
@@ -253,11 +315,14 @@ def deck(kind, values):
         raise BenchError(f"the deck template {DECKS[kind]} has an unknown placeholder: {error}") from None
 
 
-def simulate(text, folder, name):
-    """Run ngspice once on the deck in folder and return its log."""
+def simulate(text, folder, name, tables=()):
+    """Run ngspice once on the deck in folder and return its log; each table that the deck writes is
+    deleted first, so that a run which writes none is not read from the run before."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
+    for table in tables:
+        (folder / table).unlink(missing_ok=True)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     # a .spiceinit beside the deck would override the one that signoff points SPICE_USERINIT_DIR at
     if "SPICE_USERINIT_DIR" not in environment:
@@ -271,6 +336,9 @@ def simulate(text, folder, name):
     failures = [line.strip() for line in log.splitlines() if FAILURE.match(line)]
     if failures:
         raise BenchError(f"ngspice: {failures[0]}; see {folder / name}.log")
+    for table in tables:
+        if not (folder / table).is_file():
+            raise BenchError(f"ngspice wrote no {table}; see {folder / name}.log")
     return log
 
 
@@ -294,8 +362,20 @@ def read_values(log, names):
 
 
 def slope_factor(fits, kind, width, length):
-    """n of the all-region fit of the nearest fitted geometry of that type, widths and lengths in um."""
+    """n of the all-region fit of the nearest fitted geometry of that type, widths and lengths in um.
+
+    The sizer draws every instance at a fitted W and L, and a channel longer than 10 um as instances in
+    series, so the source-end instance lies on the grid. A geometry outside the grid's span is refused
+    rather than given the n of its edge."""
     geometries = [entry for entry in fits["devices"].values() if entry["type"] == kind]
+    spans = {name: (min(entry[name] for entry in geometries), max(entry[name] for entry in geometries))
+             for name in ("width", "length")}
+    for name, value in (("width", width), ("length", length)):
+        low, high = spans[name]
+        if not low * (1 - GRID_TOLERANCE) <= value <= high * (1 + GRID_TOLERANCE):
+            raise BenchError(f"{kind} W {width:.4g} um, L {length:.4g} um lies outside the fitted W "
+                             f"{spans['width'][0]:g} to {spans['width'][1]:g} um and L {spans['length'][0]:g} to "
+                             f"{spans['length'][1]:g} um")
     nearest = min(geometries, key=lambda entry: math.log(width / entry["width"]) ** 2
                   + math.log(length / entry["length"]) ** 2)
     return nearest["all_region"]["n"]
@@ -303,6 +383,8 @@ def slope_factor(fits, kind, width, length):
 
 def inversion(gm_id, n, ut):
     """Inversion coefficient from gm/ID = 2 / (n UT (1 + sqrt(1 + 4 IC))), 0 at or past the weak-inversion limit."""
+    if not gm_id > 0 or not math.isfinite(gm_id):
+        raise BenchError(f"gm/ID is {gm_id:.4g} /V, so the inversion coefficient is not defined")
     ratio = gm_id * n * ut
     if ratio >= 1:
         return 0.0
@@ -337,11 +419,14 @@ def margins(sizing, values, fits, ut):
         value = {name: values[f"stack{index}_{name}"] for name in STACK_VALUES}
         ids, gm = abs(value["ids"]), abs(value["gm"])
         instance = device["instances"][-1]
-        if ids <= 0 or gm <= 0:
+        if ids <= 0:
             raise BenchError(f"{device['device']}: {instance} carries no current")
         width, length = value["w"] * 1e6, value["l"] * 1e6
-        n = slope_factor(fits, device["type"], width, length)
-        ic = inversion(gm / ids, n, ut)
+        try:
+            n = slope_factor(fits, device["type"], width, length)
+            ic = inversion(gm / ids, n, ut)
+        except BenchError as error:
+            raise BenchError(f"{device['device']}: {instance}: {error}") from None
         vdsat = saturation(ic, ut)
         devices.append({"device": device["device"], "instance": instance, "type": device["type"],
                         "vds": value["vds"], "ids": ids, "gm": gm, "gds": value["gds"], "gmb": value["gmb"],
@@ -352,7 +437,9 @@ def margins(sizing, values, fits, ut):
 
 def load_fits(folder, point):
     if point["temp"] not in sweep.TEMPERATURES:
-        raise BenchError(f"no device fit at {point['temp']:g} C")
+        raise BenchError(f"the op bench takes Vds,sat from the device fits, which are made at "
+                         f"{', '.join(map(str, sweep.TEMPERATURES[:-1]))} and {sweep.TEMPERATURES[-1]} C only, "
+                         f"not at {point['temp']:g} C")
     try:
         place = sweep.Corner(point["process"], int(point["temp"]))
         return fit.load(folder, [place])[place.name]
@@ -371,13 +458,15 @@ def run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=None, ramp=None, lo
     if ramp is not None:
         known = [value for value in START_MAX if math.isclose(ramp, value, rel_tol=1e-6)]
         if not known:
-            raise BenchError(f"no start run with a ramp of {ramp:g} s; the ramps are "
-                             f"{', '.join(f'{value:g} s' for value in START_MAX)}")
+            ramps = [f"{1e6 * value:g} us" for value in START_MAX]
+            raise BenchError(f"no start run with a ramp of {1e6 * ramp:g} us; the ramps are "
+                             f"{', '.join(ramps[:-1])} and {ramps[-1]}")
         ramp = known[0]
     point = corner(os.environ if environ is None else environ)
     table = trim.read_codes(codes)
     code = trim.code_for(table, point["corner"], point["process"], point["temp"], point["vdd"])
     design = load_sizing(sizing)
+    check_form(point["netlist"], design, sizing)
     ports = nodes(kind, code)
 
     wells, extra = design["wells"], []
@@ -410,6 +499,8 @@ def run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=None, ramp=None, lo
 
 
 def operating_point(values, point, design, code, fitted):
+    report = point["dir"] / "ota_op.json"
+    report.unlink(missing_ok=True)
     log = simulate(deck("op", values), point["dir"], "ota_op")
     names = list(FIGURES["op"])
     names += [f"stack{index}_{name}" for index in range(len(design["stack"])) for name in STACK_VALUES]
@@ -418,17 +509,18 @@ def operating_point(values, point, design, code, fitted):
     devices = margins(design, read, fitted, thermal_voltage(point["temp"]))
     least, margin = least_margin({device["device"]: device["margin"] for device in devices})
     figures["vds_margin_mv"] = 1e3 * margin
-    report = {"corner": point["corner"], "code": code, "least": least, "stack": devices}
-    (point["dir"] / "ota_op.json").write_text(json.dumps(report, indent=1) + "\n")
+    report.write_text(json.dumps({"corner": point["corner"], "code": code, "least": least, "stack": devices},
+                                 indent=1) + "\n")
     return figures
 
 
 def open_loops(values, point):
     """Open-loop gain, GBW and phase margin from inp and from inn, and the worse of the two: a loop closed
     through inn sees poles, at y say, that the path from inp does not."""
-    simulate(deck("ac", values), point["dir"], "ota_ac")
+    tables = {"inp": "ota_ac_curve.txt", "inn": "ota_ac_inverting.txt"}
+    simulate(deck("ac", values), point["dir"], "ota_ac", tables.values())
     paths = {}
-    for path, name in (("inp", "ota_ac_curve.txt"), ("inn", "ota_ac_inverting.txt")):
+    for path, name in tables.items():
         curve = spice.read_table(point["dir"] / name, CURVE, CURVE_POINTS, scale=True)
         try:
             paths[path] = open_loop(curve["frequency"], curve["magnitude_db"], curve["phase_deg"])
@@ -448,7 +540,7 @@ def worse_path(paths):
 def step(values, point):
     stop = STEP_DELAY + STEP_RUN
     values = dict(values, step=f"{STEP:g}", delay=f"{STEP_DELAY:g}", stop=f"{stop:g}", tmax=f"{STEP_MAX:g}")
-    simulate(deck("step", values), point["dir"], "ota_step")
+    simulate(deck("step", values), point["dir"], "ota_step", ["ota_step_wave.txt"])
     wave = spice.read_table(point["dir"] / "ota_step_wave.txt", ("vin", "vout"), None, scale=True)
     check_end(wave["time"], stop)
     return step_response(wave["time"], wave["vin"], wave["vout"], STEP_DELAY, STEP)
@@ -539,7 +631,10 @@ def boost(values, point, loop):
     """Phase margin, unity-gain frequency and DC gain of one booster loop, broken at its sense device while
     every other loop stays closed."""
     name = loop["name"]
-    simulate(deck("boost", dict(values, loops=loop_control(loop))), point["dir"], f"ota_boost_{name}")
+    curve = point["dir"] / f"ota_boost_{name}.json"
+    curve.unlink(missing_ok=True)
+    simulate(deck("boost", dict(values, loops=loop_control(loop))), point["dir"], f"ota_boost_{name}",
+             [f"ota_boost_{name}_voltage.txt", f"ota_boost_{name}_current.txt"])
     voltage = spice.read_table(point["dir"] / f"ota_boost_{name}_voltage.txt", LOOP_DRIVER, LOOP_POINTS, scale=True)
     current = spice.read_table(point["dir"] / f"ota_boost_{name}_current.txt", LOOP_CURRENT, LOOP_POINTS,
                                scale=True)
@@ -547,9 +642,9 @@ def boost(values, point, loop):
         raise BenchError(f"the two runs of loop {name} are at different frequencies")
     loop_gain = return_ratio(voltage["driver_re"] + 1j * voltage["driver_im"], voltage["load_re"] + 1j * voltage["load_im"],
                              current["current_re"] + 1j * current["current_im"])
-    curve = {"frequency": voltage["frequency"].tolist(), "magnitude_db": (20 * np.log10(np.abs(loop_gain))).tolist(),
-             "phase_deg": np.degrees(np.unwrap(np.angle(loop_gain))).tolist()}
-    (point["dir"] / f"ota_boost_{name}.json").write_text(json.dumps(curve) + "\n")
+    curve.write_text(json.dumps({"frequency": voltage["frequency"].tolist(),
+                                 "magnitude_db": (20 * np.log10(np.abs(loop_gain))).tolist(),
+                                 "phase_deg": np.degrees(np.unwrap(np.angle(loop_gain))).tolist()}) + "\n")
     try:
         found = loop_margin(voltage["frequency"], loop_gain)
     except BenchError as error:
@@ -564,7 +659,7 @@ def start(values, point, ramp):
     stop = ramp + START_RUN
     values = dict(values, ramp=f"{ramp:g}", stop=f"{stop:g}", tmax=f"{START_MAX[ramp]:g}", on=f"{START_ON:g}",
                   full=f"{START_FULL:g}", knee=f"{START_KNEE:g}")
-    simulate(deck("start", values), point["dir"], "ota_start")
+    simulate(deck("start", values), point["dir"], "ota_start", ["ota_start_wave.txt"])
     wave = spice.read_table(point["dir"] / "ota_start_wave.txt", ("vsupply", "vout"), None, scale=True)
     time = wave["time"]
     check_end(time, stop)

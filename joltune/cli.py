@@ -28,7 +28,8 @@ def main(argv=None):
     study.add_argument("--fits", default="build/fit")
     study.add_argument("--doc", default="doc")
     bench = commands.add_parser("bench", help="simulate an OTA bench at the corner that signoff sets in SIGNOFF_*")
-    bench.add_argument("bench", choices=["op", "ac", "cm", "offset", "step", "boost", "start"])
+    # the name is checked by the bench, whose error names every bench
+    bench.add_argument("bench", help="op, ac, cm, offset, step, boost or start")
     bench.add_argument("--ramp-us", type=float, help="the start bench's VDD ramp, 10 or 100000 us")
     bench.add_argument("--loop", help="the boost bench's booster loop, as the sizing names it (n, nl, p, pl)")
     bench.add_argument("--codes", default="trim/ota_codes.csv")

@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -35,10 +36,26 @@ def corner_header(folder, process="tt", temp=27, vdd=0.5):
 
 
 def figures(result):
+    """The figures that a bench printed, each a finite number printed once."""
     assert result.returncode == 0, result.stderr
     found = {}
     for line in result.stdout.splitlines():
         name, equals, value = line.partition(" = ")
         assert equals, f"not a figure: {line!r}"
-        found[name] = float(value)
+        assert name not in found, f"{name} printed twice"
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise AssertionError(f"not a number: {line!r}") from None
+        assert math.isfinite(found[name]), f"not a finite number: {line!r}"
+    assert found, "no figure printed"
     return found
+
+
+def tolerance(name):
+    """Tight enough that a factor of 2 (6 dB, twice the frequency, half the margin) or a swapped sense falls outside."""
+    if name.endswith("_db"):
+        return {"abs": 2.0}
+    if name.endswith("_khz"):
+        return {"rel": 0.1}
+    return {"abs": 3.0}

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -12,7 +13,7 @@ import pytest
 from joltune import bench, trim
 from joltune.model.device import saturation_voltage, thermal_voltage
 
-from conftest import FITS, ROOT, figures, corner_header
+from conftest import FITS, ROOT, corner_header, figures, tolerance
 
 CASES = ROOT / "tests" / "cases"
 STUB = CASES / "ota_stub.spice"
@@ -167,6 +168,35 @@ def test_saturation_is_three_ut_in_weak_inversion():
     assert bench.saturation(0.01, UT27) > 3 * UT27
 
 
+@pytest.mark.parametrize("gm_id", [0.0, -1.0, math.nan])
+def test_inversion_without_gm_fails(gm_id):
+    with pytest.raises(bench.BenchError, match="gm/ID"):
+        bench.inversion(gm_id, 1.2, UT27)
+
+
+def test_a_device_with_current_and_no_gm_fails(fits):
+    stack = [{"device": "Mn3", "type": "nmos", "instances": ["xmn3_1"], "drain": "a", "source": "vss"}]
+    values = {"stack0_vds": 0.14, "stack0_ids": 4e-9, "stack0_gm": 0.0, "stack0_gds": 1e-7, "stack0_gmb": 2e-8,
+              "stack0_w": 1e-6, "stack0_l": 5e-6}
+    with pytest.raises(bench.BenchError, match="Mn3: xmn3_1: gm/ID is 0"):
+        bench.margins({"stack": stack}, values, fits["tt_27c"], UT27)
+
+
+# the sizer writes a channel past 10 um as instances in series, so every instance lies on the fitted grid
+@pytest.mark.parametrize("kind, width, length, geometry", [("nmos", 1.0, 10.0, "nmos_w1_l10"),
+                                                           ("pmos", 0.15, 1.0, "pmos_w0.15_l1"),
+                                                           ("nmos", 0.5, 3.0, "nmos_w0.3_l2")])
+def test_slope_factor_of_the_nearest_fitted_geometry(fits, kind, width, length, geometry):
+    fitted = fits["tt_27c"]
+    assert bench.slope_factor(fitted, kind, width, length) == fitted["devices"][geometry]["all_region"]["n"]
+
+
+@pytest.mark.parametrize("width, length", [(1.01, 5.0), (0.148, 5.0), (0.3, 10.1), (0.3, 0.99)])
+def test_slope_factor_outside_the_fitted_grid_fails(fits, width, length):
+    with pytest.raises(bench.BenchError, match="outside the fitted"):
+        bench.slope_factor(fits["tt_27c"], "pmos", width, length)
+
+
 # well junctions and pins
 
 def test_junctions_of_the_stub_wells():
@@ -237,6 +267,26 @@ def test_op_prints_its_figures(runs):
     assert [device["instance"] for device in report["stack"]] == ["xmp5_1", "xmp1", "xmp2", "xmn3_1", "xmn4_1"]
 
 
+def test_vds_margin_hand_calculation(runs):
+    # Mn3 from a to vss and Mp2 from x down to out, with the gm and ID that ngspice printed for the
+    # source-end instance: sqrt(1 + 4 IC) = 2 / (n UT gm/ID) - 1, qr^2 + qr = 0.05 IC and
+    # Vds,sat = UT (2 (qf - qr) + ln(qf / qr)), never below 3 UT; a swapped Vds misses by twice Vds
+    result, folder = runs["op"]
+    values = figures(result)
+    printed = dict(re.findall(r"^(stack\d+_\w+) = (\S+)$", (folder / "ota_op.log").read_text(), re.MULTILINE))
+    fitted = json.loads((FITS / "tt_27c.json").read_text())["devices"]
+    report = {device["device"]: device for device in json.loads((folder / "ota_op.json").read_text())["stack"]}
+    for device, index, vds, geometry in (("Mn3", 3, values["va_mv"] / 1e3, "nmos_w1_l5"),
+                                         ("Mp2", 2, (values["vx_mv"] - values["vout_mv"]) / 1e3, "pmos_w0.15_l10")):
+        gm, ids = float(printed[f"stack{index}_gm"]), float(printed[f"stack{index}_ids"])
+        root = 2 / (fitted[geometry]["all_region"]["n"] * UT27 * gm / ids) - 1
+        ic = (root ** 2 - 1) / 4
+        forward, reverse = (root - 1) / 2, (math.sqrt(1 + 0.2 * ic) - 1) / 2
+        vdsat = max(3 * UT27, UT27 * (2 * (forward - reverse) + math.log(forward / reverse)))
+        assert 0 < vds < 0.5
+        assert report[device]["margin"] == pytest.approx(vds - vdsat, abs=0.5e-3)
+
+
 def test_op_deck_holds_the_code_and_the_junctions(runs):
     _, folder = runs["op"]
     deck = (folder / "ota_op.sp").read_text()
@@ -250,9 +300,11 @@ def test_op_deck_holds_the_code_and_the_junctions(runs):
 def test_ac_prints_its_figures(runs):
     values = figures(runs["ac"][0])
     assert list(values) == AC_FIGURES
-    assert values["gain_db"] > 0
-    assert values["gbw_khz"] > 0
-    assert 0 < values["pm_deg"] < 180
+    # the stub at tt_27c_500mv, joltune bench ac at FIXTURE_COMMIT
+    expected = {"gain_db": 13.86, "gbw_khz": 2.479, "pm_deg": 101.5, "gain_inp_db": 13.91, "gbw_inp_khz": 2.495,
+                "pm_inp_deg": 101.5, "gain_inn_db": 13.86, "gbw_inn_khz": 2.479, "pm_inn_deg": 101.5}
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, **tolerance(name)), name
 
 
 def test_gbw_hand_calculation(runs):
@@ -312,6 +364,11 @@ def test_code_of_another_point_fails(tmp_path):
 
 
 GARBLED_SIZING = {
+    "no form": lambda text: json.dumps({k: v for k, v in json.loads(text).items() if k != "form"}),
+    "form not a name": lambda text: json.dumps(json.loads(text) | {"form": 3}),
+    "no corners": lambda text: json.dumps({k: v for k, v in json.loads(text).items() if k != "corners"}),
+    "corner without nodes": lambda text: json.dumps(json.loads(text) | {"corners": {"tt_27c_500mv": {}}}),
+    "node not a number": lambda text: text.replace('"x": ', '"x": "high", "was": ', 1),
     "truncated": lambda text: text[:len(text) // 2],
     "no stack": lambda text: json.dumps({k: v for k, v in json.loads(text).items() if k != "stack"}),
     "empty stack": lambda text: json.dumps(json.loads(text) | {"stack": []}),
@@ -351,6 +408,115 @@ def test_missing_variable_fails(tmp_path):
     assert_fails(run_bench("op", environ), "SIGNOFF_DIR")
 
 
+def test_outside_the_signoff_names_the_command_that_runs_one_bench(tmp_path):
+    environ = {key: value for key, value in environment(tmp_path).items() if not key.startswith("SIGNOFF_")}
+    assert_fails(run_bench("ac", environ),
+                 "signoff sim signoff/ota.toml BENCH --corner CORNER runs one bench at one corner")
+
+
+@pytest.mark.parametrize("value", [None, "", " "])
+@pytest.mark.parametrize("name", ["CORNER", "PROCESS", "TEMP", "VDD", "DIR", "HEADER", "NETLIST"])
+def test_each_variable_of_the_corner_unset_or_empty_fails(tmp_path, name, value):
+    environ = environment(tmp_path)
+    if value is None:
+        del environ[f"SIGNOFF_{name}"]
+    else:
+        environ[f"SIGNOFF_{name}"] = value
+    with pytest.raises(bench.BenchError, match=rf"\bSIGNOFF_{name}\b"):
+        bench.corner(environ)
+
+
+@pytest.mark.parametrize("name, value", [("TEMP", "warm"), ("TEMP", "nan"), ("VDD", "inf"), ("VDD", "0.5 V")])
+def test_a_corner_that_is_not_a_finite_number_fails(tmp_path, name, value):
+    with pytest.raises(bench.BenchError, match=rf"SIGNOFF_{name} '{value}'"):
+        bench.corner(environment(tmp_path, **{f"SIGNOFF_{name}": value}))
+
+
+def test_the_corner_of_the_signoff(tmp_path):
+    point = bench.corner(environment(tmp_path))
+    assert (point["corner"], point["process"], point["temp"], point["vdd"]) == ("tt_27c_500mv", "tt", 27.0, 0.5)
+
+
+@pytest.mark.parametrize("log, message", [("gain_db = high\n", "gain_db = high, not a number"),
+                                          ("gain_db = nan\n", "gain_db = nan"), ("gain_db = inf\n", "gain_db = inf"),
+                                          ("gain_db = -inf\n", "gain_db = -inf"), ("gain_db = 3 dB\n", "no gain_db"),
+                                          ("", "no gain_db")])
+def test_a_print_that_is_not_a_finite_number_fails(log, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_values(log, ("gain_db",))
+
+
+def test_the_last_print_of_a_figure_counts():
+    assert bench.read_values("gain_db = 1\nGAIN_DB = 2.5e1\n", ("gain_db",)) == {"gain_db": 25.0}
+
+
+@pytest.mark.parametrize("stdout", ["gain_db = high\n", "gain_db = nan\n", "gain_db = inf\n", "gain_db = -inf\n",
+                                    "gain_db 12\n", "", "gain_db = 1\ngain_db = 2\n"])
+def test_the_figure_reader_of_the_tests_refuses_a_garbled_print(stdout):
+    with pytest.raises(AssertionError):
+        figures(subprocess.CompletedProcess([], 0, stdout, ""))
+
+
+def test_the_figure_reader_of_the_tests_refuses_a_failed_run():
+    with pytest.raises(AssertionError):
+        figures(subprocess.CompletedProcess([], 1, "gain_db = 1\n", "failed"))
+
+
+def test_the_figure_reader_of_the_tests():
+    assert figures(subprocess.CompletedProcess([], 0, "gain_db = 61.5\npm_deg = -3e1\n", "")) == {"gain_db": 61.5,
+                                                                                                  "pm_deg": -30.0}
+
+
+def test_unknown_bench_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no bench noise; the benches are op, ac, cm"):
+        bench.run("noise", CODES, SIZING, FITS, environ=environment(tmp_path))
+    assert_fails(run_bench("noise", environment(tmp_path)), "no bench noise; the benches are op, ac, cm")
+
+
+def test_a_corner_between_the_fitted_temperatures_fails_naming_them(tmp_path):
+    # a code and a sizing at 50 C, so that the fits are what is missing
+    codes = table_file(tmp_path, "# t\ncorner,process,temp,vdd,code\ntt_50c_500mv,tt,50,0.5,7\n")
+    stub = json.loads(SIZING.read_text())
+    stub["corners"]["tt_50c_500mv"] = stub["corners"]["tt_27c_500mv"]
+    sizing = tmp_path / "ota.json"
+    sizing.write_text(json.dumps(stub))
+    environ = environment(tmp_path, SIGNOFF_CORNER="tt_50c_500mv", SIGNOFF_TEMP="50")
+    assert_fails(run_bench("op", environ, codes=codes, sizing=sizing),
+                 "device fits, which are made at 0, 27 and 80 C only, not at 50 C")
+
+
+@pytest.mark.parametrize("kind", ["op", "ac"])
+def test_a_sizing_without_the_corner_fails(tmp_path, kind):
+    stub = json.loads(SIZING.read_text())
+    stub["corners"] = {"ss_80c_475mv": stub["corners"]["tt_27c_500mv"]}
+    sizing = tmp_path / "ota.json"
+    sizing.write_text(json.dumps(stub))
+    assert_fails(run_bench(kind, environment(tmp_path), sizing=sizing), "predicts no operating point at tt_27c_500mv")
+    assert not (tmp_path / "run" / f"ota_{kind}.log").exists()
+
+
+def test_a_sizing_of_another_form_fails_before_ngspice(tmp_path):
+    sizing = tmp_path / "ota.json"
+    sizing.write_text(json.dumps(json.loads(SIZING.read_text()) | {"form": "same"}))
+    assert_fails(run_bench("op", environment(tmp_path), sizing=sizing),
+                 "is of booster form stub, and the sizing " + str(sizing) + " of form same")
+    assert not (tmp_path / "run" / "ota_op.log").exists()
+
+
+def test_a_netlist_without_its_comments_gives_the_same_figures(tmp_path, runs):
+    # signoff writes the netlist again without its comments, the title line among them
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text("".join(line for line in STUB.read_text().splitlines(True) if not line.startswith("*")))
+    result = run_bench("op", environment(tmp_path, netlist=netlist))
+    assert figures(result)["idd_na"] == pytest.approx(figures(runs["op"][0])["idd_na"], rel=1e-6)
+
+
+def test_a_netlist_of_two_forms_fails(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text("* ota, booster form same\n" + STUB.read_text())
+    assert_fails(run_bench("op", environment(tmp_path, netlist=netlist)), "names the booster forms same and stub")
+
+
 def test_ngspice_error_fails(tmp_path, fits):
     netlist = tmp_path / "ota.spice"
     netlist.write_text(STUB.read_text().replace("sg13_lv_nmos", "nokit_nmos"))
@@ -358,32 +524,44 @@ def test_ngspice_error_fails(tmp_path, fits):
         assert_fails(run_bench(kind, environment(tmp_path, netlist=netlist)), "ngspice")
 
 
-def test_instance_not_in_the_netlist_fails(tmp_path, fits):
+@pytest.mark.parametrize("comments", [True, False])
+def test_instance_not_in_the_netlist_fails_before_ngspice(tmp_path, comments):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text("".join(line for line in STUB.read_text().splitlines(True) if comments or line[0] != "*"))
     sizing = tmp_path / "ota.json"
     sizing.write_text(SIZING.read_text().replace('"xmn4_1"', '"xmn9_1"'))
-    assert_fails(run_bench("op", environment(tmp_path), sizing=sizing), "ngspice")
+    assert_fails(run_bench("op", environment(tmp_path, netlist=netlist), sizing=sizing),
+                 f"holds no instance xmn9_1 of the sizing {sizing}, which is of booster form stub")
+    assert not (tmp_path / "run" / "ota_op.log").exists()
 
 
 def test_missing_fits_fail(tmp_path):
     assert_fails(run_bench("op", environment(tmp_path), fits=tmp_path), "no fit")
 
 
+def elements(folder, lines):
+    """A netlist of ideal elements in place of the amplifier, and the stub's sizing with its stack on r1."""
+    netlist = Path(folder) / "ota.spice"
+    netlist.write_text("\n".join(["* ota, booster form stub", ".subckt ota inp inn out iref trim0 trim1 trim2 vdd vss",
+                                   *lines, ".ends ota"]) + "\n")
+    stack = [{"device": "R1", "type": "nmos", "instances": ["r1"], "drain": "out", "source": "vss"}]
+    sizing = Path(folder) / "ota.json"
+    sizing.write_text(json.dumps(json.loads(SIZING.read_text()) | {"stack": stack}))
+    return netlist, sizing
+
+
 def test_gain_below_0_db_fails(tmp_path):
     # a divider in place of the amplifier: -6 dB at every frequency, so there is no unity-gain point; inn
     # reaches out through 1 T only, so that its path gives a finite gain
-    netlist = tmp_path / "ota.spice"
-    netlist.write_text(".subckt ota inp inn out iref trim0 trim1 trim2 vdd vss\n"
-                       "r1 inp out 1g\nr2 out vss 1g\nr3 iref vdd 1g\nr4 inn out 1t\n.ends ota\n")
-    assert_fails(run_bench("ac", environment(tmp_path, netlist=netlist)), "never crosses 0 dB")
+    netlist, sizing = elements(tmp_path, ["r1 inp out 1g", "r2 out vss 1g", "r3 iref vdd 1g", "r4 inn out 1t"])
+    assert_fails(run_bench("ac", environment(tmp_path, netlist=netlist), sizing=sizing), "never crosses 0 dB")
 
 
 def test_inverting_amplifier_fails(tmp_path):
     # gain -10 with a pole at 159 Hz on the 1 pF load: out crosses 0 dB, but in antiphase to inp
-    netlist = tmp_path / "ota.spice"
-    netlist.write_text(".subckt ota inp inn out iref trim0 trim1 trim2 vdd vss\n"
-                       "e1 drive mid inp mid -10\nr1 drive out 1g\nr2 vdd mid 1g\nr3 mid vss 1g\n"
-                       "r4 iref vdd 1g\nr5 inn out 1t\n.ends ota\n")
-    assert_fails(run_bench("ac", environment(tmp_path, netlist=netlist)), "does not follow inp")
+    netlist, sizing = elements(tmp_path, ["e1 drive mid inp mid -10", "r1 drive out 1g", "r2 vdd mid 1g",
+                                          "r3 mid vss 1g", "r4 iref vdd 1g", "r5 inn out 1t"])
+    assert_fails(run_bench("ac", environment(tmp_path, netlist=netlist), sizing=sizing), "does not follow inp")
 
 
 # the open-loop curve

@@ -11,7 +11,7 @@ import pytest
 
 from joltune import bench, spice
 
-from conftest import FITS, ROOT, figures, corner_header
+from conftest import FITS, ROOT, corner_header, figures, tolerance
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "cells" / "ota.spice"
@@ -116,11 +116,18 @@ def test_offset_follows_a_planted_input_offset(tmp_path):
 
 # booster loops
 
-def test_each_booster_loop_prints_its_figures(tmp_path):
-    for loop in ("n", "nl", "p", "pl"):
-        found = figures(run_bench(tmp_path / loop, "boost", "--loop", loop))
-        assert list(found) == [f"boost_{loop}_{key}" for key in ("pm_deg", "ugf_khz", "gain_db")]
-        assert 0 < found[f"boost_{loop}_pm_deg"] < 180
+# cells/ota.spice at tt_27c_500mv, joltune bench boost at FIXTURE_COMMIT
+LOOPS = {"n": (77.88, 22.31, 36.40), "nl": (89.71, 6.858, 29.21), "p": (91.55, 57.68, 22.78),
+         "pl": (91.06, 57.94, 22.89)}
+
+
+@pytest.mark.parametrize("loop", sorted(LOOPS))
+def test_each_booster_loop_prints_its_figures(tmp_path, loop):
+    found = figures(run_bench(tmp_path, "boost", "--loop", loop))
+    names = [f"boost_{loop}_{key}" for key in ("pm_deg", "ugf_khz", "gain_db")]
+    assert list(found) == names
+    for name, value in zip(names, LOOPS[loop]):
+        assert found[name] == pytest.approx(value, **tolerance(name)), name
 
 
 def test_booster_loop_at_a_second_break(tmp_path):
@@ -177,7 +184,7 @@ def test_start_without_a_booster_load_never_settles(tmp_path):
 
 @pytest.mark.parametrize("arguments, message", [
     ((), "takes a ramp"),
-    (("--ramp-us", "50"), "no start run with a ramp of 5e-05 s"),
+    (("--ramp-us", "50"), "no start run with a ramp of 50 us; the ramps are 10 us and 100000 us"),
 ])
 def test_start_without_a_known_ramp_fails(tmp_path, arguments, message):
     result = run_bench(tmp_path, "start", *arguments)
@@ -188,7 +195,7 @@ def test_start_without_a_known_ramp_fails(tmp_path, arguments, message):
 # a missing or garbled output
 
 def fake_simulation(monkeypatch, files, log=""):
-    def simulate(text, folder, name):
+    def simulate(text, folder, name, tables=()):
         folder.mkdir(parents=True, exist_ok=True)
         for path, content in files.items():
             (folder / path).write_text(content)
@@ -214,6 +221,67 @@ def test_missing_or_garbled_output_fails(tmp_path, monkeypatch, kind, files, log
     ramp = 10e-6 if kind == "start" else None
     with pytest.raises((bench.BenchError, spice.SpiceError), match=message):
         bench.run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=bench_environ(tmp_path), ramp=ramp)
+
+
+# the tables that each deck writes and the bench reads, and the op bench's report
+WRITTEN = {"op": {"ota_op.sp": ["ota_op.json"]},
+           "ac": {"ota_ac.sp": ["ota_ac_curve.txt", "ota_ac_inverting.txt"]},
+           "step": {"ota_step.sp": ["ota_step_wave.txt"]},
+           "boost": {"ota_boost_n.sp": ["ota_boost_n_voltage.txt", "ota_boost_n_current.txt", "ota_boost_n.json"]},
+           "start": {"ota_start_target.sp": [], "ota_start.sp": ["ota_start_wave.txt"]}}
+
+
+@pytest.mark.parametrize("kind", sorted(WRITTEN))
+def test_a_run_that_writes_nothing_leaves_no_table_of_the_run_before(tmp_path, monkeypatch, kind):
+    # ngspice stands in as a run that succeeds and writes nothing, over the tables of an earlier run
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in (name for names in WRITTEN[kind].values() for name in names):
+        (folder / name).write_text("stale\n")
+    started, real = {}, subprocess.run
+
+    def ngspice(command, *arguments, **options):
+        if command[:2] != ["ngspice", "-b"]:
+            return real(command, *arguments, **options)
+        started[command[2]] = [name for name in WRITTEN[kind][command[2]] if (folder / name).exists()]
+        return subprocess.CompletedProcess(command, 0, "vout_mv = 250\nvos_mv = 0\n", "")
+
+    monkeypatch.setattr(bench.subprocess, "run", ngspice)
+    with pytest.raises(bench.BenchError, match="ngspice wrote no|ngspice printed no"):
+        bench.run(kind, codes=CODES, sizing=SIZING, fits=FITS, environ=bench_environ(tmp_path),
+                  ramp=10e-6 if kind == "start" else None, loop="n" if kind == "boost" else None)
+    assert started == {deck: [] for deck in WRITTEN[kind]}
+    assert not any((folder / name).exists() for names in WRITTEN[kind].values() for name in names)
+
+
+@pytest.fixture(scope="module")
+def rival(tmp_path_factory):
+    """The netlist's form, and another form with its sizing as the sizer writes it."""
+    form = re.search(r"^\* ota, booster form (\w+)", NETLIST.read_text())[1]
+    other = "opposite" if form == "same" else "same"
+    folder = tmp_path_factory.mktemp("rival")
+    result = subprocess.run([sys.executable, "-m", "joltune", "size", "ota", "--form", other, "--fits", str(FITS),
+                             "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return form, other, folder / "ota.json"
+
+
+def test_a_sizing_of_another_form_fails_naming_both(tmp_path, rival):
+    form, other, sizing = rival
+    result = run_bench(tmp_path, "ac", sizing=sizing)
+    assert result.returncode != 0 and result.stdout == ""
+    assert f"is of booster form {form}, and the sizing {sizing} of form {other}" in result.stderr
+    assert not (tmp_path / "run" / "ota_ac.log").exists()
+
+
+def test_a_sizing_of_another_form_fails_on_the_netlist_that_signoff_writes(tmp_path, rival):
+    # signoff writes the netlist again without its comments, the title line among them
+    _, other, sizing = rival
+    netlist = patched(tmp_path, lambda text: "".join(line for line in text.splitlines(True) if line[0] != "*"))
+    result = run_bench(tmp_path, "ac", netlist=netlist, sizing=sizing)
+    assert result.returncode != 0 and result.stdout == ""
+    assert f"of the sizing {sizing}, which is of booster form {other}" in result.stderr
+    assert not (tmp_path / "run" / "ota_ac.log").exists()
 
 
 def test_missing_loop_table_fails(tmp_path, monkeypatch):
