@@ -300,9 +300,9 @@ def test_op_deck_holds_the_code_and_the_junctions(runs):
 def test_ac_prints_its_figures(runs):
     values = figures(runs["ac"][0])
     assert list(values) == AC_FIGURES
-    # the stub at tt_27c_500mv, joltune bench ac at FIXTURE_COMMIT
-    expected = {"gain_db": 13.86, "gbw_khz": 2.479, "pm_deg": 101.5, "gain_inp_db": 13.91, "gbw_inp_khz": 2.495,
-                "pm_inp_deg": 101.5, "gain_inn_db": 13.86, "gbw_inn_khz": 2.479, "pm_inn_deg": 101.5}
+    # the stub at tt_27c_500mv, from joltune bench ac at commit 0a9efcf
+    expected = {"gain_db": 13.83, "gbw_khz": 2.478, "pm_deg": 101.5, "gain_inp_db": 13.89, "gbw_inp_khz": 2.494,
+                "pm_inp_deg": 101.5, "gain_inn_db": 13.83, "gbw_inn_khz": 2.478, "pm_inn_deg": 101.6}
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, **tolerance(name)), name
 

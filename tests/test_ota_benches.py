@@ -116,7 +116,8 @@ def test_offset_follows_a_planted_input_offset(tmp_path):
 
 # booster loops
 
-# cells/ota.spice at tt_27c_500mv, joltune bench boost at FIXTURE_COMMIT
+# margin, unity-gain frequency and DC gain of cells/ota.spice at tt_27c_500mv, from joltune bench boost at commit
+# 0a9efcf
 LOOPS = {"n": (77.88, 22.31, 36.40), "nl": (89.71, 6.858, 29.21), "p": (91.55, 57.68, 22.78),
          "pl": (91.06, 57.94, 22.89)}
 
