@@ -265,7 +265,7 @@ def rival(tmp_path_factory):
     result = subprocess.run([sys.executable, "-m", "joltune", "size", "ota", "--form", other, "--fits", str(FITS),
                              "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    return form, other, folder / "ota.json"
+    return form, other, folder / other / "ota.json"
 
 
 def test_a_sizing_of_another_form_fails_naming_both(tmp_path, rival):
