@@ -144,11 +144,13 @@ def fit_command(args):
         print(f"joltune fit: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'corner':8} {'type':5} {'eq. 2 ID %':>10} {'gain dB':>8} {'gm, gmb %':>10} {'W 0.15 mV':>10}")
+    print(f"{'corner':8} {'type':5} {'eq. 2 ID %':>10} {'gain dB':>8} {'best dB':>8} {'gm, gmb %':>10} "
+          f"{'EKV A0 dB':>10} {'W 0.15 mV':>10}")
     for result in results:
         for kind, row in summary.corner(result).items():
             print(f"{result['corner']:8} {kind:5} {100 * row['subthreshold'][1]:+10.1f} {row['gain_db'][1]:+8.1f} "
-                  f"{100 * row['region'][1]:+10.1f} {row['narrow_mv'][1]:+10.1f}")
+                  f"{row['gain_best'][1]:+8.1f} {100 * row['region'][1]:+10.1f} {row['region_gain'][1]:+10.1f} "
+                  f"{row['narrow_mv'][1]:+10.1f}")
     misses = summary.misses({r["corner"]: r for r in results})
     for key, text in misses.items():
         print(f"miss {key}: {text}")

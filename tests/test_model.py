@@ -104,15 +104,19 @@ def test_worst_device_in_both_orders():
     assert summary.worst_device(entries[::-1], lambda e: e["x"]) == ("b", -2.5)
 
 
-def synthetic(gain_n, gain_p, gate_p, region_p=-0.02, sub_p=0.03):
+def synthetic(gain_n, gain_p, gate_p, region_p=-0.02, sub_p=0.03, region_gain_p=1.0, region_gain_n=0.5):
     devices = {}
     for kind, gain in (("nmos", gain_n), ("pmos", gain_p)):
         for width in sweep.WIDTHS:
+            # the attempts other than the one in use lie further off, so the one in use is the best
+            tried = {"log_id": gain, "gain": 2 * gain - 0.5, "zero": 40.0}
             devices[f"{kind}_w{width:g}_l10"] = {
                 "type": kind, "width": width,
                 "checks": {"subthreshold": sub_p if kind == "pmos" else 0.01,
-                           "gain": {"worst_db": gain},
+                           "gain": {"worst_db": gain, "attempts": {k: {"worst_db": v} for k, v in tried.items()}},
                            "region": {"worst_gm": 0.01, "worst_gmb": region_p if kind == "pmos" else -0.02},
+                           "region_gain": {"worst_db": region_gain_p if kind == "pmos" else region_gain_n,
+                                           "weak_db": 0.4, "ic": 2.0, "vds": 0.3},
                            "gate_mv": gate_p if kind == "pmos" else 1.0,
                            "gate_ic_limit": 3.0 if kind == "pmos" else check.STRONG,
                            "gate_worst": {"ic": 5.0, "vds": 0.2, "vbs": -0.25}}}
@@ -128,12 +132,23 @@ def test_misses_pick_the_worse_type_in_both_orders():
     assert not any("region_fit" in key for key in found)
 
 
+def test_region_gain_miss_takes_the_greater_type_in_both_orders():
+    found = summary.misses({"tt_27c": synthetic(0, 0, 0, region_gain_p=4.0, region_gain_n=7.5),
+                            "ss_0c": synthetic(0, 0, 0, region_gain_p=7.5, region_gain_n=-9.0)})
+    assert found["joltune:model:region_gain_fit_tt_27c"].startswith(
+        "the all-region gm/gds lies up to +7.5 dB above ngspice's (nmos_w")
+    assert found["joltune:model:region_gain_fit_ss_0c"].startswith(
+        "the all-region gm/gds lies up to +7.5 dB above ngspice's (pmos_w")
+
+
 def test_limits_just_inside_and_just_past():
-    found = summary.misses({"tt_27c": synthetic(2.99, -2.99, -4.99, -0.099, -0.099),
-                            "ff_80c": synthetic(3.01, 0.0, -5.01, 0.101, 0.101),
-                            "ss_0c": synthetic(-3.01, 0.0, 0.0, -0.101, -0.101)})
+    found = summary.misses({"tt_27c": synthetic(2.99, -2.99, -4.99, -0.099, -0.099, 2.99),
+                            "ff_80c": synthetic(3.01, 0.0, -5.01, 0.101, 0.101, 3.01),
+                            "ss_0c": synthetic(-3.01, 0.0, 0.0, -0.101, -0.101, -20.0)})
     assert set(found) == {f"joltune:model:{check}_fit_{corner}" for corner in ("ff_80c", "ss_0c")
-                          for check in ("gain", "region", "subthreshold")} | {"joltune:model:narrow_fit_ff_80c"}
+                          for check in ("gain", "region", "subthreshold")} | {
+        "joltune:model:narrow_fit_ff_80c", "joltune:model:region_gain_fit_ff_80c"}
+    assert "+3.0 dB above" in found["joltune:model:region_gain_fit_ff_80c"]
     assert "+10.1%" in found["joltune:model:region_fit_ff_80c"]
     assert "-10.1%" in found["joltune:model:region_fit_ss_0c"]
     assert "-3.0 dB" in found["joltune:model:gain_fit_ss_0c"]
@@ -321,6 +336,9 @@ def test_stored_fit_reads_back(fits, tmp_path):
     (lambda text: re.sub(r'"knee": [^,]+', '"knee": null', text, count=1), "not a number"),
     (lambda text: text.replace('"gate_ic_limit"', '"limit"'), "lacks a model or a check"),
     (lambda text: text.replace('"fingerprint"', '"print"'), "lacks one of"),
+    (lambda text: text.replace('"leakage": [', '"leakage": ["x", ', 1), "drain leakage"),
+    (lambda text: re.sub(r'"leakage": \[[^\]]*\]', '"leakage": [1e-13]', text, count=1), "drain leakage"),
+    (lambda text: text.replace('"attempts"', '"tries"', 1), "attempt"),
 ])
 def test_garbled_fit_fails(fits, tmp_path, change, message):
     corners = stored(fits, tmp_path, change)
@@ -453,3 +471,205 @@ def test_study_writes_its_page(fits, tmp_path):
     for title in ("Fitted parameters", "Derived figures", "Checks against ngspice", "Misses"):
         assert f"\n{title}\n" in text
     assert (tmp_path / "device_model" / "a0_vds.png").stat().st_size > 0
+
+
+# the drain leakage of the all-region model and its gain check
+
+def leaky_table(leakage, specific=1e-18, n=1.3):
+    """A Vgs by Vds sweep on the fit's grid whose gds is the channel's own slope plus leakage(Vdg)."""
+    vgs, vds = np.meshgrid(sweep.grid(*sweep.VGS), sweep.grid(*sweep.VDS))
+    ids = specific * np.exp(vgs / (n * UT27)) * triode(vds, UT27)
+    gds = specific * np.exp(vgs / (n * UT27)) * np.exp(-vds / UT27) / UT27 + leakage(vds - vgs)
+    return {"vgs": vgs.ravel(), "vds": vds.ravel(), "ids": ids.ravel(), "gds": gds.ravel()}
+
+
+def test_drain_leakage_recovers_its_table():
+    from joltune.model.device import LEAKAGE_VDG
+    leakage = lambda vdg: 2e-13 * np.exp(vdg / 0.5)
+    found = fit.drain_leakage(leaky_table(leakage))
+    assert len(found) == len(LEAKAGE_VDG)
+    assert np.allclose(found, leakage(np.array(LEAKAGE_VDG)), rtol=0.01)
+
+
+def test_drain_leakage_refuses_a_sweep_off_its_grid():
+    table = leaky_table(lambda vdg: 1e-13 + 0 * vdg)
+    with pytest.raises(fit.FitError, match="grid"):
+        fit.drain_leakage(dict(table, vgs=table["vgs"] + 0.003))
+    with pytest.raises(fit.FitError, match="points"):
+        fit.drain_leakage({key: value[:-1] for key, value in table.items()})
+
+
+def test_all_region_gds_with_leakage_hand_calculation():
+    # deep weak inversion at Vds 0.25 V, 27 C: channel gds/ID = lambda_D / (n UT) + exp(-Vds / UT) / UT
+    # = 0.01 / (1.25 * 0.025865) + 6.33e-5 / 0.025865 = 0.3093 + 0.0024 = 0.3117 /V. The drive is
+    # (-0.3 + 0.01 * 0.25) / (1.25 UT) = -9.2017, so qf = 1.0085e-4 and ID = 1e-7 (qf^2 + qf) = 1.0086e-11 A,
+    # and 1 pS of leakage adds 1e-12 / 1.0086e-11 = 0.0991 /V
+    body = Body(0.0, 0.0, 0.3, 2 * 1.25 * UT27)
+    model = AllRegion(1e-7, 0.3, 1.25, 0.01, body)
+    leaky = AllRegion(1e-7, 0.3, 1.25, 0.01, body, tuple(1e-12 for _ in range(15)))
+    assert model.small_signal(0.0, 0.25, 0.0, UT27)[2] == pytest.approx(0.3117, rel=2e-3)
+    assert leaky.small_signal(0.0, 0.25, 0.0, UT27)[2] == pytest.approx(0.3117 + 0.0991, rel=2e-3)
+    assert leaky.small_signal(0.0, 0.25, 0.0, UT27)[0] == model.small_signal(0.0, 0.25, 0.0, UT27)[0]
+
+
+def test_leakage_is_interpolated_in_log_and_held_past_its_ends():
+    from joltune.model.device import LEAKAGE_VDG, log_interpolate
+    values = [1e-13 * 2 ** k for k in range(len(LEAKAGE_VDG))]
+    # halfway between 2 and 4 units in log is 2 sqrt(2) units
+    assert log_interpolate(LEAKAGE_VDG, values, 0.075) == pytest.approx(2 * math.sqrt(2) * 1e-13, rel=1e-9)
+    assert log_interpolate(LEAKAGE_VDG, values, -0.3) == pytest.approx(1e-13)
+    assert log_interpolate(LEAKAGE_VDG, values, 0.9) == pytest.approx(values[-1])
+
+
+def test_drain_leakage_against_the_terminal_current(fits, tmp_path):
+    # the table stands for a real conductance: a second run with the pmos held off (Vsg = -0.2 V, so the
+    # channel carries none of it) gives the slope of its drain terminal current at Vsd = 0.2 V
+    deck = "\n".join([
+        "terminal conductance", ".lib cornerMOSlv.lib mos_tt", ".temp 27",
+        "vg gp 0 0.2", "vd dp 0 -0.2", "xd dp gp 0 0 sg13_lv_pmos w=1u l=10u",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "dc vd -0.19 -0.21 -0.02",
+        "wrdata out.txt i(vd)", ".endc", ".end"]) + "\n"
+    spice.run(deck, tmp_path, ["out.txt"])
+    currents = spice.read_table(tmp_path / "out.txt", ["i(vd)"], 2)["i(vd)"]
+    measured = abs(currents[1] - currents[0]) / 0.02
+    _, model = fit.models(fits["tt_27c"], "pmos_w1_l10")
+    assert model.drain_leakage(-0.2, 0.2) == pytest.approx(measured, rel=0.2)
+    assert 0.1e-12 < measured < 1e-12
+
+
+def region_gain_table(model, scale):
+    """ngspice's gm and gds as the model gives them, with gds scaled by scale at IC 0.001 only."""
+    vgs, vds = np.meshgrid(sweep.grid(*sweep.VGS), sweep.grid(*sweep.VDS))
+    vgs, vds = vgs.ravel(), vds.ravel()
+    gm_id, _, gds_id = model.small_signal(vgs, vds, 0.0, UT27)
+    current = model.current(vgs, vds, 0.0, UT27)
+    target = model.gate_voltage(1e-3, 0.3, 0.0, UT27)
+    picked = np.isclose(vgs, vgs[np.argmin(np.abs(vgs - target))])
+    return {"vgs_vds": {"vgs": vgs, "vds": vds, "gm": gm_id * current,
+                        "gds": gds_id * current * np.where(picked, scale, 1.0)}}
+
+
+def test_region_gain_hand_calculation():
+    model = AllRegion(1e-7, 0.3, 1.25, 0.01, Body(0.0, 0.0, 0.3, 2 * 1.25 * UT27))
+    found = check.region_gain(model, region_gain_table(model, 1.0), UT27)
+    assert found["worst_db"] == pytest.approx(0.0, abs=1e-9) and found["least_db"] == pytest.approx(0.0, abs=1e-9)
+    # ngspice's gds twice the model's near IC 0.001: the model overstates the gain by 20 log 2 = 6.02 dB there
+    found = check.region_gain(model, region_gain_table(model, 2.0), UT27)
+    assert found["worst_db"] == pytest.approx(6.02, abs=0.01)
+    assert found["weak_db"] == pytest.approx(6.02, abs=0.01)
+    assert found["ic"] == pytest.approx(1e-3, rel=0.5)
+    # and half of it: the model understates, which is the least error and no worst
+    found = check.region_gain(model, region_gain_table(model, 0.5), UT27)
+    assert found["least_db"] == pytest.approx(-6.02, abs=0.01) and found["worst_db"] == pytest.approx(0, abs=1e-9)
+
+
+def test_region_gain_holds_to_the_fitted_range():
+    model = AllRegion(1e-7, 0.3, 1.25, 0.01, Body(0.0, 0.0, 0.3, 2 * 1.25 * UT27))
+    table = region_gain_table(model, 1.0)["vgs_vds"]
+    # ngspice's gain far below the model's everywhere but just below LEAST_IC, and far above just there
+    ic = model.inversion(table["vgs"], table["vds"], 0.0, UT27)
+    below = (ic < check.LEAST_IC) & (ic > check.LEAST_IC / 3)
+    assert below.any()
+    found = check.region_gain(model, {"vgs_vds": dict(table, gds=table["gds"] * np.where(below, 1e3, 1.0))}, UT27)
+    assert found["worst_db"] == pytest.approx(0.0, abs=1e-9)
+    assert found["ic"] >= check.LEAST_IC
+    above = (ic >= check.LEAST_IC) & (ic < 3 * check.LEAST_IC)
+    found = check.region_gain(model, {"vgs_vds": dict(table, gds=table["gds"] * np.where(above, 1e3, 1.0))}, UT27)
+    assert found["worst_db"] == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("errors, expected", [([1.0, 4.0, -9.0], 4.0), ([-9.0, 4.0, 1.0], 4.0)])
+def test_region_gain_takes_the_greatest_in_both_orders(errors, expected):
+    points = {"ic": [1e-3, 1e-4, 0.5], "vgs": [0.1, 0.0, 0.3], "vds": [0.2] * 3, "error": errors}
+    found = check.greatest(points)
+    assert found["worst_db"] == expected and found["least_db"] == -9.0 and found["ic"] == 1e-4
+
+
+@pytest.mark.parametrize("points", [
+    {"ic": [1e-3, 0.5], "vgs": [0, 0], "vds": [0.2, 0.2], "error": [1.0, float("nan")]},
+    {"ic": [1e-3, 2e-3], "vgs": [0, 0], "vds": [0.2, 0.2], "error": [1.0, 2.0]},
+    {"ic": [], "vgs": [], "vds": [], "error": []}])
+def test_region_gain_refuses_nan_and_a_missing_side(points):
+    with pytest.raises(check.CheckError):
+        check.greatest(points)
+
+
+def test_greatest_device_in_both_orders():
+    entries = [("a", {"x": -9.0}), ("b", {"x": 2.5})]
+    assert summary.greatest_device(entries, lambda e: e["x"]) == ("b", 2.5)
+    assert summary.greatest_device(entries[::-1], lambda e: e["x"]) == ("b", 2.5)
+
+
+def test_sizer_refuses_a_device_just_below_the_fitted_range(fits):
+    from joltune.size.devices import Devices, SizeError
+    from joltune.size.netlist import Size
+    devices = Devices(fits["tt_27c"], "tt_27c")
+    size = Size("pmos", 1, 10)
+    _, model = fit.models(fits["tt_27c"], "pmos_w1_l10")
+    ut = fits["tt_27c"]["thermal_voltage"]
+    assert fits["tt_27c"]["range"]["inversion"] == [check.LEAST_IC, check.STRONG]
+    for factor, refused in ((0.98, True), (1.02, False)):
+        vgs = model.gate_voltage(factor * check.LEAST_IC, 0.3, 0.0, ut)
+        current = float(model.current(vgs, 0.3, 0.0, ut))
+        if refused:
+            with pytest.raises(SizeError, match="below the fitted range"):
+                devices.gate("mp", size, current, 0.3, 0.0)
+            with pytest.raises(SizeError, match="below the fitted range"):
+                devices.point("mp", size, vgs, 0.3, 0.0)
+        else:
+            assert devices.gate("mp", size, current, 0.3, 0.0) == pytest.approx(vgs, abs=1e-6)
+            assert devices.point("mp", size, vgs, 0.3, 0.0)["ic"] > check.LEAST_IC
+
+
+def test_sizer_scales_the_leakage_with_parallel_devices(fits):
+    from joltune.size.devices import Devices
+    from joltune.size.netlist import Size
+    devices = Devices(fits["tt_27c"], "tt_27c")
+    one = devices.model("mp", Size("pmos", 1, 10))
+    four = devices.model("mp", Size("pmos", 1, 10, 1, 4))
+    assert four.drain_leakage(0.0, 0.2) == pytest.approx(4 * one.drain_leakage(0.0, 0.2))
+
+
+# the attempts at the eq. 9 gain
+
+def test_gain_attempt_recovers_dibl():
+    # eq. 9 points of n 1.4, lambda_D 0.002 at 27 C: the fit over 0.25 to 0.5 V gives lambda_D back
+    vds = np.array(check.GAIN_VDS)
+    simulated = 20 * np.log10(intrinsic_gain(vds, 1.4, 0.002, UT27))
+    points = [[v, 0.0, s, 0.0] for v, s in zip(vds, simulated)]
+    found = check.attempts(points, 1.4, 0.01, UT27)
+    assert found["gain"]["dibl"] == pytest.approx(0.002, rel=1e-3)
+    assert found["gain"]["worst_db"] == pytest.approx(0.0, abs=1e-3)
+    # lambda_D = 0 at 0.15 V: A0 = (exp(0.15 / UT) - 1) / n = (330.09 - 1) / 1.4 = 235.06, 47.42 dB, against
+    # eq. 9 with 0.002: (1 - 0.0030295) / (1.4 (0.0014286 + 0.9985714 * 0.0030295)) = 159.89, 44.08 dB
+    assert found["zero"]["errors"][2] == pytest.approx(47.42 - 44.08, abs=0.02)
+    assert found["log_id"]["dibl"] == 0.01 and found["log_id"]["worst_db"] < 0
+
+
+def test_gain_attempt_of_no_dibl_when_none_fits_better():
+    # ngspice above what eq. 9 allows at every Vds: lambda_D = 0 comes closest
+    vds = np.array(check.GAIN_VDS)
+    simulated = 20 * np.log10(intrinsic_gain(vds, 1.4, 0.0, UT27)) + 10
+    found = check.attempts([[v, 0.0, s, 0.0] for v, s in zip(vds, simulated)], 1.4, 0.01, UT27)
+    assert found["gain"]["dibl"] == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_attempt_in_both_orders(order):
+    def entry(log_id, gain, zero):
+        return {"checks": {"gain": {"attempts": {"log_id": {"worst_db": log_id}, "gain": {"worst_db": gain},
+                                                 "zero": {"worst_db": zero}}}}}
+    entries = [("a", entry(-10.0, -6.0, 40.0)), ("b", entry(-3.0, -7.5, 9.0))][::order]
+    assert summary.best_attempt(entries) == ("gain", ("b", -7.5))
+
+
+# the region check's body biases
+
+def test_region_check_includes_half_the_supply_as_body_bias():
+    # fresh=False, so that a scratch edit of the check does not set off a refit
+    result = fit.load(FITS, [sweep.Corner("tt", 27)], fresh=False)["tt_27c"]
+    data = sweep.load(FITS / "runs" / "tt_27c")
+    _, model = fit.models(result, "nmos_w1_l10")
+    found = check.region(model, {name: data[name]["nmos_w1_l10"] for name in data}, result["thermal_voltage"])
+    biases = sorted({round(point["vbs"], 6) for point in found["points"]})
+    assert biases == [0.0, sweep.VDD / 2]

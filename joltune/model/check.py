@@ -1,12 +1,14 @@
 import math
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
-from .device import saturation_voltage
+from .device import intrinsic_gain, saturation_voltage
 from .sweep import VDD, VDS_BODY
 
 WEAK = (0.001, 0.1)                 # inversion coefficient range of the eq. 2 fit
 STRONG = 10.0                       # inversion coefficient bound of the all-region fit
+LEAST_IC = 2e-5                     # least inversion coefficient at which the all-region gain holds
 SATURATED = 8                       # least Vds of the eq. 2 fit, in UT
 LEAST_VDS = 0.01                    # least Vds of the all-region fit, V
 
@@ -14,6 +16,8 @@ SUBTHRESHOLD = 0.10                 # eq. 2 current against ngspice over its own
 GAIN_DB = 3.0                       # eq. 9 against ngspice's gm/gds
 GAIN_IC = 0.01                      # weak-inversion bias of the gain check
 GAIN_VDS = tuple(round(0.05 * k, 2) for k in range(1, 11))
+GAIN_FIT_VDS = (0.25, 0.5)          # Vds span over which the second attempt fits lambda_D to the gain
+ATTEMPTS = ("log_id", "gain", "zero")
 REGION = 0.10                       # relative error of gm/ID and gmb/ID
 REGION_IC = (0.01, 0.3, 3.0)
 REGION_VBS = (0.0, VDD / 2)
@@ -70,7 +74,81 @@ def gain(sub, region, sweeps, ut):
         fitted = 20 * np.log10(sub.gain(vds, ut))
         simulated = 20 * np.log10(gm / gds)
         points.append([vds, float(fitted), float(simulated), float(fitted - simulated)])
-    return {"vgs": vgs, "ic": ic, "points": points, "worst_db": worst(p[3] for p in points)}
+    return {"vgs": vgs, "ic": ic, "points": points, "worst_db": worst(p[3] for p in points),
+            "attempts": attempts(points, sub.n, sub.dibl, ut)}
+
+
+def gain_error(vds, n, dibl, ut, simulated):
+    return 20 * np.log10(intrinsic_gain(np.asarray(vds), n, dibl, ut)) - np.asarray(simulated)
+
+
+def gain_dibl(vds, simulated, n, ut):
+    """lambda_D at which eq. 9 fits the gain in dB by least squares; 0 where none above it fits better."""
+    def cost(exponent):
+        return float(np.sum(gain_error(vds, n, 10.0 ** exponent, ut, simulated) ** 2))
+
+    grid = np.linspace(-8.0, 0.0, 161)
+    costs = [cost(exponent) for exponent in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    found = minimize_scalar(cost, bounds=(low, high), method="bounded", options={"xatol": 1e-6})
+    exponent = found.x if found.fun <= costs[best] else grid[best]
+    if cost(exponent) >= float(np.sum(gain_error(vds, n, 0.0, ut, simulated) ** 2)):
+        return 0.0
+    return float(10.0 ** exponent)
+
+
+def attempts(points, n, dibl, ut):
+    """Eq. 9 against ngspice at the gain check's points with three choices of lambda_D: the eq. 2 fit's
+    from log(ID), one fitted to the gain over GAIN_FIT_VDS, and none, which gives the most gain that
+    eq. 9 allows at every Vds."""
+    vds = np.array([p[0] for p in points])
+    simulated = np.array([p[2] for p in points])
+    span = (vds >= GAIN_FIT_VDS[0] - 1e-9) & (vds <= GAIN_FIT_VDS[1] + 1e-9)
+    if not span.any():
+        raise CheckError(f"no gain check point lies at Vds of {GAIN_FIT_VDS[0]:g} to {GAIN_FIT_VDS[1]:g} V")
+    found = {}
+    for name, value in zip(ATTEMPTS, (dibl, gain_dibl(vds[span], simulated[span], n, ut), 0.0)):
+        errors = gain_error(vds, n, value, ut, simulated)
+        found[name] = {"dibl": float(value), "errors": [float(e) for e in errors], "worst_db": float(worst(errors))}
+    return found
+
+
+def region_gain(model, sweeps, ut):
+    """All-region gm/gds against ngspice's over the fitted range of IC, at the gain check's Vds where the
+    device is saturated; the greatest error is judged, since only a gain that the model overstates misleads
+    the sizer."""
+    table = sweeps["vgs_vds"]
+    points = {key: [] for key in ("ic", "vgs", "vds", "error")}
+    for vds in GAIN_VDS:
+        row = select(table, vds=vds)
+        vgs = table["vgs"][row]
+        ic = model.inversion(vgs, vds, 0.0, ut)
+        inside = (ic >= LEAST_IC) & (ic <= STRONG)
+        saturated = vds >= saturation_voltage(np.where(inside, ic, 1.0), ut)
+        gm, gds = table["gm"][row], table["gds"][row]
+        mask = inside & saturated & (gm > 0) & (gds > 0)
+        gm_id, _, gds_id = model.small_signal(vgs[mask], vds, 0.0, ut)
+        points["ic"].extend(ic[mask])
+        points["vgs"].extend(vgs[mask])
+        points["vds"].extend(np.full(mask.sum(), vds))
+        points["error"].extend(20 * np.log10(gm_id / gds_id) - 20 * np.log10(gm[mask] / gds[mask]))
+    return greatest(points)
+
+
+def greatest(points):
+    """The point of greatest error, the first of a tie, with the least error, the count, and the greatest
+    error below IC GAIN_IC, where the drain leakage matters most."""
+    errors, ic = np.array(points["error"], dtype=float), np.array(points["ic"], dtype=float)
+    weak = ic < GAIN_IC
+    if not weak.any() or weak.all():
+        raise CheckError(f"the all-region gain check has no points on one side of IC {GAIN_IC:g}")
+    if np.any(np.isnan(errors)):
+        raise CheckError("an all-region gain error is not a number")
+    at = int(np.argmax(errors))
+    return {"worst_db": float(errors[at]), "least_db": float(errors.min()), "points": len(errors),
+            "ic": float(ic[at]), "vgs": float(points["vgs"][at]), "vds": float(points["vds"][at]),
+            "weak_db": float(errors[weak].max())}
 
 
 def region(model, sweeps, ut):
@@ -153,6 +231,7 @@ def device(sub, model, sweeps, ut):
     return {"subthreshold": subthreshold_error(sub, model, sweeps, ut),
             "gain": gain(sub, model, sweeps, ut),
             "region": region(model, sweeps, ut),
+            "region_gain": region_gain(model, sweeps, ut),
             "gate_mv": narrow["mv"],
             "gate_ic_limit": narrow["ic_limit"],
             "gate_worst": {key: narrow[key] for key in ("ic", "vds", "vbs")}}

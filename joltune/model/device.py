@@ -7,6 +7,7 @@ from scipy.special import lambertw
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 SATURATION = 0.95
+LEAKAGE_VDG = tuple(round(0.05 * k, 2) for k in range(15))     # V, nodes of the drain leakage table
 
 
 def thermal_voltage(celsius):
@@ -58,12 +59,16 @@ class Subthreshold:
 
 @dataclass(frozen=True)
 class AllRegion:
-    """Charge-based EKV interpolation with the DIBL and body terms of the eq. 2 fit."""
+    """Charge-based EKV interpolation with the DIBL and body terms of the eq. 2 fit.
+
+    leakage holds the drain conductance in S that does not come from the channel current, at the
+    Vdg of LEAKAGE_VDG; it is held at the end values outside them."""
     specific_current: float
     vth: float
     n: float
     dibl: float
     body: Body
+    leakage: tuple = ()
 
     def drives(self, vgs, vds, vbs, ut):
         vgs, vds, vbs = map(np.asarray, (vgs, vds, vbs))
@@ -86,14 +91,32 @@ class AllRegion:
         nut = self.n * ut
         gm = (qf - qr) * (1 + self.body.shift_vgs(vgs, vbs)) / nut
         gmb = (qf - qr) * self.body.shift_vbs(vgs, vbs) / nut
-        gds = (qf - qr) * self.dibl / nut + qr / ut
-        return gm / current, gmb / current, gds / current
+        gds = self.specific_current * ((qf - qr) * self.dibl / nut + qr / ut) + self.drain_leakage(vgs, vds)
+        return gm / current, gmb / current, gds / (self.specific_current * current)
+
+    def drain_leakage(self, vgs, vds):
+        """Drain conductance in S beside the channel's, a function of Vdg alone."""
+        if not self.leakage:
+            return np.zeros(np.broadcast(vgs, vds).shape)
+        return log_interpolate(LEAKAGE_VDG, self.leakage, np.asarray(vds) - np.asarray(vgs))
 
     def gate_voltage(self, ic, vds, vbs, ut, low=-1.0, high=2.0):
         """vgs at which the forward inversion coefficient is ic."""
         target = np.log(ic)
         return brentq(lambda vgs: np.log(self.inversion(vgs, vds, vbs, ut)) - target, low, high,
                       xtol=1e-9)
+
+
+def log_interpolate(nodes, values, at):
+    """Interpolation in log(value) between nodes, linear next to a zero, held past the ends."""
+    values = np.asarray(values, dtype=float)
+    at = np.clip(np.asarray(at, dtype=float), nodes[0], nodes[-1])
+    upper = np.clip(np.searchsorted(nodes, at), 1, len(nodes) - 1)
+    low, high = values[upper - 1], values[upper]
+    fraction = (at - np.asarray(nodes)[upper - 1]) / (np.asarray(nodes)[upper] - np.asarray(nodes)[upper - 1])
+    positive = (low > 0) & (high > 0)
+    ratio = np.where(positive, high / np.where(positive, low, 1.0), 1.0)
+    return np.where(positive, low * ratio ** fraction, low + (high - low) * fraction)
 
 
 def charge(drive):
@@ -175,4 +198,6 @@ def as_dict(model):
 def from_dict(kind, values):
     values = dict(values)
     values["body"] = Body(**values["body"])
+    if "leakage" in values:
+        values["leakage"] = tuple(values["leakage"])
     return {"subthreshold": Subthreshold, "all_region": AllRegion}[kind](**values)

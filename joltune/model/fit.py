@@ -9,14 +9,15 @@ from scipy.optimize import least_squares
 from .. import spice
 from ..kit import KIT
 from . import check, leakage, sweep
-from .device import AllRegion, Body, Subthreshold, as_dict, from_dict, thermal_voltage
+from .device import LEAKAGE_VDG, AllRegion, Body, Subthreshold, as_dict, from_dict, thermal_voltage
 
-from .check import LEAST_VDS, SATURATED, STRONG, WEAK
+from .check import ATTEMPTS, LEAST_IC, LEAST_VDS, SATURATED, STRONG, WEAK
 
 ITERATIONS = 20
 MASK_ROUNDS = 6     # rounds that may move a point in or out of a fit's range
 SETTLED = 1e-4      # change of every parameter between rounds
 MINIMUM_POINTS = 30 # weak-inversion points of the eq. 2 fit
+LEAKAGE_SHARE = 0.5 # least share of gds that a point's leakage must have to be taken as measured
 
 
 class FitError(Exception):
@@ -64,6 +65,45 @@ def region_fit(data, mask, weak, body, start, ut):
     return result.x
 
 
+def drain_leakage(table):
+    """ngspice's gds less the slope of its own current, at each node of LEAKAGE_VDG.
+
+    The slope is the central difference over the Vds grid, so the first and last Vds are left out. Each
+    node takes the median over the points within half a node step of its Vdg where the leakage carries
+    at least LEAKAGE_SHARE of gds, or where none does, the point where it carries most."""
+    vgs, vds = sweep.grid(*sweep.VGS), sweep.grid(*sweep.VDS)
+    shape = (len(vds), len(vgs))
+    try:
+        grids = [np.reshape(table[key], shape) for key in ("vgs", "vds", "ids", "gds")]
+    except ValueError:
+        raise FitError(f"the Vgs by Vds sweep is not {shape[1]} by {shape[0]} points") from None
+    gate, drain, current, conductance = grids
+    if not (np.allclose(gate, vgs[None, :]) and np.allclose(drain, vds[:, None])):
+        raise FitError("the Vgs by Vds sweep does not lie on its grid")
+
+    slope = (current[2:] - current[:-2]) / (drain[2:] - drain[:-2])
+    conductance = conductance[1:-1]
+    excess = conductance - slope
+    share = np.where(conductance > 0, excess / np.where(conductance > 0, conductance, 1.0), -np.inf)
+    overlap = (drain - gate)[1:-1]
+    half = (LEAKAGE_VDG[1] - LEAKAGE_VDG[0]) / 2 + 1e-9
+
+    values = []
+    for node in LEAKAGE_VDG:
+        near = np.abs(overlap - node) <= half
+        if not near.any():
+            raise FitError(f"no sweep point lies at Vdg = {node:g} V")
+        measured = near & (share >= LEAKAGE_SHARE)
+        if measured.any():
+            values.append(float(np.median(excess[measured])))
+        elif np.isfinite(share[near]).any():
+            best = np.argmax(np.where(near, share, -np.inf))
+            values.append(float(max(excess.flat[best], 0.0)))
+        else:
+            raise FitError(f"ngspice gives no positive gds near Vdg = {node:g} V")
+    return tuple(values)
+
+
 def fit_device(name, sweeps, ut, squares):
     """Fit eq. 2 and the all-region model of one geometry at one corner."""
     data = points(sweeps, name)
@@ -100,7 +140,12 @@ def fit_device(name, sweeps, ut, squares):
         raise FitError(f"{name}: the fit did not settle in {ITERATIONS} rounds")
 
     body = Body(*(float(v) for v in (body.coefficient, body.slope, body.knee, body.width)))
-    region = AllRegion(float(np.exp(start[0])), float(start[1]), float(start[2]), float(weak["dibl"]), body)
+    try:
+        leakage = drain_leakage(sweeps["vgs_vds"][name])
+    except FitError as error:
+        raise FitError(f"{name}: {error}") from None
+    region = AllRegion(float(np.exp(start[0])), float(start[1]), float(start[2]), float(weak["dibl"]), body,
+                       leakage)
     i0 = float(np.exp(weak["offset"] + region.vth / (weak["n"] * ut)) / squares)
     sub = Subthreshold(i0, float(weak["n"]), float(weak["dibl"]), region.vth, body, squares)
     return sub, region
@@ -135,7 +180,7 @@ def fit_corner(corner, sweeps, leakages, kit=KIT):
 
 def fitted_range():
     """Where the all-region model was fitted, for the sizer to refuse a device outside it."""
-    return {"inversion": [0.0, STRONG], "vds": [LEAST_VDS, sweep.VDS[1]], "vbs": [sweep.VBS[0], sweep.VBS[1]],
+    return {"inversion": [LEAST_IC, STRONG], "vds": [LEAST_VDS, sweep.VDS[1]], "vbs": [sweep.VBS[0], sweep.VBS[1]],
             "vgs": [sweep.VGS[0], sweep.VGS[1]], "widths": list(sweep.WIDTHS), "lengths": list(sweep.LENGTHS),
             "signs": "pmos voltages are magnitudes (vsg, vsd, vsb); vbs > 0 is forward body bias for both types"}
 
@@ -192,7 +237,7 @@ def load(folder, corners=None, fresh=True):
 KEYS = ("corner", "process", "temperature", "thermal_voltage", "kit", "fingerprint", "ngspice", "range", "devices",
         "leakage")
 DEVICE_KEYS = ("type", "width", "length", "subthreshold", "all_region", "checks")
-CHECK_KEYS = ("subthreshold", "gain", "region", "gate_mv", "gate_ic_limit", "gate_worst")
+CHECK_KEYS = ("subthreshold", "gain", "region", "region_gain", "gate_mv", "gate_ic_limit", "gate_worst")
 
 
 def validate(result, corner, path):
@@ -206,6 +251,10 @@ def validate(result, corner, path):
     for name, entry in result["devices"].items():
         if any(key not in entry for key in DEVICE_KEYS) or any(key not in entry["checks"] for key in CHECK_KEYS):
             raise FitError(f"{path}: {name} lacks a model or a check")
+        tried = entry["checks"]["gain"].get("attempts") if isinstance(entry["checks"]["gain"], dict) else None
+        if not isinstance(tried, dict) or any(not isinstance(tried.get(key), dict) or "worst_db" not in tried[key]
+                                              for key in ATTEMPTS):
+            raise FitError(f"{path}: {name} lacks an attempt at the eq. 9 gain")
         try:
             models(result, name)
         except (TypeError, KeyError) as error:
@@ -213,6 +262,12 @@ def validate(result, corner, path):
         for kind in ("subthreshold", "all_region"):
             values = dict(entry[kind], **entry[kind]["body"])
             del values["body"]
+            drain = values.pop("leakage", None)
+            if kind == "all_region" and (not isinstance(drain, list) or len(drain) != len(LEAKAGE_VDG)
+                                         or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                                    for v in drain)):
+                raise FitError(f"{path}: {name} has a garbled model: its drain leakage is not "
+                               f"{len(LEAKAGE_VDG)} numbers")
             if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values.values()):
                 raise FitError(f"{path}: {name} has a garbled model: a {kind} parameter is not a number")
     try:

@@ -59,7 +59,7 @@ class Devices:
         single = fit.models(self.result, key)[1]
         # a stack of equal devices sharing one gate acts as one device of the summed length
         return replace(single, specific_current=single.specific_current * size.parallel / size.series,
-                       dibl=single.dibl / size.series)
+                       dibl=single.dibl / size.series, leakage=tuple(g * size.parallel for g in single.leakage))
 
     def gate_capacitance(self, device, size, cox, overlap):
         """Gate capacitance in weak inversion: the depletion share (n - 1)/n of the oxide over the
@@ -90,7 +90,13 @@ class Devices:
         level = float(model.inversion(vgs, vds, vbs, self.ut))
         if level > self.range["inversion"][1]:
             raise SizeError(f"{device} at {self.name}: IC {level:.1f} lies above the fitted range")
+        self.above_floor(device, level)
         return float(vgs)
+
+    def above_floor(self, device, level):
+        if level < self.range["inversion"][0]:
+            raise SizeError(f"{device} at {self.name}: IC {level:.2g} lies below the fitted range, "
+                            f"{self.range['inversion'][0]:g}")
 
     def point(self, device, size, vgs, vds, vbs):
         """Current, gm, gmb, gds, inversion coefficient and Vds,sat at one bias."""
@@ -99,5 +105,6 @@ class Devices:
         current = float(model.current(vgs, vds, vbs, self.ut))
         gm_id, gmb_id, gds_id = (float(v) for v in model.small_signal(vgs, vds, vbs, self.ut))
         level = float(model.inversion(vgs, vds, vbs, self.ut))
+        self.above_floor(device, level)
         return {"id": current, "gm": gm_id * current, "gmb": gmb_id * current, "gds": gds_id * current,
                 "ic": level, "vdsat": float(saturation_voltage(level, self.ut, model.n, model.dibl))}
