@@ -3,6 +3,8 @@ export PDK := ihp-sg13g2
 # the package and its tests run in a virtual environment of their own
 SYSTEM_PYTHON ?= python3
 VENV ?= .venv
+# ngspice runs at once in the fit; empty for one per core
+WORKERS ?=
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/.installed
 
@@ -40,8 +42,8 @@ structure: gds | $(SETUP)
 fit: $(FIT)
 
 $(FIT): $(filter-out joltune/model/study.py,$(wildcard joltune/model/*.py)) joltune/spice.py joltune/kit.py $(KIT_MODELS) | $(SETUP)
+	$(PYTHON) -m joltune fit --kit $(PDK) --out build/fit $(if $(WORKERS),--workers $(WORKERS))
 	rm -f build/fit/.fitted-*
-	$(PYTHON) -m joltune fit --kit $(PDK) --out build/fit
 	touch $@
 
 size: $(SIZE)

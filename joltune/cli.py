@@ -139,7 +139,8 @@ def fit_command(args):
     started = time.monotonic()
     try:
         corners = [sweep.Corner.parse(name) for name in args.corner] if args.corner else sweep.corners()
-        results = fit.run(corners, args.out, kit=args.kit, workers=args.workers)
+        results = fit.run(corners, args.out, kit=args.kit, workers=args.workers,
+                          report=lambda line: print(line, file=sys.stderr, flush=True))
     except (ValueError, KitError, SpiceError, FitError, CheckError) as error:
         print(f"joltune fit: {error}", file=sys.stderr)
         return 1

@@ -673,3 +673,90 @@ def test_region_check_includes_half_the_supply_as_body_bias():
     found = check.region(model, {name: data[name]["nmos_w1_l10"] for name in data}, result["thermal_voltage"])
     biases = sorted({round(point["vbs"], 6) for point in found["points"]})
     assert biases == [0.0, sweep.VDD / 2]
+
+
+# a fit that fails, and progress
+
+def earlier_fit(folder):
+    """A fit folder as an earlier good fit left it: a fit file, its run and its stamp."""
+    (folder / "runs" / "tt_27c").mkdir(parents=True)
+    (folder / "runs" / "tt_27c" / "vgs_vds.txt").write_text("earlier sweep\n")
+    (folder / "tt_27c.json").write_text("earlier fit\n")
+    (folder / ".fitted-ihp-sg13g2").write_text("")
+    return snapshot(folder)
+
+
+def snapshot(folder):
+    return {str(path.relative_to(folder)): path.read_text() if path.is_file() else None
+            for path in sorted(folder.rglob("*"))}
+
+
+def test_fit_of_nokit_leaves_the_earlier_fit(tmp_path):
+    folder = tmp_path / "fit"
+    before = earlier_fit(folder)
+    assert cli.main(["fit", "--kit", "nokit", "--corner", "tt_27c", "--corner", "ss_80c", "--out", str(folder)]) == 1
+    assert snapshot(folder) == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["fit"]
+
+
+def test_fit_that_fails_midway_leaves_the_earlier_fit(tmp_path, monkeypatch):
+    folder = tmp_path / "fit"
+    before = earlier_fit(folder)
+
+    def job(work):
+        corner, run, kit = work
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "vgs_vds.txt").write_text("new sweep\n")
+        if corner.name == "ss_80c":
+            raise spice.SpiceError(f"ngspice exited with 1 in {run}")
+        return {"corner": corner.name}
+
+    monkeypatch.setattr(fit, "corner_job", job)
+    with pytest.raises(spice.SpiceError):
+        fit.run([sweep.Corner("tt", 27), sweep.Corner("ss", 80)], folder, workers=1)
+    assert snapshot(folder) == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["fit"]
+
+
+def test_make_fit_of_nokit_keeps_the_stamp(tmp_path):
+    import shutil
+    import subprocess
+    from conftest import ROOT
+    shutil.copy2(ROOT / "Makefile", tmp_path)
+    shutil.copy2(ROOT / "requirements.txt", tmp_path)
+    shutil.copytree(ROOT / "joltune", tmp_path / "joltune", ignore=shutil.ignore_patterns("__pycache__"))
+    (tmp_path / "installed").write_text("")
+    before = earlier_fit(tmp_path / "build" / "fit")
+    result = subprocess.run(["make", "fit", "PDK=nokit", f"VENV={ROOT / '.venv'}",
+                             f"SETUP={tmp_path / 'installed'}"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
+    assert snapshot(tmp_path / "build" / "fit") == before
+    assert sorted(p.name for p in (tmp_path / "build").iterdir()) == ["fit"]
+
+
+def test_fit_reports_each_corner_as_it_is_done(tmp_path, monkeypatch):
+    def job(work):
+        corner, run, kit = work
+        run.mkdir(parents=True)
+        return {"corner": corner.name}
+
+    monkeypatch.setattr(fit, "corner_job", job)
+    lines = []
+    corners = [sweep.Corner("tt", 27), sweep.Corner("ss", 80)]
+    fit.run(corners, tmp_path / "fit", workers=1, report=lines.append)
+    assert lines == ["tt_27c done, 1 of 2", "ss_80c done, 2 of 2"]
+    assert sorted(p.name for p in (tmp_path / "fit").iterdir()) == ["runs", "ss_80c.json", "tt_27c.json"]
+
+
+def test_fit_command_prints_progress(fits, tmp_path, monkeypatch, capsys):
+    def job(work):
+        corner, run, kit = work
+        run.mkdir(parents=True)
+        return json.loads(json.dumps(fits[corner.name]))
+
+    monkeypatch.setattr(fit, "corner_job", job)
+    assert cli.main(["fit", "--corner", "ss_80c", "--out", str(tmp_path), "--workers", "1"]) == 0
+    captured = capsys.readouterr()
+    assert captured.err.splitlines() == ["ss_80c done, 1 of 1"]
+    assert "ss_80c   pmos" in captured.out

@@ -1,6 +1,9 @@
 import hashlib
 import json
 import math
+import shutil
+import tempfile
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -204,14 +207,61 @@ def corner_job(job):
     return fit_corner(corner, sweeps, leakage.read(folder), kit=kit)
 
 
-def run(corners, out, kit=KIT, workers=None):
-    """Sweep and fit each corner in its own ngspice run and folder; write CORNER.json."""
+def run(corners, out, kit=KIT, workers=None, report=None):
+    """Sweep and fit each corner in its own ngspice run and folder; write CORNER.json.
+
+    The runs go to a staging folder beside out, and the fits and their runs replace those in out only
+    once every corner is fitted, so a fit that fails leaves an earlier one as it was. report, where
+    given, is called with a line as each corner is done."""
+    spice.models(kit)
+    spice.spiceinit(kit)
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    jobs = [(corner, out / "runs" / corner.name, kit) for corner in corners]
-    results = spice.pool(corner_job, jobs, workers)
-    for result in results:
-        (out / f"{result['corner']}.json").write_text(json.dumps(result, indent=1) + "\n")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=f".{out.name}-", dir=out.parent))
+    try:
+        jobs = [(corner, staging / "runs" / corner.name, kit) for corner in corners]
+        results = pool(jobs, workers, report)
+        for result in results:
+            (staging / f"{result['corner']}.json").write_text(json.dumps(result, indent=1) + "\n")
+
+        (out / "runs").mkdir(parents=True, exist_ok=True)
+        for result in results:
+            name = result["corner"]
+            shutil.rmtree(out / "runs" / name, ignore_errors=True)
+            (staging / "runs" / name).rename(out / "runs" / name)
+            (staging / f"{name}.json").replace(out / f"{name}.json")
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return results
+
+
+def pool(jobs, workers, report):
+    """corner_job over jobs in a process pool, in order of the jobs, reporting each as it is done."""
+    workers = min(workers or spice.width(), len(jobs)) or 1
+    results = [None] * len(jobs)
+    done = 0
+
+    def finished(index, result):
+        nonlocal done
+        results[index] = result
+        done += 1
+        if report:
+            report(f"{result['corner']} done, {done} of {len(jobs)}")
+
+    if workers == 1:
+        for index, job in enumerate(jobs):
+            finished(index, corner_job(job))
+        return results
+    with ProcessPoolExecutor(max_workers=workers) as executor:
+        futures = {executor.submit(corner_job, job): index for index, job in enumerate(jobs)}
+        try:
+            for future in as_completed(futures):
+                finished(futures[future], future.result())
+        except BaseException:
+            # the runs not yet started are dropped rather than waited for
+            for future in futures:
+                future.cancel()
+            raise
     return results
 
 
