@@ -71,7 +71,7 @@ def main(argv=None):
     if args.command == "study":
         from .model import study
         try:
-            study.write(args.fits, args.doc)
+            study.write(args.fits, args.doc, report=lambda path: print(f"joltune study: wrote {path}", flush=True))
         except (FitError, CheckError, SpiceError, OSError, ValueError) as error:
             print(f"joltune study: {error}", file=sys.stderr)
             return 1

@@ -541,12 +541,15 @@ def region_gain_table(model, scale):
     """ngspice's gm and gds as the model gives them, with gds scaled by scale at IC 0.001 only."""
     vgs, vds = np.meshgrid(sweep.grid(*sweep.VGS), sweep.grid(*sweep.VDS))
     vgs, vds = vgs.ravel(), vds.ravel()
-    gm_id, _, gds_id = model.small_signal(vgs, vds, 0.0, UT27)
+    # the deepest points carry no current in double precision, and the check leaves them out
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gm_id, _, gds_id = model.small_signal(vgs, vds, 0.0, UT27)
     current = model.current(vgs, vds, 0.0, UT27)
     target = model.gate_voltage(1e-3, 0.3, 0.0, UT27)
     picked = np.isclose(vgs, vgs[np.argmin(np.abs(vgs - target))])
-    return {"vgs_vds": {"vgs": vgs, "vds": vds, "gm": gm_id * current,
-                        "gds": gds_id * current * np.where(picked, scale, 1.0)}}
+    with np.errstate(invalid="ignore"):
+        return {"vgs_vds": {"vgs": vgs, "vds": vds, "gm": gm_id * current,
+                            "gds": gds_id * current * np.where(picked, scale, 1.0)}}
 
 
 def test_region_gain_hand_calculation():
@@ -760,3 +763,12 @@ def test_fit_command_prints_progress(fits, tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.err.splitlines() == ["ss_80c done, 1 of 1"]
     assert "ss_80c   pmos" in captured.out
+
+
+def test_study_names_each_file_it_writes(fits, tmp_path, capsys):
+    assert cli.main(["study", "--fits", str(FITS), "--doc", str(tmp_path)]) == 0
+    written = [line.removeprefix("joltune study: wrote ") for line in capsys.readouterr().out.splitlines()]
+    expected = [tmp_path / "device_model" / "a0_vds.png", tmp_path / "device_model" / "cascode.png",
+                tmp_path / "device_model.rst"]
+    assert sorted(written) == sorted(str(path) for path in expected)
+    assert all(path.stat().st_size > 0 for path in expected)

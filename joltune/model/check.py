@@ -115,16 +115,21 @@ def attempts(points, n, dibl, ut):
 
 
 def region_gain(model, sweeps, ut):
-    """All-region gm/gds against ngspice's over the fitted range of IC, at the gain check's Vds where the
-    device is saturated; the greatest error is judged, since only a gain that the model overstates misleads
-    the sizer."""
+    """All-region gm/gds against ngspice's over the fitted range of IC; the greatest error is judged, since
+    only a gain that the model overstates misleads the sizer."""
+    return greatest(region_gain_points(model, sweeps, ut, LEAST_IC, STRONG))
+
+
+def region_gain_points(model, sweeps, ut, low, high):
+    """ic, vgs, vds and the error in dB of the all-region gm/gds at every grid Vgs whose IC lies from low to
+    high, at the gain check's Vds where the device is saturated."""
     table = sweeps["vgs_vds"]
     points = {key: [] for key in ("ic", "vgs", "vds", "error")}
     for vds in GAIN_VDS:
         row = select(table, vds=vds)
         vgs = table["vgs"][row]
         ic = model.inversion(vgs, vds, 0.0, ut)
-        inside = (ic >= LEAST_IC) & (ic <= STRONG)
+        inside = (ic >= low) & (ic <= high)
         saturated = vds >= saturation_voltage(np.where(inside, ic, 1.0), ut)
         gm, gds = table["gm"][row], table["gds"][row]
         mask = inside & saturated & (gm > 0) & (gds > 0)
@@ -133,7 +138,7 @@ def region_gain(model, sweeps, ut):
         points["vgs"].extend(vgs[mask])
         points["vds"].extend(np.full(mask.sum(), vds))
         points["error"].extend(20 * np.log10(gm_id / gds_id) - 20 * np.log10(gm[mask] / gds[mask]))
-    return greatest(points)
+    return points
 
 
 def greatest(points):

@@ -1,5 +1,6 @@
 import subprocess
 import textwrap
+from dataclasses import replace
 from pathlib import Path
 
 import matplotlib
@@ -11,7 +12,7 @@ from matplotlib.lines import Line2D
 
 from ..rst import WIDTH, heading, paragraph, table
 from . import check, fit, summary, sweep
-from .device import crossover, intrinsic_gain, saturation_voltage, thermal_voltage, vdd_min
+from .device import LEAKAGE_VDG, crossover, intrinsic_gain, saturation_voltage, thermal_voltage, vdd_min
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 COMMAND = "joltune study"
@@ -26,6 +27,8 @@ GAIN_VDS = 0.1          # bias of the A0 column, V
 TYPICAL = "tt_27c"
 LEAKAGE_VDS = 0.2       # Vsd of the leakage conductance comparison, V
 LEAKAGE_VGS = 0.2       # top of its Vsg range, V
+LEAKAGE_GATE_VDG = 0.2  # Vdg of the leakage column of the parameter tables, V
+LOW_VSG = 0.10          # Vsg at which the pmos gain is compared without and with the drain leakage, V
 PER_TYPE = len(sweep.WIDTHS) * len(sweep.LENGTHS)
 
 
@@ -130,6 +133,21 @@ def model_text(results):
         f"moves by more than {fit.SETTLED:g}. In saturation the model gives")
     lines += [".. math::", "",
               r"   \frac{g_m}{I_D} = \frac{2}{n U_T \left(1 + \sqrt{1 + 4\,IC}\right)}", ""]
+    step = 1e3 * (LEAKAGE_VDG[1] - LEAKAGE_VDG[0])
+    lines += paragraph(
+        "ngspice's gds carries a part that the channel current does not. It depends on Vdg = Vds - Vgs "
+        "alone and scales with W, and below a few pA it outweighs the channel's gds, so a model without it "
+        "overstates gm/gds by tens of dB there. The model therefore carries a drain leakage conductance, "
+        f"a table over Vdg of {LEAKAGE_VDG[0]:g} to {LEAKAGE_VDG[-1]:g} V in {step:g} mV steps, "
+        "interpolated in log and held past its ends, which is added to the channel's gds. Each entry is "
+        "ngspice's gds less the slope of ngspice's own current (the central difference over the "
+        f"{1e3 * sweep.VDS[2]:g} mV Vds grid), the median over the points within {step / 2:g} mV of its "
+        f"Vdg where that difference is at least {100 * fit.LEAKAGE_SHARE:.0f}% of gds, or where none is, at "
+        "the point where it is largest. The sizer scales it with the number of devices in parallel.")
+    lines += paragraph(
+        f"The fitted range runs from IC {check.LEAST_IC:g} to {check.STRONG:g}, and the sizer refuses a device "
+        "biased outside it and names it. The floor lies where the model's gm/gds, with the leakage table, "
+        "still holds (see All-region gain under Misses).")
     lines += paragraph(
         "Vds,sat is the Vds at which the current reaches 95% of the current at the same Vgs and Vds = 0 "
         "taken without the triode factor, that is of its saturated value (eq. 3 and 4, extended to all "
@@ -150,7 +168,8 @@ def parameters(results, commit):
     lines = heading("Fitted parameters", "=")
     lines += paragraph(
         "The reference devices are W = 1 um, L = 10 um. I0 is per square and IS is for the whole "
-        "device. The second n is that of the all-region fit.")
+        "device. The second n is that of the all-region fit, and the last column is its drain leakage "
+        f"conductance at Vdg = {LEAKAGE_GATE_VDG:g} V.")
     full = {"I0 (nA)": lambda sub, region: f"{1e9 * sub.i0:#.4g}",
             "n": lambda sub, region: f"{sub.n:.3f}",
             "lambda_D": lambda sub, region: f"{sub.dibl:#.3g}",
@@ -158,7 +177,8 @@ def parameters(results, commit):
             "eta0": lambda sub, region: f"{sub.body.coefficient:.3f}",
             "eta1 (1/V)": lambda sub, region: f"{sub.body.slope:.3f}",
             "IS (nA)": lambda sub, region: f"{1e9 * region.specific_current:#.4g}",
-            "n (EKV)": lambda sub, region: f"{region.n:.3f}"}
+            "n (EKV)": lambda sub, region: f"{region.n:.3f}",
+            f"leak {LEAKAGE_GATE_VDG:g} V (pS)": lambda sub, region: f"{1e12 * region.drain_leakage(0.0, LEAKAGE_GATE_VDG):.3f}"}
     brief = {key: full[key] for key in ("I0 (nA)", "n", "VTH (mV)", "IS (nA)")}
     for names, columns in ((REFERENCE, full), (NARROW, brief)):
         for kind in sweep.TYPES:
@@ -246,15 +266,24 @@ def checks(results, commit):
         f"current must lie within {100 * check.SUBTHRESHOLD:.0f}% of ngspice's over the points it was "
         "fitted on.")
     lines += paragraph(
+        "The all-region gm/gds, with its drain leakage, must not lie more than "
+        f"{check.GAIN_DB:g} dB above ngspice's at any grid Vgs of the Vgs by Vds sweep whose IC lies in the "
+        f"fitted range, {check.LEAST_IC:g} to {check.STRONG:g}, at the Vds of the eq. 9 check where the "
+        "device is saturated. Only the greatest error is judged, since a sizer that trusts a gain above "
+        "ngspice's builds an amplifier short of its gain, while one below it leaves margin. The smaller "
+        "errors below ngspice are those of eq. 9 below.")
+    lines += paragraph(
         f"Each table gives the worst figure of its type with its sign, over the {PER_TYPE} geometries for "
         f"the gain and region checks and over the {len(sweep.LENGTHS)} of W = {summary.NARROW:g} um for the "
-        "gate checks. A negative "
+        "gate checks, except the all-region gain, which gives the greatest error over the fitted range and "
+        f"below IC {check.GAIN_IC:g}. A negative "
         "gain error means that eq. 9 understates the gain, and a positive gate error means that the model "
         "carries more current than ngspice at the same gate voltage. The last column is the gate error "
         f"that the W = {max(sweep.WIDTHS):g} um fit of the same L, scaled by width, would make on the "
         f"W = {summary.NARROW:g} um devices. It is the reason why every width has a fit of its own.")
     header = ["process", "T (C)", "eq. 2 ID (%)", "gain (dB)", "set by", f"past {check.GAIN_DB:g} dB",
-              "gm/ID (%)", "gmb/ID (%)", f"W {summary.NARROW:g} (mV)", f"W {max(sweep.WIDTHS):g} scaled (mV)"]
+              "gm/ID (%)", "gmb/ID (%)", "EKV gain (dB)", f"below IC {check.GAIN_IC:g} (dB)",
+              f"W {summary.NARROW:g} (mV)", f"W {max(sweep.WIDTHS):g} scaled (mV)"]
     for kind in sweep.TYPES:
         rows = []
         for result in results.values():
@@ -268,6 +297,7 @@ def checks(results, commit):
             rows.append([result["process"], result["temperature"], f"{100 * row['subthreshold'][1]:+.1f}",
                          f"{gain:+.1f}", short(device),
                          f"{row['gain_misses']} of {row['devices']}", f"{100 * gm:+.1f}", f"{100 * gmb:+.1f}",
+                         f"{row['region_gain'][1]:+.1f}", f"{row['region_gain_weak']:+.1f}",
                          f"{row['narrow_mv'][1]:+.1f}", f"{scaled:+.1f}"])
         lines += table(f"Checks of every {kind} geometry against ngspice. {made_by(commit)}", header, rows)
     return lines
@@ -340,9 +370,11 @@ def cascode_plot(result, path, commit):
     save(fig, path, commit)
 
 
-def figures(results, folder, commit):
+def figures(results, folder, commit, report):
     gain_plot(results, folder / "a0_vds.png", commit)
+    report(folder / "a0_vds.png")
     cascode_plot(results[TYPICAL], folder / "cascode.png", commit)
+    report(folder / "cascode.png")
     cascode = results[TYPICAL]
     lines = heading("Figures", "=")
     lines += figure("a0_vds.png",
@@ -395,26 +427,22 @@ def misses(results, commit, fits):
     top = points[max(points)]
     pmos_points = [p for result in results.values() for e in result["devices"].values() if e["type"] == "pmos"
                    for p in e["checks"]["gain"]["points"]]
-    overstated = [p for p in pmos_points if p[3] > check.GAIN_DB]
     pmos_gain = [summary.corner(r)["pmos"]["gain_db"][1] for r in results.values()]
     pmos_missing = min(summary.corner(r)["pmos"]["gain_misses"] for r in results.values())
     lines += heading("pmos gain", "-")
-    text = (
-        f"At its worst point eq. 9 lies {spread([-v for v in pmos_gain])} dB below ngspice's pmos gain, "
-        "depending on the corner, and "
+    lines += paragraph(
+        f"With lambda_D from the eq. 2 fit, eq. 9 lies {spread([-v for v in pmos_gain])} dB below ngspice's "
+        "pmos gain at its worst point, depending on the corner, and "
         f"{'every pmos geometry' if pmos_missing == PER_TYPE else f'at least {pmos_missing} of the pmos geometries'} "
         f"is past {check.GAIN_DB:g} dB at every corner. ngspice's "
         "pmos leaves the triode region more sharply than the factor 1 - exp(-Vds/UT) of eq. 2, so that eq. 9 "
         f"for ``{name}`` at {label(plain)} lies {-knee[3]:.1f} dB low at Vds = {knee[0]:g} V. Past "
         f"Vds = {middle[0]:g} V ngspice's gds/ID keeps falling, where eq. 2 holds it constant, so eq. 9 "
         f"levels off at 1/lambda_D = {-db(sub.dibl):.1f} dB while ngspice rises from {middle[2]:.1f} dB to "
-        f"{top[2]:.1f} dB at {top[0]:g} V.")
-    if overstated:
-        text += f" {len(overstated)} pmos points overstate the gain by more than {check.GAIN_DB:g} dB."
-    else:
-        text += (f" No pmos point overstates the gain by more than {check.GAIN_DB:g} dB (the most is "
-                 f"{max(p[3] for p in pmos_points):+.1f} dB), so the miss is on the safe side.")
-    lines += paragraph(text)
+        f"{top[2]:.1f} dB at {top[0]:g} V. At the bias of this check eq. 9 lies at most "
+        f"{max(p[3] for p in pmos_points):+.1f} dB from ngspice's pmos gain on the high side. Eq. 9 serves "
+        "the device study only. The sizer takes gm/gds from the all-region model, which is judged apart "
+        "(see All-region gain).")
     lines += leakage_text(fits, plain)
 
     nmos = [(r, summary.corner(r)["nmos"]) for r in results.values()]
@@ -432,34 +460,175 @@ def misses(results, commit, fits):
             f"{len(nmos_missing)} of the {len(results)} corners, on {listed(geometries)} and by up to "
             f"{worst:.1f} dB, at Vds = {spread([p[0] for p in points], 2)} V, where the narrow nmos, like "
             "the pmos, leaves the triode region more sharply than eq. 2.")
-
-    dibl = [e["subthreshold"]["dibl"] for r in results.values() for e in r["devices"].values()
-            if e["type"] == "pmos"]
-    lines += paragraph(
-        "Four ways of fitting the pmos lambda_D were tried. Attempts 1, 2 and 4 are scratch fits of the "
-        "same sweeps, made during the work on this page and not kept. Attempt 3 is the fit in use, and "
-        "its figures come from the present fits.")
-    lines += table(
-        f"Attempts at the pmos lambda_D. {made_by(commit)}",
-        ["attempt", "points of the eq. 2 fit", "pmos lambda_D", "eq. 9 against ngspice"],
-        [["1", "Vds >= 10 mV", "negative for long L, held at 0", "unbounded, 88 to 115 dB above"],
-         ["2", "Vds >= 0.1 V", "0 for L >= 5 um", "unbounded as in 1"],
-         ["3 (in use)", f"Vds >= {check.SATURATED} UT", f"{min(dibl):.2g} to {max(dibl):.2g}",
-          f"{spread([-v for v in pmos_gain])} dB below"],
-         ["4", "lambda_D from the Vds sweep alone, then the rest", "larger", "up to 14.8 dB above at 80 C, "
-          "dropped"]])
-    lines += paragraph(
-        "Attempt 4 traded a miss on the safe side for one on the unsafe side: a sizer that trusts an "
-        "overstated A0 builds an amplifier short of its gain, one that trusts an understated A0 builds "
-        "one with margin.")
+    lines += attempts_text(results, commit)
+    lines += region_gain_text(results, commit, fits)
     lines += narrow_text(results, commit)
     return lines
+
+
+def attempt_figures(result, kind, name, select=lambda vds: True, lengths=None):
+    """Errors in dB of one attempt at lambda_D over the gain check's points of one type at one corner."""
+    return [error for entry in result["devices"].values()
+            if entry["type"] == kind and (lengths is None or entry["length"] >= lengths)
+            for (vds, *_), error in zip(entry["checks"]["gain"]["points"],
+                                        entry["checks"]["gain"]["attempts"][name]["errors"]) if select(vds)]
+
+
+def attempts_text(results, commit):
+    low, high = check.GAIN_FIT_VDS
+    knee = (0.1, 0.2)
+    long = 2.0
+    on_knee = lambda vds: knee[0] - 1e-9 <= vds <= knee[1] + 1e-9
+    on_span = lambda vds: low - 1e-9 <= vds <= high + 1e-9
+    zero_knee = [min(attempt_figures(r, "pmos", "zero", on_knee, long)) for r in results.values()]
+    gain_span = [max(abs(e) for e in attempt_figures(r, "pmos", "gain", on_span)) for r in results.values()]
+    zero_span = [max(attempt_figures(r, "pmos", "zero", on_span)) for r in results.values()]
+    gain_high = max(max(attempt_figures(r, "pmos", "gain")) for r in results.values())
+    dibl = [e["checks"]["gain"]["attempts"]["gain"]["dibl"] for r in results.values()
+            for e in r["devices"].values() if e["type"] == "pmos"]
+
+    lines = paragraph(
+        f"Three choices of lambda_D are tried at every corner, each against the same ngspice points: "
+        f"lambda_D from log(ID) as the eq. 2 fit gives it (in use), lambda_D fitted by least squares to the "
+        f"gain in dB over Vds = {low:g} to {high:g} V, and lambda_D = 0, which gives the most gain that "
+        f"eq. 9 allows at every Vds and so bounds what any lambda_D can reach. For the pmos with L of "
+        f"{long:g} um or more, lambda_D = 0 still lies {spread([-v for v in zero_knee])} dB below ngspice at "
+        f"Vds = {knee[0]:g} to {knee[1]:g} V, so no lambda_D brings eq. 9 within {check.GAIN_DB:g} dB there. "
+        f"The lambda_D fitted for the gain ({min(dibl):.2g} to {max(dibl):.2g}) holds "
+        f"{spread(gain_span)} dB over {low:g} to {high:g} V, depending on the corner, and lies at most "
+        f"{gain_high:+.1f} dB above ngspice at any Vds, while lambda_D = 0 lies {spread(zero_span)} dB above "
+        f"it at the top of that span. The row of each corner gives the best of the three attempts.")
+    for kind in sweep.TYPES:
+        rows = []
+        for result in results.values():
+            entries = [(n, e) for n, e in result["devices"].items() if e["type"] == kind]
+            figures = [summary.worst_device(entries, summary.attempt(name)) for name in check.ATTEMPTS]
+            best, _ = summary.best_attempt(entries)
+            rows.append([result["process"], result["temperature"],
+                         *(f"{value:+.1f} ({short(device)})" for device, value in figures),
+                         str(check.ATTEMPTS.index(best) + 1)])
+        lines += table(
+            f"Worst error of eq. 9 against ngspice's {kind} gain with each lambda_D, in dB, with the geometry "
+            f"that sets it. {made_by(commit)}",
+            ["process", "T (C)", "1: log(ID)", f"2: gain over {low:g} to {high:g} V", "3: lambda_D = 0", "best"],
+            rows)
+    return lines
+
+
+def region_gain_text(results, commit, fits):
+    """The all-region gm/gds against ngspice's, where the drain leakage sets it and above."""
+    lines = heading("All-region gain", "-")
+    rows, without, within = [], [], []
+    for result in results.values():
+        table_of = sweep.load(Path(fits) / "runs" / result["corner"])["vgs_vds"]
+        bare, leaky, levels = [], [], []
+        for name, entry in result["devices"].items():
+            if entry["type"] != "pmos":
+                continue
+            _, model = fit.models(result, name)
+            for plain, found in ((replace(model, leakage=()), bare), (model, leaky)):
+                at, errors = low_bias_errors(plain, table_of[name], result["thermal_voltage"])
+                found.extend(errors)
+            levels.extend(at)
+        row = summary.corner(result)
+        worst = max((row[kind]["region_gain"] + (kind,) for kind in sweep.TYPES), key=lambda item: item[1])
+        where = result["devices"][worst[0]]["checks"]["region_gain"]
+        without.append(max(bare))
+        within.append(max(leaky))
+        rows.append([result["process"], result["temperature"], f"{min(levels):.1g} to {max(levels):.1g}",
+                     f"{max(bare):+.1f}", f"{max(leaky):+.1f}",
+                     f"{max(row[kind]['region_gain_weak'] for kind in sweep.TYPES):+.1f}",
+                     f"{worst[1]:+.1f}", worst[0], f"{where['ic']:.2g}",
+                     f"{where['vds']:g}"])
+    floor = [floor_error(result, fits) for result in results.values()]
+    low = max(floor, key=lambda item: item[0])
+    overlap = overlap_ratios(results)
+    lines += paragraph(
+        f"The drain leakage of ``{REFERENCE['pmos']}`` at tt and Vdg = {LEAKAGE_GATE_VDG:g} V is "
+        f"{listed(f'{ratio:.1f}' for ratio in overlap)} times the slope of the gate current with the channel "
+        f"off (the leakage tables' gate overlap part) at {listed(sweep.TEMPERATURES)} C, so near room "
+        "temperature it is the drain's tunnelling through the gate overlap, and at 80 C a larger part joins "
+        "it that those tables do not hold.")
+    lines += paragraph(
+        f"At Vsg = {LOW_VSG:g} V the all-region model without its drain leakage puts the pmos gm/gds "
+        f"{spread(without)} dB above ngspice's at its worst Vds, depending on the corner, because ngspice's "
+        "gds there is mostly the leakage conductance. With the leakage table it lies within "
+        f"{max(abs(v) for v in within):.1f} dB of it at the same points. Over the whole fitted range and both "
+        "types, below "
+        f"IC {check.GAIN_IC:g} the model lies at most {max(float(r[5]) for r in rows):+.1f} dB above "
+        f"ngspice's gm/gds. In the decade below the floor, from IC {check.LEAST_IC / 10:g} to "
+        f"{check.LEAST_IC:g}, it lies up to {low[0]:+.1f} dB above ({low[1]}, ``{low[2]}``), which sets the "
+        f"floor. Above IC {check.GAIN_IC:g} the model overstates the gain by far more, at every corner, because it "
+        "has no channel-length modulation: its gds past Vds,sat comes from lambda_D alone, fitted in weak "
+        "inversion, while ngspice's grows with the current. The sizer takes gm/gds from this model for "
+        "every device, so a device in moderate inversion at a Vds well past its Vds,sat (a booster's sense "
+        "or load device, for example) has its gain overstated by up to the figure of its corner below, and "
+        "each corner keeps a ``region_gain_fit`` row.")
+    lines += table(
+        f"All-region gm/gds against ngspice's, in dB above it: the pmos at Vsg = {LOW_VSG:g} V over the "
+        f"saturated Vds of the eq. 9 check without and with the drain leakage, and the all-region gain check "
+        f"below IC {check.GAIN_IC:g} and over the fitted range, with the device and bias of its worst point. "
+        f"{made_by(commit)}",
+        ["process", "T (C)", f"IC at {LOW_VSG:g} V", "without", "with", f"below IC {check.GAIN_IC:g}",
+         "fitted range", "device", "IC", "Vds (V)"], rows)
+    return lines
+
+
+def floor_error(result, fits):
+    """(greatest error in dB, corner label, device) of the all-region gm/gds in the decade below the floor."""
+    data = sweep.load(Path(fits) / "runs" / result["corner"])
+    found = []
+    for name in result["devices"]:
+        _, model = fit.models(result, name)
+        points = check.region_gain_points(model, {key: data[key][name] for key in data}, result["thermal_voltage"],
+                                          check.LEAST_IC / 10, check.LEAST_IC * (1 - 1e-9))
+        if points["error"]:
+            found.append((max(points["error"]), label(result), name))
+    if not found:
+        raise check.CheckError(f"{result['corner']}: no point lies in the decade below IC {check.LEAST_IC:g}")
+    return max(found, key=lambda item: item[0])
+
+
+def overlap_ratios(results):
+    """The reference pmos's drain leakage at LEAKAGE_GATE_VDG over the slope of the gate-off current of the
+    leakage tables, at tt and each temperature."""
+    from . import leakage
+    ratios = []
+    name = REFERENCE["pmos"]
+    for temperature in sweep.TEMPERATURES:
+        result = results[sweep.Corner("tt", temperature).name]
+        _, model = fit.models(result, name)
+        entry = result["devices"][name]
+        step = 0.005
+        slope = (leakage.gate_off_current("pmos", entry["width"], entry["length"], LEAKAGE_GATE_VDG + step,
+                                          result["leakage"])
+                 - leakage.gate_off_current("pmos", entry["width"], entry["length"], LEAKAGE_GATE_VDG - step,
+                                            result["leakage"])) / (2 * step)
+        ratios.append(float(model.drain_leakage(0.0, LEAKAGE_GATE_VDG) / slope))
+    return ratios
+
+
+def low_bias_errors(model, table, ut):
+    """(IC, error in dB) of the model's gm/gds against ngspice's at Vsg = LOW_VSG over the check's Vds."""
+    levels, errors = [], []
+    for vds in check.GAIN_VDS:
+        at = np.nonzero(np.isclose(table["vgs"], LOW_VSG) & np.isclose(table["vds"], vds))[0]
+        if len(at) != 1:
+            raise check.CheckError(f"no sweep point at Vgs {LOW_VSG:g} V, Vds {vds:g} V")
+        level = float(model.inversion(LOW_VSG, vds, 0.0, ut))
+        if vds < saturation_voltage(level, ut):
+            continue
+        gm_id, _, gds_id = model.small_signal(LOW_VSG, vds, 0.0, ut)
+        levels.append(level)
+        errors.append(float(db(gm_id / gds_id) - db(table["gm"][at[0]] / table["gds"][at[0]])))
+    return levels, errors
 
 
 def leakage_text(fits, result):
     """ngspice's gds against the slope of its own current, for the reference pmos at the typical corner."""
     name = REFERENCE["pmos"]
     table = sweep.load(Path(fits) / "runs" / result["corner"])["vgs_vds"][name]
+    _, model = fit.models(result, name)
 
     def at(vgs, vds):
         return np.nonzero(np.isclose(table["vgs"], vgs) & np.isclose(table["vds"], vds))[0][0]
@@ -470,18 +639,18 @@ def leakage_text(fits, result):
 
     low = sweep.grid(0.0, LEAKAGE_VGS, sweep.VGS[2])
     found = [excess(vgs, LEAKAGE_VDS) for vgs in low]
+    modelled = [model.drain_leakage(vgs, LEAKAGE_VDS) for vgs in low]
     rise = table["ids"][at(low[-1], LEAKAGE_VDS)] / table["ids"][at(low[0], LEAKAGE_VDS)]
     bias = result["devices"][name]["checks"]["gain"]["vgs"]
     share = excess(bias, sweep.VDS_BODY) / table["gds"][at(bias, sweep.VDS_BODY)]
     return paragraph(
-        "ngspice's gds also carries a conductance that does not scale with the channel current, for which "
-        "eq. 2 has no term. For ``{0}`` at {1} and Vsd = {2:g} V, ngspice's gds exceeds the slope of its own "
-        "current (the central difference over the {3:g} mV Vds grid) by {4} pS over Vsg = 0 to {5:g} V, "
-        "while the current grows {6:.0f} times; at Vsg = {7:g} V the excess is {8:+.2f} pS. At the bias of "
-        "the gain check (Vsg = {9:g} V, Vsd = {10:g} V) it is {11:.0f}% of gds, {12:.1f} dB of gain.".format(
-            name, label(result), LEAKAGE_VDS, 1e3 * sweep.VDS[2], spread([1e12 * v for v in found], 2),
-            LEAKAGE_VGS, rise, LEAKAGE_VGS + 0.1, 1e12 * excess(LEAKAGE_VGS + 0.1, LEAKAGE_VDS), bias,
-            sweep.VDS_BODY, 100 * share, -db(1 - share)))
+        "ngspice's gds also carries the drain leakage conductance, for which eq. 2 has no term. For ``{0}`` "
+        "at {1} and Vsd = {2:g} V, ngspice's gds exceeds the slope of its own current by {3} pS over Vsg = 0 "
+        "to {4:g} V, while the current grows {5:.0f} times, and the all-region model's leakage table gives "
+        "{6} pS at the same points. At the bias of the gain check (Vsg = {7:g} V, Vsd = {8:g} V) the excess "
+        "is {9:.0f}% of gds, {10:.1f} dB of gain.".format(
+            name, label(result), LEAKAGE_VDS, spread([1e12 * v for v in found], 2), LEAKAGE_VGS, rise,
+            spread([1e12 * v for v in modelled], 2), bias, sweep.VDS_BODY, 100 * share, -db(1 - share)))
 
 
 def narrow_text(results, commit):
@@ -532,7 +701,8 @@ def provenance(results, commit):
         f"{', '.join(prints)}); ``{COMMAND}`` refuses fits made from other sources.")
 
 
-def write(fits, doc):
+def write(fits, doc, report=lambda path: None):
+    """Write the manual and its figures from the fits, calling report with each file written."""
     results = fit.load(fits)
     commit = revision()
     doc = Path(doc)
@@ -546,8 +716,9 @@ def write(fits, doc):
     lines += parameters(results, commit)
     lines += derived(results, commit)
     lines += checks(results, commit)
-    lines += figures(results, folder, commit)
+    lines += figures(results, folder, commit, report)
     lines += misses(results, commit, fits)
     while lines[-1] == "":
         lines.pop()
     (doc / "device_model.rst").write_text("\n".join(lines) + "\n")
+    report(doc / "device_model.rst")
