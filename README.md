@@ -23,9 +23,11 @@ The specification lies in `signoff/ota.limits.toml` and `signoff/timer.limits.to
 
 ## Device model
 
-`.venv/bin/python -m joltune fit` (or `make fit`) sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at W of 0.15, 0.3 and 1 um and L of 1, 2, 5 and 10 um, at each of the 15 corners of `cornerMOSlv` (tt, ss, ff, sf, fs at 0, 27 and 80 C). Each corner is one ngspice run in its own folder under `build/fit/runs/`, with one thread, and the runs share a process pool as wide as `nproc`. Two models are fitted per device and corner, eq. 2 of the regulated-cascode paper for the device study and an all-region charge-based EKV model for the sizer, and written to `build/fit/CORNER.json`. Options: `--corner ss_80c` (repeatable), `--out`, `--workers` and `--kit`.
+`.venv/bin/python -m joltune fit` (or `make fit`) sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at W of 0.15, 0.3 and 1 um and L of 1, 2, 5 and 10 um, at each of the 15 corners of `cornerMOSlv` (tt, ss, ff, sf, fs at 0, 27 and 80 C). Each corner is one ngspice run in its own folder under `build/fit/runs/`, with one thread, and the runs share a process pool as wide as `nproc` (`make fit WORKERS=3` narrows it). A line is printed to stderr as each corner is done (`ss_80c done, 7 of 15`). Two models are fitted per device and corner, eq. 2 of the regulated-cascode paper for the device study and an all-region charge-based EKV model for the sizer, and written to `build/fit/CORNER.json`. The all-region model carries ngspice's drain leakage conductance, the part of gds that the channel current does not explain, as a table over Vdg. Options: `--corner ss_80c` (repeatable), `--out`, `--workers` and `--kit`.
 
-Each fit is checked against ngspice's own operating-point values: the eq. 2 current within 10% over the weak-inversion points it was fitted on, eq. 9 against gm/gds at IC 0.01 within 3 dB, the all-region gm/ID and gmb/ID within 10% near IC 0.01, 0.3 and 3, and the gate voltage of the W = 0.15 um devices within 5 mV at equal current. `joltune fit` prints the worst figure of each corner and every miss, and each miss is a `joltune:model:...` row of `signoff/pending`. Each fit file records the hash of the sources that made it and the ngspice version, and a fit made by other sources, or a file that is garbled or holds a value that is not a finite number, is refused by `joltune study` and the tests. `make study` writes `doc/device_model.rst` and its figures from the fits.
+The runs are made in a staging folder beside the output, which they replace only once every corner is fitted, and the kit is checked before anything is written. A fit that fails therefore leaves an earlier fit, its runs and the Makefile's stamp as they were.
+
+Each fit is checked against ngspice's own operating-point values: the eq. 2 current within 10% over the weak-inversion points it was fitted on, eq. 9 against gm/gds at IC 0.01 within 3 dB with three choices of lambda_D (from log ID, fitted to the gain over 0.25 to 0.5 V, and 0), the all-region gm/ID and gmb/ID within 10% near IC 0.01, 0.3 and 3, the all-region gm/gds no more than 3 dB above ngspice's over the fitted range, and the gate voltage of the W = 0.15 um devices within 5 mV at equal current. The fitted range runs from IC 2e-5 to 10, and the sizer refuses a device outside it. `joltune fit` prints the worst figure of each corner and every miss, and each miss is a `joltune:model:...` row of `signoff/pending`, which for eq. 9 gives the best of the three attempts. Each fit file records the hash of the sources that made it and the ngspice version, and a fit made by other sources, or a file that is garbled or holds a value that is not a finite number, is refused by `joltune study` and the tests. `make study` writes `doc/device_model.rst` and its figures from the fits and names each file as it is written.
 
 ## OTA
 
