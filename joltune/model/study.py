@@ -270,8 +270,9 @@ def checks(results, commit):
         f"{check.GAIN_DB:g} dB above ngspice's at any grid Vgs of the Vgs by Vds sweep whose IC lies in the "
         f"fitted range, {check.LEAST_IC:g} to {check.STRONG:g}, at the Vds of the eq. 9 check where the "
         "device is saturated. Only the greatest error is judged, since a sizer that trusts a gain above "
-        "ngspice's builds an amplifier short of its gain, while one below it leaves margin. The smaller "
-        "errors below ngspice are those of eq. 9 below.")
+        "ngspice's builds an amplifier short of its gain, while one below it leaves margin. Where the model "
+        "lies below ngspice's gain, near the triode edge and past Vds = 0.25 V in weak inversion, it does so "
+        "for the reasons given for eq. 9 under Misses.")
     lines += paragraph(
         f"Each table gives the worst figure of its type with its sign, over the {PER_TYPE} geometries for "
         f"the gain and region checks and over the {len(sweep.LENGTHS)} of W = {summary.NARROW:g} um for the "
@@ -411,8 +412,8 @@ def misses(results, commit, fits):
     if not found:
         lines += paragraph("Every check passes at every corner.")
         return lines
-    rows = " and ".join(f"``{family}_CORNER`` ({len(corners)} of {len(results)} corners)"
-                        for family, corners in families.items())
+    rows = listed(f"``{family}_CORNER`` ({len(corners)} of {len(results)} corners)"
+                  for family, corners in families.items())
     lines += paragraph(
         f"Every miss of a check keeps a row of ``signoff/pending`` per corner. The rows {rows} stand for "
         "the misses below.")
@@ -440,7 +441,7 @@ def misses(results, commit, fits):
         f"Vds = {middle[0]:g} V ngspice's gds/ID keeps falling, where eq. 2 holds it constant, so eq. 9 "
         f"levels off at 1/lambda_D = {-db(sub.dibl):.1f} dB while ngspice rises from {middle[2]:.1f} dB to "
         f"{top[2]:.1f} dB at {top[0]:g} V. At the bias of this check eq. 9 lies at most "
-        f"{max(p[3] for p in pmos_points):+.1f} dB from ngspice's pmos gain on the high side. Eq. 9 serves "
+        f"{max(p[3] for p in pmos_points):.1f} dB above ngspice's pmos gain at any point. Eq. 9 serves "
         "the device study only. The sizer takes gm/gds from the all-region model, which is judged apart "
         "(see All-region gain).")
     lines += leakage_text(fits, plain)
@@ -557,8 +558,8 @@ def region_gain_text(results, commit, fits):
         "types, below "
         f"IC {check.GAIN_IC:g} the model lies at most {max(float(r[5]) for r in rows):+.1f} dB above "
         f"ngspice's gm/gds. In the decade below the floor, from IC {check.LEAST_IC / 10:g} to "
-        f"{check.LEAST_IC:g}, it lies up to {low[0]:+.1f} dB above ({low[1]}, ``{low[2]}``), which sets the "
-        f"floor. Above IC {check.GAIN_IC:g} the model overstates the gain by far more, at every corner, because it "
+        f"{check.LEAST_IC:g}, it lies up to {low[0]:+.1f} dB above ({low[1]}, ``{low[2]}``), so the sizer "
+        f"refuses a device biased there. Above IC {check.GAIN_IC:g} the model overstates the gain by far more, at every corner, because it "
         "has no channel-length modulation: its gds past Vds,sat comes from lambda_D alone, fitted in weak "
         "inversion, while ngspice's grows with the current. The sizer takes gm/gds from this model for "
         "every device, so a device in moderate inversion at a Vds well past its Vds,sat (a booster's sense "
