@@ -716,3 +716,260 @@ offset benches.
      - A minimum of -10 mV as well.
      - An own stretch row ``offset_3sigma_low``, beside the locked row. Row
        ``joltune:stretch:offset_3sigma_low``.
+
+Review of the sizer, the device tables and the mirror change
+============================================================
+
+These cases come from the section "Review of the sizer, the device tables and
+the mirror change" and from "Review of the regulated mirror" of "Design review
+of the architecture". The reviewer's figures were not run again here. Only M4
+is built in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Referencing X to the diode side's cascode source leaves the mirror gate
+       A outside its window at 39 of 45 corners and costs gain (66.7 dB at
+       ff, 80 C, 0.475 V).
+     - major
+     - A regulated mirror: Mn2 and its booster dropped, an error amplifier
+       holding xl at the VDD/4 tap by driving the mirror gate.
+     - Not built. Row ``joltune:size:regulated_mirror``.
+   * - M2
+     - A global search inside CI costs some 38 core-minutes a generation and
+       gives other sizes with 1 and 2 workers.
+     - major
+     - The search runs outside CI with fixed workers and seed, and commits
+       its knob vector.
+     - Not built. Row ``joltune:size:sizer_search``.
+   * - M3
+     - The fits sweep Vgs by Vds at Vbs = 0 only and save no capacitances,
+       while the input devices sit near Vbs = 0.24 V.
+     - major
+     - Device tables over Vgs, Vds and Vbs with the gate capacitances, kept
+       in build/.
+     - Not built. Row ``joltune:tables:device_tables``.
+   * - M4
+     - ``-D form=same`` empties the chosen form's report, and the benches
+       read fixed paths, so a rival runs on the chosen form's codes, wells and
+       loop names.
+     - major
+     - ``name = "ota-$form"``, and the variant reaches the schematic path and
+       every bench's code table and sizing; the rebuilt pairs hold for the
+       chosen form only.
+     - Built. ``signoff/ota.toml`` takes the netlist, sizing and codes of
+       ``build/size/$form/`` and runs into ``build/signoff/ota-$form/``;
+       ``make booster-study`` runs each form so
+       (``test_the_variant_reaches_the_command`` in ``tests/test_study.py``),
+       and a bench refuses a sizing of another form than its netlist
+       (``test_a_sizing_of_another_form_fails_naming_both`` in
+       ``tests/test_ota_benches.py``).
+   * - M5
+     - The error amplifier's output g leaves its window at 11 of 45 corners
+       at 80 C.
+     - major
+     - The sizer holds the amplifier's devices to the stack's saturation
+       rule and raises g.
+     - Not built. Row ``joltune:size:regulated_mirror``.
+   * - M6
+     - The least gain over 45 corners is 71.2 dB at ss, 80 C, 0.475 V, not
+       the 73.3 dB of six corners.
+     - major
+     - Figures are quoted over all 45 corners, and the output boosters raise
+       the gain at ss, 80 C.
+     - Every figure of the sign-off and the study is over all 45 corners.
+       The regulated mirror is not built (row
+       ``joltune:size:regulated_mirror``).
+   * - M7
+     - Over 40 samples X - xt has a sigma of 13.7 mV, so Mn1 and Mn3 differ in
+       Vds by up to 38 mV.
+     - major
+     - The booster's sense and replica devices are sized for mismatch, and X
+       is checked at 3 sigma.
+     - Not built. Rows ``joltune:size:regulated_mirror`` and
+       ``joltune:review:o1_mismatch_at_extremes``.
+   * - M8
+     - 3 sigma plus the mean is 12.8 mV, so a gate area of about 10 um2 is too
+       little.
+     - minor
+     - The sizer takes the input area from the kit's mismatch data.
+     - Not built. Rows ``joltune:review:c1_input_size_offset`` and
+       ``joltune:stretch:offset_3sigma``.
+
+Third review of the project
+===========================
+
+A third review read the sign-off configuration, CI, the pending list, the
+benches, the sizer and their tests at commit 6863e56, ran CI on a clean clone,
+a fixed-seed draw of 80 mutants of the own checks (13 survived, 6 of them real
+gaps) and 40 of the input cells' layout, and compared the device model with
+points it was never fitted on. The reviewer's figures were not run again here
+unless the row says so. Every new test below was seen failing on the code
+before its repair, or on a planted mutant where the test guards code that was
+already right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The rows ``ota:spec:boost_*`` and ``ota:spec:start_*`` began with
+       'tool:' only to pass the lock, where the sign-off was not at fault.
+     - medium
+     - The locked list now carries both wildcards, so the rows say what was
+       measured.
+     - The lock item of ``signoff run signoff/ota.toml``.
+   * - W2
+     - ``joltune:tool:ring_area_on_dummy`` had no own check standing in, and
+       the rail dummy of ``ota_input_p`` is forward biased by 0.25 V into an
+       input.
+     - medium
+     - An own check of every extracted junction against the drawn diffusion,
+       and the artefact's current simulated.
+     - ``joltune junctions`` in ``make`` (``tests/test_junctions.py``). The
+       artefact is the rail's Metal1 on one dummy and draws 96.3 pA more out
+       of ``inn`` at ff, 80 C (``tests/cases/dummy_junction.sp``).
+   * - W3
+     - Reasons of rows that were no longer true: sizer or study not built,
+       2.4 um2 of input gate, the op and ac benches only with wells.
+     - low
+     - Each row says what is true, and a row under which nothing fails is
+       dropped (r4, r8).
+     - Read against the code; no test reads row texts.
+   * - W4
+     - The booster study and the tests copied the sign-off's corner and
+       mismatch header and ran the benches beside it.
+     - major
+     - Each form a variant of the sign-off (M4); tests take the kit's own
+       corner sections.
+     - ``tests/test_study.py``; ``tests/conftest.py`` ``corner_header``.
+   * - W5
+     - The attempts table of the sizing page quoted runs that were not kept.
+     - low
+     - The table is dropped, and the page says in its first lines that it is
+       generated and by what.
+     - ``test_the_page_says_it_is_generated``.
+   * - W6
+     - The offset was held against the bench within 0.5 to 2, which passes a
+       halved prediction; the two lay 1.53 apart at ff, 80 C, 0.525 V.
+     - medium
+     - The railed diode-side cascode is taken as a switch of a few mV, so the
+       prediction is -8.98 mV against -10.04 mV; held within 1.4 times.
+     - ``test_offset_predicted_where_the_mirror_gate_leaves_its_window``,
+       ``test_offset_hand_calculation_on_each_side``.
+   * - W7
+     - ``vds_margin_mv`` had hand checks of its helpers only.
+     - medium
+     - One hand calculation of the figure for an nmos and a pmos.
+     - ``test_vds_margin_hand_calculation`` (a swapped pmos Vds fails it).
+   * - W8
+     - The sizer's nodes and booster figures were compared with nothing.
+     - medium
+     - Compared with the op and boost benches at tt, 27 C, 0.5 V within 10 mV
+       and 1.4 times.
+     - ``test_nodes_and_boosters_against_the_op_and_boost_benches_or_listed``.
+       The n booster's unity frequency (9.96 against 22.31 kHz) and damping
+       miss, rows ``joltune:size:bench_boost_n_unity`` and
+       ``joltune:size:bench_boost_n_damping``.
+   * - W9
+     - Figure tests passed a 1 deg margin or a 1 dB gain, and one test of the
+       soft load read only its own helper.
+     - medium
+     - Each figure held at its fixture within 2 dB, 10% and 3 deg; the soft
+       load read through ``loop_margin``.
+     - ``test_ac_prints_its_figures``,
+       ``test_each_booster_loop_prints_its_figures``,
+       ``test_a_load_as_stiff_as_the_driver_halves_the_loop_gain``.
+   * - W10
+     - A sizing without the corner gave no nodesets, so a bench could start
+       from zero in the second DC state; the benches read tables of the run
+       before.
+     - major
+     - A missing corner fails, and every table is deleted before its run
+       (the study's run folders too).
+     - ``test_a_sizing_without_the_corner_fails``,
+       ``test_a_run_that_writes_nothing_leaves_no_table_of_the_run_before``,
+       ``test_a_run_that_writes_nothing_is_not_read_from_the_one_before``.
+   * - W11
+     - Limits without a case past them (``START_PHASE``, the output-moved
+       window, ``slope_factor`` at any distance), and mutants of
+       ``REGION_VBS``, ``bench.corner``, the figure readers, ``inversion`` and
+       the bench name that survived.
+     - medium
+     - A case on each side of each limit, ``slope_factor`` bounded to the
+       fitted grid, and each survivor killed by a test.
+     - ``test_phase_at_the_first_frequency_within_90_deg``,
+       ``test_output_moves_between_half_and_one_and_a_half_steps``,
+       ``test_slope_factor_outside_the_fitted_grid_fails``,
+       ``test_region_check_includes_half_the_supply_as_body_bias``,
+       ``test_each_variable_of_the_corner_unset_or_empty_fails``,
+       ``test_a_print_that_is_not_a_finite_number_fails``,
+       ``test_inversion_without_gm_fails``, ``test_unknown_bench_fails``.
+   * - W12
+     - The all-region pmos gain lay up to 10.7 dB high at IC below 1e-3, and
+       the page said no pmos point was more than 3 dB high.
+     - major
+     - ngspice's drain leakage conductance is taken into the model as a
+       table over Vdg, the fitted range starts at IC 2e-5, and an all-region
+       gain check with its rows.
+     - ``test_region_gain_holds_to_the_fitted_range``,
+       ``test_sizer_refuses_a_device_just_below_the_fitted_range``. The
+       model still lies up to 23.5 dB high near IC 10 (rows
+       ``joltune:model:region_gain_fit_*``).
+   * - W13
+     - eq. 9 misses 3 dB for the pmos at every corner and the attempts were
+       not recorded.
+     - medium
+     - Three attempts at lambda_D computed at every fit, the best on each row.
+     - The section on eq. 9 of the Device model manual;
+       ``test_best_attempt_in_both_orders``; rows
+       ``joltune:model:gain_fit_*``.
+   * - W14
+     - The sizer never judged the supply current row, a nan bound dropped a
+       miss, and a text bound failed without naming file or row.
+     - major
+     - Every bound a finite number with file and row named, and every row
+       the sizer reads is judged (it reads no phase margin row).
+     - ``test_a_bound_that_is_not_a_finite_number_fails``,
+       ``test_a_row_just_past_reach_is_reported``.
+   * - W15
+     - ``make fit PDK=nokit`` deleted the stamp of a good fit, ``fit --kit
+       nokit`` left an empty runs folder, and fit and study printed nothing
+       for minutes.
+     - low
+     - The fit runs in a staging folder and replaces the earlier one only
+       when every corner is fitted, and each step prints its progress.
+     - ``test_make_fit_of_nokit_keeps_the_stamp``,
+       ``test_fit_of_nokit_leaves_the_earlier_fit``,
+       ``test_fit_command_prints_progress``,
+       ``test_study_names_each_file_it_writes``.
+   * - W16
+     - Outside the sign-off a bench listed unset variables, a ramp of 50 us
+       was answered in seconds, a corner at 50 C was told to fit, and a
+       sizing of another form ended in an ngspice error.
+     - low
+     - Each message says what is wrong in the user's terms and how to run one
+       bench (``signoff sim``).
+     - ``test_outside_the_signoff_names_the_command_that_runs_one_bench``,
+       ``test_start_without_a_known_ramp_fails``,
+       ``test_a_corner_between_the_fitted_temperatures_fails_naming_them``,
+       ``test_a_sizing_of_another_form_fails_naming_both``.
+   * - W17
+     - A clean ``make`` ends with many miss lines and exit 0, which the
+       README did not explain.
+     - low
+     - The README says these are the listed misses and gives the OTA's
+       headline figures with the run that made them.
+     - The README's section OTA.

@@ -11,7 +11,9 @@ make
 make test
 ```
 
-`make` sets up a virtual environment in `.venv/` with the packages of `requirements.txt`, draws every cell into `build/gds/` and its schematic into `build/cells/`, runs joltune's structure check on the GDS, fits the device models into `build/fit/`, and sizes the OTA into `build/size/FORM/` (`ota.json`, the netlist `ota.spice` and the code table `ota_codes.csv`) for the booster form that the study chose. `make test` runs the unit tests in the same environment, and sets it up first where `make` has not. `make cells` writes the generated schematics into `cells/` and the chosen form's code table into `trim/`, where they are committed; the sign-off compares them with the ones just built. `make signoff` runs the sign-off.
+`make` sets up a virtual environment in `.venv/` with the packages of `requirements.txt`, draws every cell into `build/gds/` and its schematic into `build/cells/`, runs joltune's structure check and junction check on the GDS, fits the device models into `build/fit/`, and sizes the OTA into `build/size/FORM/` (`ota.json`, the netlist `ota.spice` and the code table `ota_codes.csv`) for the booster form that the study chose. `make test` runs the unit tests in the same environment, and sets it up first where `make` has not. `make cells` writes the generated schematics into `cells/` and the chosen form's code table into `trim/`, where they are committed; the sign-off compares them with the ones just built. `make signoff` runs the sign-off.
+
+A clean `make` prints a line beginning `miss` for every figure of the device fits and the sizer that is not met, 48 of them today, and still exits 0. Each is a listed miss: a row of `signoff/pending` with the same key and figure, and `make test` fails where a miss has no row or a row no miss. The sign-off and the specification's rows are not judged by `make`.
 
 The set-up needs Python 3.11 or newer with its `venv` module, and network access to PyPI the first time. Set `SYSTEM_PYTHON` to use another interpreter, or `VENV` to put the environment elsewhere. The commands below run in it, as `.venv/bin/python -m joltune ...`. The kit is taken from `PDK_ROOT`, and `PDK` is set to `ihp-sg13g2` by the Makefile whatever the shell holds. `make fit PDK=NAME` fits the models of the kit NAME under `PDK_ROOT` instead, and fails where there is none. ngspice, Magic, Netgen and KLayout are used where they lie on the machine.
 
