@@ -39,7 +39,9 @@ TYPES = ("nmos", "pmos")
 # the isolbox's p-well lies 1.05 um inside its box on every side
 ISOLBOX_GROWTH = 2.1
 LEAST_SATURATION = 3.0    # Vds,sat in UT
-GRID_TOLERANCE = 1e-3     # of W and L past the fitted span, for ngspice's printed digits
+# um past the fitted span of W and L: five sigma of the kit's mismatch of W (4 nm) and L (2 nm), which moves
+# the printed size of a sample
+GRID_TOLERANCE = {"width": 0.02, "length": 0.01}
 
 # step bench
 STEP = 10e-3              # V
@@ -164,6 +166,13 @@ def check_sizing(sizing):
     if not isinstance(corners, dict) or not corners:
         raise ValueError("corners is not an object of corners")
     for name, point in corners.items():
+        # a corner that the sizer could not predict carries no nodes, and only its own bench fails on it
+        if not isinstance(point, dict):
+            raise ValueError(f"corners.{name} is not an object")
+        if not isinstance(point["misses"], list):
+            raise ValueError(f"corners.{name}.misses is not a list")
+        if "nodes_mv" not in point:
+            continue
         predicted = point["nodes_mv"]
         if not isinstance(predicted, dict) or not predicted:
             raise ValueError(f"corners.{name}.nodes_mv is not an object of nets")
@@ -282,7 +291,12 @@ def nodesets(sizing, name):
     if name not in sizing["corners"]:
         raise BenchError(f"the sizing predicts no operating point at {name}, which the bench starts from; "
                          f"its corners are {', '.join(sizing['corners'])}")
-    predicted = sizing["corners"][name]["nodes_mv"]
+    point = sizing["corners"][name]
+    if "nodes_mv" not in point:
+        reasons = "; ".join(str(miss[2]) for miss in point.get("misses", []) if len(miss) > 2) or "no reason given"
+        raise BenchError(f"the sizing predicts no operating point at {name}, which the bench starts from "
+                         f"({reasons})")
+    predicted = point["nodes_mv"]
     nets = [net for net in predicted if net not in PORTS]
     return "\n".join(f".nodeset v(xdut.{net})={predicted[net] / 1e3:.6g}" for net in nets)
 
@@ -373,7 +387,7 @@ def slope_factor(fits, kind, width, length):
              for name in ("width", "length")}
     for name, value in (("width", width), ("length", length)):
         low, high = spans[name]
-        if not low * (1 - GRID_TOLERANCE) <= value <= high * (1 + GRID_TOLERANCE):
+        if not low - GRID_TOLERANCE[name] <= value <= high + GRID_TOLERANCE[name]:
             raise BenchError(f"{kind} W {width:.4g} um, L {length:.4g} um lies outside the fitted W "
                              f"{spans['width'][0]:g} to {spans['width'][1]:g} um and L {spans['length'][0]:g} to "
                              f"{spans['length'][1]:g} um")

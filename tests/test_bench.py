@@ -191,10 +191,18 @@ def test_slope_factor_of_the_nearest_fitted_geometry(fits, kind, width, length, 
     assert bench.slope_factor(fitted, kind, width, length) == fitted["devices"][geometry]["all_region"]["n"]
 
 
-@pytest.mark.parametrize("width, length", [(1.01, 5.0), (0.148, 5.0), (0.3, 10.1), (0.3, 0.99)])
+@pytest.mark.parametrize("width, length", [(1.021, 5.0), (0.129, 5.0), (0.3, 10.011), (0.3, 0.989)])
 def test_slope_factor_outside_the_fitted_grid_fails(fits, width, length):
     with pytest.raises(bench.BenchError, match="outside the fitted"):
         bench.slope_factor(fits["tt_27c"], "pmos", width, length)
+
+
+@pytest.mark.parametrize("width, length, geometry", [(1.019, 5.0, "pmos_w1_l5"), (0.131, 5.0, "pmos_w0.15_l5"),
+                                                     (0.3, 10.009, "pmos_w0.3_l10"), (0.3, 0.991, "pmos_w0.3_l1")])
+def test_a_sample_moved_by_mismatch_takes_its_fitted_geometry(fits, width, length, geometry):
+    # the kit's mismatch moves W by 4 nm and L by 2 nm at one sigma, and a sample prints the size it ran at
+    fitted = fits["tt_27c"]
+    assert bench.slope_factor(fitted, "pmos", width, length) == fitted["devices"][geometry]["all_region"]["n"]
 
 
 # well junctions and pins
@@ -493,6 +501,21 @@ def test_a_sizing_without_the_corner_fails(tmp_path, kind):
     sizing.write_text(json.dumps(stub))
     assert_fails(run_bench(kind, environment(tmp_path), sizing=sizing), "predicts no operating point at tt_27c_500mv")
     assert not (tmp_path / "run" / f"ota_{kind}.log").exists()
+
+
+def test_a_corner_that_the_sizer_could_not_predict_fails_there_only(tmp_path):
+    stub = json.loads(SIZING.read_text())
+    known = stub["corners"]["tt_27c_500mv"]
+    miss = ["range", None, "load_p at ss_0c: Vds -10.5 mV lies below the fitted range"]
+    stub["corners"] = {"tt_27c_500mv": known, "ss_0c_475mv": {"code": 1, "misses": [miss]}}
+    sizing = tmp_path / "ota.json"
+    sizing.write_text(json.dumps(stub))
+    assert run_bench("op", environment(tmp_path), sizing=sizing).returncode == 0
+    stub["corners"] = {"tt_27c_500mv": {"code": 3, "misses": [miss]}}
+    sizing.write_text(json.dumps(stub))
+    (tmp_path / "again").mkdir()
+    assert_fails(run_bench("op", environment(tmp_path / "again"), sizing=sizing),
+                 "predicts no operating point at tt_27c_500mv, which the bench starts from (load_p at ss_0c")
 
 
 def test_a_sizing_of_another_form_fails_before_ngspice(tmp_path):

@@ -50,3 +50,22 @@ def test_given_codes_without_a_corner_are_refused(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(SizeError, match="no corner at fs, 27 C, 0.5 V"):
         ota.given_codes(path, corners)
+
+
+def test_a_corner_outside_the_fits_keeps_the_nodes_of_its_stack(fits, tmp_path):
+    # four times the legs' width takes booster p's load below its fitted Vds at ss, 0 C, 0.475 V; the benches
+    # still start there from the stack's predicted nodes
+    from joltune.size import forms as sizes_of
+    from joltune.size.devices import oxide_capacitance, overlap_length
+    from joltune.size.netlist import Size
+    corners, _ = read(LIMITS)
+    place = next(corner for corner in corners if corner.name == "ss_0c_475mv")
+    sizes, iref = sizes_of.start(forms.CHOSEN)
+    sizes["leg"] = Size("pmos", 1, 10, 1, 4)
+    _, rows = ota.targets(LIMITS)
+    cox = oxide_capacitance(), overlap_length()
+    [point] = ota.sweep(fits, sizes, forms.CHOSEN, [place], {"ss": 1}, iref, cox, rows)
+    assert [kind for kind, _, _ in point.misses] == ["range"]
+    assert {"x", "xl", "y", "yl", "a", "out"} <= set(point.nodes)
+    entry = ota.report(forms.CHOSEN, sizes, {"ss": 1}, iref, [point], rows, "ihp-sg13g2", "")["corners"][place.name]
+    assert entry["nodes_mv"]["x"] == pytest.approx(1e3 * place.vdd / 4)

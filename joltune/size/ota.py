@@ -457,9 +457,21 @@ def sweep(fits, sizes, form, corners, codes, iref, cox, rows):
             point = predict(fits, sizes, form, corner, codes[corner.process], iref, cox)
             point.misses = judge(point, rows)
         except SizeError as error:
-            point = Point(corner.name, codes[corner.process], misses=[("range", math.inf, str(error))])
+            point = Point(corner.name, codes[corner.process], nodes=known_nodes(fits, sizes, corner,
+                                                                                 codes[corner.process], iref),
+                          misses=[("range", math.inf, str(error))])
         points.append(point)
     return points
+
+
+def known_nodes(fits, sizes, corner, code, iref):
+    """The stack's nodes of a corner whose devices cannot all be predicted, as starting points of the benches;
+    none where the stack itself cannot be solved."""
+    try:
+        _, nodes = core(Devices(fits[corner.fit], corner.fit), sizes, corner, code, iref)
+    except SizeError:
+        return {}
+    return {net: min(max(value, 0.0), corner.vdd) for net, value in nodes.items()}
 
 
 def choose_codes(fits, sizes, form, corners, iref, cox, rows):
@@ -543,11 +555,12 @@ def report(form, sizes, codes, iref, points, rows, kit, fingerprint):
     corners = {}
     for p in points:
         entry = {"code": p.code, "misses": p.misses}
+        if p.nodes:
+            entry["nodes_mv"] = {k: round(1e3 * v, 2) for k, v in p.nodes.items()}
         if p.figures:
             figures = dict(p.figures)
             boosters = figures.pop("boosters")
-            entry.update(nodes_mv={k: round(1e3 * v, 2) for k, v in p.nodes.items()}, figures=figures,
-                         boosters=boosters,
+            entry.update(figures=figures, boosters=boosters,
                          devices={n: {k: v for k, v in d.items()} for n, d in p.devices.items()})
         corners[p.corner] = entry
     return {"form": form, "kit": kit, "fits": fingerprint, "iref_na": 1e9 * iref, "codes": codes,
