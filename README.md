@@ -13,7 +13,7 @@ make test
 
 `make` sets up a virtual environment in `.venv/` with the packages of `requirements.txt`, draws every cell into `build/gds/` and its schematic into `build/cells/`, runs joltune's structure check and junction check on the GDS, fits the device models into `build/fit/`, and sizes the OTA into `build/size/FORM/` (`ota.json`, the netlist `ota.spice` and the code table `ota_codes.csv`) for the booster form that the study chose. `make test` runs the unit tests in the same environment, and sets it up first where `make` has not. `make cells` writes the generated schematics into `cells/` and the chosen form's code table into `trim/`, where they are committed; the sign-off compares them with the ones just built. `make signoff` runs the sign-off.
 
-A clean `make` prints a line beginning `miss` for every figure of the device fits and the sizer that is not met, 48 of them today, and still exits 0. Each is a listed miss: a row of `signoff/pending` with the same key and figure, and `make test` fails where a miss has no row or a row no miss. The sign-off and the specification's rows are not judged by `make`.
+A clean `make` prints a line beginning `miss` for every figure of the device fits and the sizer that is not met (48 lines at commit 0320f6e), and still exits 0. Each is a listed miss: a row of `signoff/pending` with the same key and figure, and `make test` fails where a miss has no row or a row no miss. The sign-off and the specification's rows are not judged by `make`.
 
 The set-up needs Python 3.11 or newer with its `venv` module, and network access to PyPI the first time. Set `SYSTEM_PYTHON` to use another interpreter, or `VENV` to put the environment elsewhere. The commands below run in it, as `.venv/bin/python -m joltune ...`. The kit is taken from `PDK_ROOT`, and `PDK` is set to `ihp-sg13g2` by the Makefile whatever the shell holds. `make fit PDK=NAME` fits the models of the kit NAME under `PDK_ROOT` instead, and fails where there is none. ngspice, Magic, Netgen and KLayout are used where they lie on the machine.
 
@@ -34,6 +34,20 @@ Each fit is checked against ngspice's own operating-point values: the eq. 2 curr
 ## OTA
 
 The OTA is the complementary body-driven amplifier with a gain-boosted cascode output of Fig. 4c of the regulated-cascode paper. Each cascode (Mn4, Mp4) has its body on its source and is held by a booster that senses its source (X, Y) against a target, VDD/4 or 3 VDD/4, from a divider of four equal nmos diodes, each with its body on its own source. In the form that the booster study chose, each booster is a body-driven pair with a mirror load, whose tail current comes from a unit of the reference mirror through a replica of pair and tail, and a MIM capacitor of the kit on each cascode gate keeps the booster loops stable. The diode side of the mirror has boosters of its own, so that its cascode gates do not carry the output side's error into the mirror. `iref` flows into a diode of unit pmos whose width the three trim pins set, and the input pmos Mp1 and Mp3, one unit each, mirror it.
+
+The chosen form's figures on its schematic, from `.ci/run` (`signoff run signoff/ota.toml`) on a clean clone at commit 0320f6e, are below. The mismatch rows take 40 samples at tt, 0 C, 0.475 V. No row is judged after extraction yet, because the OTA layout is not drawn, so the run ends in `SIGNOFF OPEN`.
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| DC gain | at least 70 dB | 71.0 dB | ff_80c_475mv |
+| GBW | at least 3 kHz | 6.27 kHz | fs_80c_475mv |
+| phase margin | at least 60 deg | 71.6 deg | sf_80c_525mv |
+| supply current | at most 60 nA | 39.4 nA | ff_80c_525mv |
+| DC gain, GBW, phase margin, current in 40 samples | as above | 77.7 dB, 8.54 kHz, 74.9 deg, 24.4 nA | |
+| gain (stretch) | at least 90 dB | 71.0 dB, 38 of 45 corners below | ff_80c_475mv |
+| CMRR (stretch) | at least 50 dB | 16.8 dB, 20 of 45 corners below | ff_80c_525mv |
+| 3-sigma offset (stretch) | within 10 mV | +14.3 and -13.5 mV | 40 samples |
+| area | at most 0.02 mm2 | not drawn | |
 
 | port | direction | description |
 |---|---|---|
