@@ -18,7 +18,8 @@ each end on the rail. The four isolated p-wells of ``ota_input_n`` measure
 
 The OTA itself is sized at schematic level by ``joltune size ota`` with the
 differential booster form that the booster study chose (doc/ota_sizing.rst).
-In ``signoff run signoff/ota.toml`` at commit 127904f the drc, lvs and pex
+In ``signoff run signoff/ota.toml`` at commit 0320f6e, as ``.ci/run`` runs it
+on a clean clone, the drc, lvs and pex
 items of both input cells pass, every binding row holds on the OTA's schematic
 at all 45 corners and in all 40 mismatch samples (least gain 71.0 dB at ff,
 80 C, 0.475 V, least GBW 6.27 kHz, least phase margin 71.6 deg, at most
