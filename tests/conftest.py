@@ -60,3 +60,13 @@ def tolerance(name):
     if name.endswith("_khz"):
         return {"rel": 0.1}
     return {"abs": 3.0}
+
+
+@pytest.fixture(scope="session")
+def drawn(tmp_path_factory):
+    """Every cell that joltune draws, as GDS and schematic in one folder."""
+    from joltune.layout import cells
+    folder = tmp_path_factory.mktemp("cells")
+    for name in cells.CELLS:
+        cells.draw(name, folder, folder)
+    return folder

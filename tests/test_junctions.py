@@ -20,14 +20,6 @@ WIDTH = 0.3
 RAIL_METAL1 = {"ota_input_n": ("vss", 41.0848, 288.0), "ota_input_p": ("vdd", 8.5408, 71.04)}
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cells")
-    for name in cells.CELLS:
-        cells.draw(name, folder, folder)
-    return folder
-
-
 def netlist(folder, name, change=lambda text: text):
     """A copy of the extracted fixture of one cell, changed."""
     path = Path(folder) / f"{name}.spice"

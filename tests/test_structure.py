@@ -14,14 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 LAYERS = read_layer_map()
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cells")
-    for name in cells.CELLS:
-        cells.draw(name, folder, folder)
-    return folder
-
-
 def load(drawn, name):
     layout = db.Layout()
     layout.read(str(drawn / f"{name}.gds"))

@@ -163,20 +163,12 @@ def one_net(sheet, region, what):
 
 def rail_metal1(sheet):
     """Metal1 area and perimeter of every labelled net, in um2 and um."""
-    metals, vias = sheet.stack[0::2], sheet.stack[1::2]
+    metals = sheet.stack[0::2]
     names = {text.string for texts in sheet.labels for text in texts.each()}
     found = {}
     for name in names:
-        reached = [metal.interacting(texts.with_text(name, False)) for metal, texts in zip(metals, sheet.labels)]
-        reached += [db.Region() for _ in metals[len(reached):]]
-        count = None
-        while count != sum(region.count() for region in reached):
-            count = sum(region.count() for region in reached)
-            for level, via in enumerate(vias):
-                upper = reached[level + 1] + via.interacting(reached[level])
-                reached[level + 1] = metals[level + 1].interacting(upper)
-                lower = reached[level] + via.interacting(reached[level + 1])
-                reached[level] = metals[level].interacting(lower)
+        reached = structure.connected(sheet, [metal.interacting(texts.with_text(name, False))
+                                              for metal, texts in zip(metals, sheet.labels)])
         found[name] = (reached[0].area() * sheet.dbu ** 2, reached[0].perimeter() * sheet.dbu)
     return found
 

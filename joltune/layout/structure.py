@@ -152,10 +152,10 @@ def wells(sheet):
     return findings, found
 
 
-def nets(sheet, diffusion):
-    """Label names reached from diffusion through Cont and the metal and via stack."""
+def connected(sheet, reached):
+    """The metal of every level joined through the vias to the metal reached so far, one region a level."""
     metals, vias = sheet.stack[0::2], sheet.stack[1::2]
-    reached = [metals[0].interacting(sheet.cont.interacting(diffusion))] + [db.Region() for _ in metals[1:]]
+    reached = list(reached) + [db.Region() for _ in metals[len(reached):]]
     count = None
     while count != sum(region.count() for region in reached):
         count = sum(region.count() for region in reached)
@@ -164,6 +164,12 @@ def nets(sheet, diffusion):
             reached[level + 1] = metals[level + 1].interacting(upper)
             lower = reached[level] + via.interacting(reached[level + 1])
             reached[level] = metals[level].interacting(lower)
+    return reached
+
+
+def nets(sheet, diffusion):
+    """Label names reached from diffusion through Cont and the metal and via stack."""
+    reached = connected(sheet, [sheet.stack[0].interacting(sheet.cont.interacting(diffusion))])
     names = set()
     for texts, metal in zip(sheet.labels, reached):
         names.update(text.string for text in texts.interacting(metal).each())
