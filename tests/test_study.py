@@ -84,6 +84,24 @@ def test_missing_values_fail(tmp_path):
         study.read_run("same", tmp_path)
 
 
+def test_a_statistic_stands_with_both_its_bounds(tmp_path):
+    where = "tt_0c_475mv, 3sigma of 40 samples"
+    write_run(tmp_path, "same", GAINS + [("offset_3sigma", f'"{where}"', -13.5, "mV"),
+                                         ("offset_3sigma", f'"{where}"', 14.3, "mV")])
+    run = study.read_run("same", tmp_path)
+    assert study.bounds(run, "offset_3sigma") == (where, [-13.5, 14.3])
+    assert study.corners(run, "offset_3sigma") == {}
+    lines = " ".join(study.benches({"run": run}, "abc1234"))
+    assert "spans -13.5 to +14.3 mV" in lines
+
+
+def test_a_stretch_row_without_values_gives_its_note():
+    run = run_of({})
+    run["notes"] = ["stretch row step_gbw, not measured: 2 of 45 runs gave no value: at ss_0c_475mv; see x"]
+    assert study.said(run, "step_gbw") == "not measured: 2 of 45 runs gave no value: at ss_0c_475mv"
+    assert study.said(run, "cmrr") == "the run holds no such row"
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "the header must be"),
     ("row,where,value\n", "the header must be"),
@@ -138,7 +156,8 @@ def test_the_variant_reaches_the_command(tmp_path, monkeypatch):
 
 
 def run_of(rows, items=()):
-    return {"values": {row: values for row, values in rows.items()}, "units": {row: "dB" for row in rows},
+    return {"values": {row: {where: [value] for where, value in values.items()} for row, values in rows.items()},
+            "units": {row: "dB" for row in rows},
             "items": {name: {"status": status, "text": text} for name, status, text in items}, "notes": []}
 
 

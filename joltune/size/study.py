@@ -4,7 +4,6 @@ import json
 import math
 import re
 import shutil
-import statistics
 import subprocess
 from pathlib import Path
 
@@ -91,7 +90,9 @@ def read_run(form, root):
 
 
 def read_values(path):
-    """{row: {where: value}} and {row: unit} from the sign-off's values table."""
+    """{row: {where: [value, ...]}} and {row: unit} from the sign-off's values table. A corner or a sample
+    stands once in a row; a statistic over the samples (where "CORNER, 3sigma of 40 samples") stands with
+    each of its bounds, the mean less and plus three sigma."""
     try:
         text = Path(path).read_text()
     except OSError:
@@ -110,9 +111,10 @@ def read_values(path):
             raise StudyError(f"{path} line {number}: {value!r} is not a number") from None
         if not math.isfinite(number_value):
             raise StudyError(f"{path} line {number}: {value!r} is not finite")
-        if where in values.get(row, {}):
+        found = values.setdefault(row, {}).setdefault(where, [])
+        if found and not statistic(where):
             raise StudyError(f"{path} line {number} repeats {row} at {where}")
-        values.setdefault(row, {})[where] = number_value
+        found.append(number_value)
         units[row] = unit
     return values, units
 
@@ -145,13 +147,35 @@ def revision(root="."):
 
 # figures of one run
 
+def said(run, row):
+    """What the sign-off says of a row: its item on the schematic, or for a stretch row its note."""
+    item = run["items"].get(f"{row}/schematic")
+    if item:
+        return brief(item["text"])
+    for note in run["notes"]:
+        if note.startswith(f"stretch row {row}, "):
+            return brief(note[len(f"stretch row {row}, "):])
+    return "the run holds no such row"
+
+
+def statistic(where):
+    return ", " in where
+
+
 def corners(run, row):
-    """{corner: value} of a row over the corners, without the mismatch samples."""
-    return {where: value for where, value in run["values"].get(row, {}).items() if " sample " not in where}
+    """{corner: value} of a row over the corners, without the mismatch samples and statistics."""
+    return {where: found[0] for where, found in run["values"].get(row, {}).items()
+            if " sample " not in where and not statistic(where)}
 
 
 def samples(run, row):
-    return [value for where, value in run["values"].get(row, {}).items() if " sample " in where]
+    return [found[0] for where, found in run["values"].get(row, {}).items() if " sample " in where]
+
+
+def bounds(run, row):
+    """(where, [values]) of a statistic row, the mean less and plus three sigma for 3sigma; None without one."""
+    found = [(where, values) for where, values in run["values"].get(row, {}).items() if statistic(where)]
+    return found[0] if found else None
 
 
 def missing(run, name):
@@ -220,7 +244,7 @@ def comparison(results, commit):
         run = results[form]["run"]
         count = len(results[form]["sizing"]["corners"])
         gain = least(corners(run, "dc_gain"))
-        rows.append([form, f"{at_gain_row(results[form])} of {count}",
+        rows.append([form, "no value" if gain is None else f"{at_gain_row(results[form])} of {count}",
                      "no value" if gain is None else f"{gain[1]:.1f} ({gain[0]})",
                      number(least(corners(run, "gbw")), 2), number(least(corners(run, "phase_margin"))),
                      number(largest(corners(run, "supply_current"))), number(least(corners(run, "vds_margin")), 0),
@@ -242,7 +266,7 @@ def worst_corners(form, result, commit):
     predicted = result["sizing"]["corners"]
     gains = corners(run, "dc_gain")
     if not gains:
-        return paragraph(f"The {form} form's gain row has no values: {brief(run['items']['dc_gain/schematic']['text'])}")
+        return paragraph(f"The {form} form's gain row has no values: {said(run, 'dc_gain')}.")
     rows = []
     for name in sorted(gains, key=gains.get)[:WORST]:
         boosters = predicted[name].get("boosters", {})
@@ -286,9 +310,7 @@ def brief(text):
 def worst_table(run, row, pick, caption, digits=2):
     values = corners(run, row)
     if not values:
-        item = run["items"].get(f"{row}/schematic")
-        return paragraph(f"{caption} The row has no values: "
-                         + (brief(item["text"]) if item else "the run holds no such row") + ".")
+        return paragraph(f"{caption} The row has no values: {said(run, row)}.")
     order = sorted(values, key=values.get, reverse=pick is largest)[:WORST]
     unit = run["units"][row]
     return table(caption, ["corner", f"{row} ({unit})"], [[name, f"{values[name]:.{digits}f}"] for name in order])
@@ -324,13 +346,14 @@ def benches(result, commit):
         order = sorted(offsets, key=lambda name: -abs(offsets[name]))[:WORST]
         lines += table(f"Systematic offset of the unity-gain buffer at the nine corners of largest offset. {made}",
                        ["corner", "offset (mV)"], [[name, f"{offsets[name]:+.2f}"] for name in order])
-    values = samples(run, "offset_3sigma")
-    if len(values) > 1:
-        mean, sigma = statistics.fmean(values), statistics.stdev(values)
-        lines += paragraph(
-            f"Over {len(values)} mismatch samples the offset has a mean of {mean:.2f} mV and a sigma of "
-            f"{sigma:.2f} mV, so mean plus and minus three sigma spans {mean - 3 * sigma:.1f} to "
-            f"{mean + 3 * sigma:.1f} mV. {made}")
+    spread = bounds(run, "offset_3sigma")
+    if spread:
+        where, values = spread
+        lines += paragraph(f"The offset's mean less and plus three sigma at {where} spans "
+                           f"{min(values):+.1f} to {max(values):+.1f} mV. {made}")
+    else:
+        lines += paragraph(f"The offset over the mismatch samples has no value: {said(run, 'offset_3sigma')}. "
+                           f"{made}")
     lines += worst_table(run, "step_gbw", least,
                          f"GBW from the 10 mV step of the unity-gain buffer at the nine corners of least GBW; its "
                          f"output also drives the wells of inn, so it lies below the ac bench's. {made}")
