@@ -75,7 +75,7 @@ The op bench writes each stacked device's Vds, Vds,sat and margin to `ota_op.jso
 
 In the buffer out also drives the wells of inn (0.26 pF at tt, 27 C, as `test_step_gbw_against_the_ac_bench` measures and holds within 10% with `tests/cases/ota_cin.sp`), so the step's GBW lies below the ac bench's. The loops n and p are the boosters of the output cascodes Mn4 and Mp4, nl and pl those of the diode side's Mn2 and Mp2, each a bench of its own so that a loop which cannot be judged leaves the others' figures. A loop whose gain stays below 0 dB has no phase margin and fails its bench. Every phase margin is 180 deg plus the phase at unity gain, unwrapped from the first point, so a lag past a whole turn stays negative. The start bench takes the operating point at full VDD as its target, or VDD/2 where that point puts out more than 50 mV from `inp`, and a run that never settles prints its whole length with `start_settled = 0`. Own rows in `signoff/ota.toml` hold each loop's margin at 45 deg and its DC loop gain at 20 dB, since a railed booster keeps a large margin on a loop of a few dB, and the two start runs within 1 ms of the end of their ramp, at every corner. Own stretch rows run the cm bench over the 40 mismatch samples and hold the offset's low side at -10 mV.
 
-Each booster form is a variant of `signoff/ota.toml`: `-D form=same` takes the netlist, sizing and codes of `build/size/same/`, and the run goes into `build/signoff/ota-same/`, so a rival's run never empties the chosen form's report. The `[[rebuilt]]` entries compare the committed netlist and codes with the chosen form's only. `make booster-study` sizes the three forms, runs `signoff run signoff/ota.toml --only spec -D form=FORM` on each, which takes every bench at all 45 corners and in the 40 mismatch samples (about ten minutes a form on 8 cores), and writes `doc/ota_sizing.rst` from the `report.json` and `spec/values.csv` that each run leaves. Two stretch rows of `signoff/ota.toml` print what the study compares beside the binding rows: `vds_margin` (the op bench's least Vds - Vds,sat) and `offset_systematic` (the offset bench at every corner).
+Each booster form is a variant of `signoff/ota.toml`: `-D form=same` takes the netlist, sizing and codes of `build/size/same/`, and the run goes into `build/signoff/ota-same/`, so a rival's run never empties the chosen form's report. The `[[rebuilt]]` entries compare the committed netlist and codes with the chosen form's only. `make booster-study` sizes the three forms, runs `signoff run signoff/ota.toml --only spec -D form=FORM` on each, which takes every bench at all 45 corners and in the 40 mismatch samples, and writes `doc/ota_sizing.rst` from the `report.json` and `spec/values.csv` that each run leaves. At commit ea315cf it took 79 minutes on an 8-core machine: 64 for the opposite form, whose start runs never settle and so run their whole length, 8 for the same form and 6 for the differential form. Two stretch rows of `signoff/ota.toml` print what the study compares beside the binding rows: `vds_margin` (the op bench's least Vds - Vds,sat) and `offset_systematic` (the offset bench at every corner).
 
 ## Cells
 
