@@ -178,6 +178,18 @@ def test_least_loop_margin_in_both_orders(order):
     assert study.least_loop(run_of(rows)) == (50.0, ("n", "nl")[order.index(1)], "a")
 
 
+def test_a_judged_row_without_values_fails(tmp_path):
+    write_run(tmp_path, "same", GAINS, [("gbw/schematic", "pass", "6.3 kHz (at least 3)")])
+    with pytest.raises(study.StudyError, match="holds no value of row gbw, which .* judged pass"):
+        study.read_run("same", tmp_path)
+
+
+def test_an_error_that_does_not_say_how_many_runs_failed_fails():
+    run = run_of({}, [("dc_gain/schematic", "error", "the command of bench ac timed out")])
+    with pytest.raises(study.StudyError, match="dc_gain/schematic is in error without saying how many"):
+        study.failed_runs(run)
+
+
 def test_a_row_without_values_says_why():
     run = run_of({}, [("start_fast/schematic", "error", "11 of 45 runs gave no value: at tt_80c_475mv; see x")])
     text = " ".join(study.worst_table(run, "start_fast", study.largest, "Start."))

@@ -86,6 +86,11 @@ def read_run(form, root):
     if inputs.get(str(netlist)) != digest:
         raise StudyError(f"{path} was not made from the present {netlist}")
     values, units = read_values(folder / "spec" / "values.csv")
+    for name, item in items.items():
+        row = name[:-len("/schematic")] if name.endswith("/schematic") else None
+        if row and item.get("status") in ("pass", "fail") and row not in values:
+            raise StudyError(f"{folder / 'spec' / 'values.csv'} holds no value of row {row}, which {path} judged "
+                             f"{item['status']}")
     return {"verdict": report.get("verdict"), "items": items, "notes": notes, "values": values, "units": units}
 
 
@@ -179,10 +184,15 @@ def bounds(run, row):
 
 
 def missing(run, name):
-    """Runs of a row's item that gave no value, as (count, of)."""
+    """Runs of a row's item that gave no value, as (count, of); an item in error must say how many."""
     item = run["items"].get(name)
-    match = NO_VALUE.search(item["text"]) if item else None
-    return (int(match[1]), int(match[2])) if match else (0, 0)
+    if not item or item.get("status") != "error":
+        return (0, 0)
+    match = NO_VALUE.search(item["text"])
+    if not match:
+        raise StudyError(f"the sign-off's item {name} is in error without saying how many runs gave no value: "
+                         f"{brief(item['text'])}")
+    return (int(match[1]), int(match[2]))
 
 
 def least(values):
