@@ -841,7 +841,8 @@ already right.
        and the artefact's current simulated.
      - ``joltune junctions`` in ``make`` (``tests/test_junctions.py``). The
        artefact is the rail's Metal1 on one dummy and draws 96.3 pA more out
-       of ``inn`` at ff, 80 C (``tests/cases/dummy_junction.sp``).
+       of ``inn`` at ff, 80 C (ngspice operating point of
+       ``tests/cases/dummy_junction.sp`` at commit bf9fb44).
    * - W3
      - Reasons of rows that were no longer true: sizer or study not built,
        2.4 um2 of input gate, the op and ac benches only with wells.
@@ -867,7 +868,8 @@ already right.
        halved prediction; the two lay 1.53 apart at ff, 80 C, 0.525 V.
      - medium
      - The railed diode-side cascode is taken as a switch of a few mV, so the
-       prediction is -8.98 mV against -10.04 mV; held within 1.4 times.
+       prediction is -8.98 mV against -10.04 mV (``joltune size ota`` and the
+       op bench at commit 44ac22c); held within 1.4 times.
      - ``test_offset_predicted_where_the_mirror_gate_leaves_its_window``,
        ``test_offset_hand_calculation_on_each_side``.
    * - W7
@@ -881,8 +883,8 @@ already right.
      - Compared with the op and boost benches at tt, 27 C, 0.5 V within 10 mV
        and 1.4 times.
      - ``test_nodes_and_boosters_against_the_op_and_boost_benches_or_listed``.
-       The n booster's unity frequency (9.96 against 22.31 kHz) and damping
-       miss, rows ``joltune:size:bench_boost_n_unity`` and
+       The n booster's unity frequency (9.96 against 22.31 kHz, the sizer and
+       the boost bench at commit 44ac22c) and damping miss, rows ``joltune:size:bench_boost_n_unity`` and
        ``joltune:size:bench_boost_n_damping``.
    * - W9
      - Figure tests passed a 1 deg margin or a 1 dB gain, and one test of the
@@ -927,7 +929,8 @@ already right.
        gain check with its rows.
      - ``test_region_gain_holds_to_the_fitted_range``,
        ``test_sizer_refuses_a_device_just_below_the_fitted_range``. The
-       model still lies up to 23.5 dB high near IC 10 (rows
+       model still lies up to 23.5 dB high near IC 10 (``make fit`` at commit
+       6c1656e, rows
        ``joltune:model:region_gain_fit_*``).
    * - W13
      - eq. 9 misses 3 dB for the pmos at every corner and the attempts were
