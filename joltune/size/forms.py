@@ -12,10 +12,10 @@ COMMON = dict(input_p=Size(P, 1, 10), leg=Size(P, 1, 10), switch=Size(N, 0.3, 1)
 SIZES = {
     "differential": dict(
         COMMON, input_n=Size(N, 1, 10, 4), cascode_n=Size(N, 1, 1, 7), cascode_p=Size(P, 1, 1),
-        divider=Size(N, 0.3, 10, 4), sense_n=Size(N, 0.15, 10, 4), load_n=Size(P, 1, 10, 2),
+        divider=Size(N, 0.3, 10, 4), sense_n=Size(N, 0.15, 10, 4, 8), load_n=Size(P, 1, 10, 2),
         tail_n=Size(N, 1, 5, 1, 4), sense_p=Size(P, 1, 10), load_p=Size(N, 0.3, 10, 8), tail_p=Size(P, 1, 10),
         bias_n=Size(P, 1, 10), bias_p=Size(P, 1, 10), mirror_n=Size(N, 0.3, 10, 4),
-        comp_n=Capacitor(3, 3), comp_p=Capacitor(2, 2)),
+        comp_n=Capacitor(4, 4), comp_p=Capacitor(2, 2)),
     "same": dict(
         COMMON, input_n=Size(N, 0.3, 10, 4), cascode_n=Size(N, 0.3, 5), cascode_p=Size(P, 1, 1, 1, 2),
         divider=Size(N, 0.3, 10, 32), sense_n=Size(N, 0.3, 10, 10), load_n=Size(P, 0.3, 10, 4),
