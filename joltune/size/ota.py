@@ -164,8 +164,8 @@ def pair_booster(devices, sizes, side, nodes, branch, cox):
     vgs = devices.gate(f"sense_{side}", pair, half, vds, vbs)
     sensed = devices.point(f"sense_{side}", pair, vgs, vds, vbs)
     # the replica of the pair is a diode, whose Vds is its Vgs, with its body on the node's target; one that
-    # carries its current below the least fitted Vds (ff, 80 C) is started from that Vds, a few mV from the
-    # gate that the benches find
+    # carries its current below the least fitted Vds (ff, 80 C) is given that Vds, a few mV from the gate
+    # that the benches find
     replica_vbs = nodes[target] - source if side == "n" else source - nodes[target]
     least = devices.range["vds"][0]
     if devices.current(f"sense_{side}", pair, least, least, replica_vbs) >= half:
