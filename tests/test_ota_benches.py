@@ -118,9 +118,9 @@ def test_offset_follows_a_planted_input_offset(tmp_path):
 # booster loops
 
 # margin, unity-gain frequency and DC gain of cells/ota.spice at tt_27c_500mv, from joltune bench boost at commit
-# 0a9efcf
-LOOPS = {"n": (77.88, 22.31, 36.40), "nl": (89.71, 6.858, 29.21), "p": (91.55, 57.68, 22.78),
-         "pl": (91.06, 57.94, 22.89)}
+# 0a45b58 (signoff sim signoff/ota.toml boost_n boost_nl boost_p boost_pl --corner tt_27c_500mv)
+LOOPS = {"n": (82.31, 15.57, 38.21), "nl": (87.34, 5.904, 30.88), "p": (91.52, 57.69, 22.78),
+         "pl": (91.05, 57.90, 22.89)}
 
 
 @pytest.mark.parametrize("loop", sorted(LOOPS))

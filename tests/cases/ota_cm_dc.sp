@@ -5,8 +5,10 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vin inp 0 dc {vdd/2}
-vcm inn out dc -5m
-vshift inp_common inp dc -5m
+* one source moves both inputs, so that a dc sweep carries the first operating point on to the second
+vmove move 0 dc 0
+ecm inn out move 0 1
+eshift inp_common inp move 0 1
 iref iref vss $iref
 xdut inp inn out iref $trim vdd vss ota
 cload out 0 1p
@@ -17,13 +19,8 @@ cload out 0 1p
 $nodesets
 
 .control
-op
-let low = v(out)
-alter vcm dc=5m
-alter vshift dc=5m
-op
-let high = v(out)
-let cmrr_db = -20*log10(abs(high - op1.low)/0.01)
+dc vmove -5m 5m 10m
+let cmrr_db = -20*log10(abs(v(out)[1] - v(out)[0])/0.01)
 print cmrr_db
 .endc
 
