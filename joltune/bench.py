@@ -284,12 +284,6 @@ def check_form(netlist, sizing, path):
                          f"is of booster form {sizing['form']}")
 
 
-# nets that the operating point finds from no start: the n pairs' replica gate, whose diodes at 80 C carry
-# their current within a few mV of their source; from a predicted start the op at fs_80c_475mv and
-# tt_80c_525mv passed through a singular matrix at an inner node of the replica
-UNSET = ("vgn",)
-
-
 def nodesets(sizing, name):
     """The sizer's predicted voltages of the inner nets at this corner, as starting points of the
     operating point: the boosters' nets carry pA at some corners, and from zero a bench can land in
@@ -303,7 +297,7 @@ def nodesets(sizing, name):
         raise BenchError(f"the sizing predicts no operating point at {name}, which the bench starts from "
                          f"({reasons})")
     predicted = point["nodes_mv"]
-    nets = [net for net in predicted if net not in PORTS and net not in UNSET]
+    nets = [net for net in predicted if net not in PORTS]
     return "\n".join(f".nodeset v(xdut.{net})={predicted[net] / 1e3:.6g}" for net in nets)
 
 

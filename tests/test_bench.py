@@ -638,9 +638,3 @@ def test_open_loop_without_a_margin_fails(change, message):
 def test_the_outer_nets_start_at_the_common_mode():
     assert bench.outer_nodesets("op", 0.5) == [".nodeset v(out)=0.25"]
     assert bench.outer_nodesets("ac", 0.475) == [f".nodeset v({net})=0.2375" for net in ("out", "inn", "loop")]
-
-
-def test_the_replica_gate_of_the_n_pairs_gets_no_start():
-    sizing = {"corners": {"tt_27c_500mv": {"nodes_mv": {"x": 125.0, "vgn": 30.0, "vgp": 320.0, "out": 250.0}}}}
-    lines = bench.nodesets(sizing, "tt_27c_500mv").splitlines()
-    assert lines == [".nodeset v(xdut.x)=0.125", ".nodeset v(xdut.vgp)=0.32"]

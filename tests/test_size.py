@@ -133,38 +133,6 @@ def test_a_body_bias_outside_the_fit_is_refused(fits):
         devices.current("mn1", Size("nmos", 1, 10), 0.2, 0.1, 0.3)
 
 
-def test_a_diode_carries_its_current_with_its_gate_on_its_drain(fits):
-    # the booster's replica: Vds equals Vgs, so at a few UT it needs more gate than a saturated device
-    devices = Devices(fits["tt_27c"], "tt_27c")
-    size = Size("nmos", 0.15, 10, 4, 8)
-    vgs = devices.diode("mn5ga", size, 0.5e-9, 0.12)
-    assert devices.current("mn5ga", size, vgs, vgs, 0.12) == pytest.approx(0.5e-9, rel=1e-5)
-    assert vgs > devices.gate("mn5ga", size, 0.5e-9, 0.2, 0.12)
-
-
-def test_a_diode_that_carries_more_at_the_least_fitted_vds_fails(fits):
-    devices = Devices(fits["tt_27c"], "tt_27c")
-    with pytest.raises(SizeError, match="as a diode"):
-        devices.diode("mn5ga", Size("nmos", 1, 1, 1, 8), 1e-15, 0.2)
-
-
-def test_the_replica_starts_from_the_least_fitted_vds_only_where_it_carries_more_there(fits, setting):
-    # at ff, 80 C the replica of the n pair carries its half of the tail below 10 mV; at tt, 80 C above it
-    corners, _, cox = setting
-    sizes, iref = forms.start("differential")
-    least = ota.TAIL_DROP + fits["ff_80c"]["range"]["vds"][0]
-    hot = ota.predict(fits, sizes, "differential", corner(corners, "ff_80c_475mv"), 0, iref, cox)
-    warm = ota.predict(fits, sizes, "differential", corner(corners, "tt_80c_500mv"), 1, iref, cox)
-    assert hot.nodes["vgn"] == pytest.approx(least)
-    assert warm.nodes["vgn"] > least + 0.005
-
-
-def test_a_diode_with_its_body_outside_the_fit_fails(fits):
-    devices = Devices(fits["tt_27c"], "tt_27c")
-    with pytest.raises(SizeError, match="Vbs"):
-        devices.diode("mn5ga", Size("nmos", 0.15, 10, 4), 0.5e-9, 0.4)
-
-
 @pytest.mark.parametrize("text", ["", "kind = 'analog'\n", "[[corner]]\nname = 'tt'\n", "not toml ["])
 def test_garbled_limits_fail(tmp_path, text):
     path = tmp_path / "limits.toml"

@@ -93,25 +93,6 @@ class Devices:
         self.above_floor(device, level)
         return float(vgs)
 
-    def diode(self, device, size, current, vbs):
-        """Vgs of a diode-connected device, whose Vds is its Vgs, carrying current."""
-        least = self.range["vds"][0]
-        self.inside(device, least, vbs)
-        model = self.model(device, size)
-        shortfall = lambda v: np.log(model.current(v, v, vbs, self.ut) / current)
-        if shortfall(least) > 0:
-            raise SizeError(f"{device} at {self.name}: as a diode it carries more than {current:.3g} A "
-                            f"at the least fitted Vds, {1e3 * least:.0f} mV")
-        try:
-            vgs = brentq(shortfall, least, 1.5, xtol=1e-7)
-        except ValueError:
-            raise SizeError(f"{device} at {self.name}: no diode voltage carries {current:.3g} A") from None
-        level = float(model.inversion(vgs, vgs, vbs, self.ut))
-        if level > self.range["inversion"][1]:
-            raise SizeError(f"{device} at {self.name}: IC {level:.1f} lies above the fitted range")
-        self.above_floor(device, level)
-        return float(vgs)
-
     def above_floor(self, device, level):
         if level < self.range["inversion"][0]:
             raise SizeError(f"{device} at {self.name}: IC {level:.2g} lies below the fitted range, "

@@ -163,15 +163,6 @@ def pair_booster(devices, sizes, side, nodes, branch, cox):
         vds, vbs, load_vds = source - nodes[output], source - nodes[node], nodes[output]
     vgs = devices.gate(f"sense_{side}", pair, half, vds, vbs)
     sensed = devices.point(f"sense_{side}", pair, vgs, vds, vbs)
-    # the replica of the pair is a diode, whose Vds is its Vgs, with its body on the node's target; one that
-    # carries its current below the least fitted Vds (ff, 80 C) is given that Vds, a few mV from the gate
-    # that the benches find
-    replica_vbs = nodes[target] - source if side == "n" else source - nodes[target]
-    least = devices.range["vds"][0]
-    if devices.current(f"sense_{side}", pair, least, least, replica_vbs) >= half:
-        replica = least
-    else:
-        replica = devices.diode(f"sense_{side}", pair, half, replica_vbs)
     load_vgs = devices.gate(f"load_{side}", load, half, load_vds, 0.0)
     loaded = devices.point(f"load_{side}", load, load_vgs, load_vds, 0.0)
     conductance = sensed["gds"] + loaded["gds"]
@@ -186,11 +177,11 @@ def pair_booster(devices, sizes, side, nodes, branch, cox):
     unity = sensed["gmb"] / (2 * math.pi * gate_load)
     gate = vdd - load_vgs if load.type == "pmos" else load_vgs
     if side == "n":
-        nets = {"vgn": (source + replica, tail), "sn": (source, tail), "snl": (source, tail), "srn": (source, tail),
+        nets = {"vgn": (source + vgs, tail), "sn": (source, tail), "snl": (source, tail), "srn": (source, tail),
                 "dn": (gate, half), "dnl": (gate, half), "gn": (None, half), "gnl": (None, half)}
     else:
         mirror = devices.gate("mirror_n", sizes["mirror_n"], tail, vdd / 2, 0.0)
-        nets = {"vgp": (source - replica, tail), "sp": (source, tail), "spl": (source, tail), "srp": (source, tail),
+        nets = {"vgp": (source - vgs, tail), "sp": (source, tail), "spl": (source, tail), "srp": (source, tail),
                 "dp": (gate, half), "dpl": (gate, half), "gp": (None, half), "gpl": (None, half),
                 "bt": (mirror, tail)}
     return {"current": tail, "gain": sensed["gmb"] / conductance, "tau": gate_load / conductance,
