@@ -18,12 +18,14 @@ each end on the rail. The four isolated p-wells of ``ota_input_n`` measure
 
 The OTA itself is sized at schematic level by ``joltune size ota`` with the
 differential booster form that the booster study chose (doc/ota_sizing.rst).
+In ``signoff run signoff/ota.toml --only spec`` on the sizes of commit e202fbf
+every binding row holds on the OTA's schematic at all 45 corners and in the 40
+mismatch samples at tt, 0 C, 0.475 V (least gain 71.7 dB at ss, 80 C, 0.475 V,
+least GBW 6.27 kHz, least phase margin 67.8 deg, at most 46.6 nA), while the
+gain row fails in mismatch at the 0.475 V corners of ss, ff and sf in 1 of 360
+samples (69.96 dB at ss, 80 C, the own row ``dc_gain_mismatch_low_supply``).
 In ``signoff run signoff/ota.toml`` at commit 0320f6e, as ``.ci/run`` runs it
-on a clean clone, the drc, lvs and pex
-items of both input cells pass, every binding row holds on the OTA's schematic
-at all 45 corners and in all 40 mismatch samples (least gain 71.0 dB at ff,
-80 C, 0.475 V, least GBW 6.27 kHz, least phase margin 71.6 deg, at most
-39.4 nA), the own rows on the booster loops' margin and both start runs hold
+on a clean clone, the drc, lvs and pex items of both input cells pass, the own rows on the booster loops' margin and both start runs hold
 except for the diode side's nmos loop, which rails at 11 corners, while the
 own rows on the loops' DC gain miss at up to 21 corners, and the four planted
 faults of the structure check (``guard_ring_deleted``, ``dummy_deleted``,
@@ -526,12 +528,12 @@ corners and booster loops under mismatch were not checked.
      - In 40 mismatch samples the gain row fails at ff, 80 C, 0.475 V (12 of
        40, least 65.4 dB), ss, 80 C, 0.475 V (15 of 40) and ss, 0 C, 0.475 V
        (9 of 40), from the offset of X that the nmos pair booster leaves
-       (sigma 17 to 19 mV). The specification samples the typical corner
-       only, where the row holds.
+       (sigma 17 to 19 mV). The gain row binds in mismatch at every corner.
      - major
-     - A wider pair (0.3/40 um, two in parallel) brings sigma(X) to 6 mV but
-       costs 1 dB at ff, 80 C, so less leakage on ``out`` must come with it.
-     - Not mended. Row ``joltune:review:o1_mismatch_at_extremes``.
+     - Each n pair in eight fingers of 0.15/40 um: sigma(X) 6.2 mV at ss,
+       80 C; one sample of 360 still misses.
+     - Own row ``dc_gain_mismatch_low_supply``; row
+       ``ota:spec:dc_gain_mismatch_low_supply``.
    * - O2
      - The sizer predicts 60.1 dB at ss, 0 C, 0.475 V where the ac bench gives
        72.1 dB, so its codes for ss and fs are not the best by simulation

@@ -33,21 +33,24 @@ Each fit is checked against ngspice's own operating-point values: the eq. 2 curr
 
 ## OTA
 
-The OTA is the complementary body-driven amplifier with a gain-boosted cascode output of Fig. 4c of the regulated-cascode paper. Each cascode (Mn4, Mp4) has its body on its source and is held by a booster that senses its source (X, Y) against a target, VDD/4 or 3 VDD/4, from a divider of four equal nmos diodes, each with its body on its own source. In the form that the booster study chose, each booster is a body-driven pair with a mirror load, whose tail current comes from a unit of the reference mirror through a replica of pair and tail, and a MIM capacitor of the kit on each cascode gate keeps the booster loops stable. The diode side of the mirror has boosters of its own, so that its cascode gates do not carry the output side's error into the mirror. `iref` flows into a diode of unit pmos whose width the three trim pins set, and the input pmos Mp1 and Mp3, one unit each, mirror it.
+The OTA is the complementary body-driven amplifier with a gain-boosted cascode output of Fig. 4c of the regulated-cascode paper. Each cascode (Mn4, Mp4) has its body on its source and is held by a booster that senses its source (X, Y) against a target, VDD/4 or 3 VDD/4, from a divider of four equal nmos diodes, each with its body on its own source. In the form that the booster study chose, each booster is a body-driven pair with a mirror load (the nmos pairs each in eight fingers of W 0.15 um, L 40 um, because the body drive multiplies their offset at X by about six), whose tail current comes from a unit of the reference mirror through a replica of pair and tail, and a MIM capacitor of the kit on each cascode gate keeps the booster loops stable. The diode side of the mirror has boosters of its own, so that its cascode gates do not carry the output side's error into the mirror. `iref` flows into a diode of unit pmos whose width the three trim pins set, and the input pmos Mp1 and Mp3, one unit each, mirror it.
 
-The chosen form's figures on its schematic, from `.ci/run` (`signoff run signoff/ota.toml`) on a clean clone at commit 0320f6e, are below. The mismatch rows take 40 samples at tt, 0 C, 0.475 V. No row is judged after extraction yet, because the OTA layout is not drawn, so the run ends in `SIGNOFF OPEN`.
+The chosen form's figures on its schematic, from `signoff run signoff/ota.toml --only spec` on the sizes of commit e202fbf, are below. The locked mismatch rows take 40 samples at tt, 0 C, 0.475 V; the own row `dc_gain_mismatch_low_supply` takes 40 at each of the 0.475 V corners of ss, ff and sf and at ff_80c_500mv and fs_80c_475mv. No row is judged after extraction yet, because the OTA layout is not drawn, so the run ends in `SIGNOFF OPEN`.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| DC gain | at least 70 dB | 71.0 dB | ff_80c_475mv |
+| DC gain | at least 70 dB | 71.7 dB | ss_80c_475mv |
 | GBW | at least 3 kHz | 6.27 kHz | fs_80c_475mv |
-| phase margin | at least 60 deg | 71.6 deg | sf_80c_525mv |
-| supply current | at most 60 nA | 39.4 nA | ff_80c_525mv |
-| DC gain, GBW, phase margin, current in 40 samples | as above | 77.7 dB, 8.54 kHz, 74.9 deg, 24.4 nA | |
-| gain (stretch) | at least 90 dB | 71.0 dB, 38 of 45 corners below | ff_80c_475mv |
+| phase margin | at least 60 deg | 67.8 deg | sf_80c_525mv |
+| supply current | at most 60 nA | 46.6 nA | ff_80c_525mv |
+| DC gain, GBW, phase margin, current in 40 samples | as above | 84.2 dB, 8.84 kHz, 76.2 deg, 24.5 nA | tt_0c_475mv |
+| DC gain in 40 samples at the 0.475 V corners of ss, ff and sf (own row) | at least 70 dB | fails: 69.96 dB, 1 of 360 samples below | ss_80c_475mv, sample 9 |
+| gain (stretch) | at least 90 dB | 71.7 dB, 36 of 45 corners below | ss_80c_475mv |
 | CMRR (stretch) | at least 50 dB | 16.8 dB, 20 of 45 corners below | ff_80c_525mv |
-| 3-sigma offset (stretch) | within 10 mV | +14.3 and -13.5 mV | 40 samples |
+| 3-sigma offset (stretch) | within 10 mV | +13.0 and -12.6 mV | 40 samples |
 | area | at most 0.02 mm2 | not drawn | |
+
+The gain rows are judged with the input common mode at VDD/2 and `out` at the unity-gain buffer's operating point. No input common-mode or output range around that point is characterised or claimed.
 
 | port | direction | description |
 |---|---|---|
